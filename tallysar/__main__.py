@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------
+# __main__.py    tallysar command line
+# ------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from tallysar.errors import TallysarError
+
+COMP_PARAMS = "design/sar10/sar10_comp.toml"
+
+
+def _comp(args) -> None:
+    from tallysar.cells import sar10_comp
+
+    params = sar10_comp.load_params(args.params)
+    if args.schematic:
+        path = Path(args.schematic)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(sar10_comp.schematic(params))
+    if args.gds:
+        from tallysar.layout import sar10_comp as comp_layout
+
+        path = Path(args.gds)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        comp_layout.write_gds(params, path)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="tallysar")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    comp = commands.add_parser("comp", help="write the sar10_comp schematic and layout")
+    comp.add_argument("--params", default=COMP_PARAMS)
+    comp.add_argument("--schematic", help="path of the SPICE schematic to write")
+    comp.add_argument("--gds", help="path of the GDS layout to write")
+    comp.set_defaults(run=_comp)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except TallysarError as error:
+        print(f"tallysar: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

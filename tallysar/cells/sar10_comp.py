@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------
+# sar10_comp.py    six-pair StrongARM comparator netlist
+# ------------------------------------------------------------------
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tallysar.errors import ParameterError
+from tallysar.kit import model_name, require_kit
+
+CELL = "sar10_comp"
+PAIRS = 5
+
+PORTS = (["dacp", "dacn"]
+         + [f"can_p{i}" for i in range(PAIRS)]
+         + [f"can_n{i}" for i in range(PAIRS)]
+         + ["clkc", "outp", "outn", "ready", "vdd", "vss"])
+
+# Nets that benches probe, labelled in the layout's top cell
+PROBED = ["tail", "dp", "dn", "lp", "ln"]
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str            # "nfet" or "pfet"
+    w: float
+    l: float
+    drain: str
+    gate: str
+    source: str
+    body: str
+    group: str
+
+
+# ------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------
+SECTIONS = {
+    "input":   {"unit_w": float, "unit_l": float, "signal": int, "ripple": list},
+    "tail":    {"w": float, "l": float, "fingers": int},
+    "latch_n": {"w": float, "l": float, "fingers": int},
+    "latch_p": {"w": float, "l": float, "fingers": int},
+    "reset":   {"w": float, "l": float, "fingers": int},
+    "logic":   {"l": float, "wn": float, "wp": float},
+    "buffer":  {"l": float, "wn": float, "wp": float},
+}
+
+MIN_W = 0.42
+MIN_L = 0.15
+
+
+def _number(value, kind, key):
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ParameterError(f"{key}: expected a whole number of at least 1, got {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{key}: expected a number in um, got {value!r}")
+    return float(value)
+
+
+def check_params(params: dict) -> dict:
+    """Return a checked copy of the comparator parameters."""
+    if not isinstance(params, dict):
+        raise ParameterError("parameters: expected a table")
+    require_kit(params.get("kit"))
+    checked = {"kit": params["kit"]}
+    for section, keys in SECTIONS.items():
+        table = params.get(section)
+        if not isinstance(table, dict):
+            raise ParameterError(f"{section}: missing table")
+        out = {}
+        for key, kind in keys.items():
+            name = f"{section}.{key}"
+            if key not in table:
+                raise ParameterError(f"{name}: missing")
+            value = table[key]
+            if kind is list:
+                if not isinstance(value, list) or len(value) != PAIRS:
+                    raise ParameterError(f"{name}: expected {PAIRS} whole numbers, got {value!r}")
+                out[key] = [_number(v, int, f"{name}[{i}]") for i, v in enumerate(value)]
+                continue
+            out[key] = _number(value, kind, name)
+            if key.startswith("w") or key.endswith("_w") or key in ("wn", "wp"):
+                if out[key] < MIN_W:
+                    raise ParameterError(f"{name}: {out[key]} um is below the {MIN_W} um minimum width")
+            if key == "l" or key.endswith("_l"):
+                if out[key] < MIN_L:
+                    raise ParameterError(f"{name}: {out[key]} um is below the {MIN_L} um minimum length")
+        unknown = set(table) - set(keys)
+        if unknown:
+            raise ParameterError(f"{section}.{sorted(unknown)[0]}: unknown key")
+        checked[section] = out
+    return checked
+
+
+def load_params(path: str | Path) -> dict:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        params = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    return check_params(params)
+
+
+# ------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------
+def devices(params: dict) -> list[Device]:
+    p = check_params(params)
+    out: list[Device] = []
+
+    def add(name, kind, w, l, d, g, s, group):
+        body = "vss" if kind == "nfet" else "vdd"
+        out.append(Device(name, kind, w, l, d, g, s, body, group))
+
+    # input units: the ripple pairs drive the opposite drain node
+    unit_w, unit_l = p["input"]["unit_w"], p["input"]["unit_l"]
+    for k in range(p["input"]["signal"]):
+        add(f"sigp_{k}", "nfet", unit_w, unit_l, "dp", "dacp", "tail", "sig")
+        add(f"sign_{k}", "nfet", unit_w, unit_l, "dn", "dacn", "tail", "sig")
+    for i, count in enumerate(p["input"]["ripple"]):
+        for k in range(count):
+            add(f"rip{i}p_{k}", "nfet", unit_w, unit_l, "dn", f"can_p{i}", "tail", f"rip{i}")
+            add(f"rip{i}n_{k}", "nfet", unit_w, unit_l, "dp", f"can_n{i}", "tail", f"rip{i}")
+
+    # tail
+    t = p["tail"]
+    for k in range(t["fingers"]):
+        add(f"tail_{k}", "nfet", t["w"], t["l"], "tail", "clkc", "vss", "tail")
+
+    # cross-coupled latch
+    n, q = p["latch_n"], p["latch_p"]
+    for k in range(n["fingers"]):
+        add(f"latnp_{k}", "nfet", n["w"], n["l"], "lp", "ln", "dp", "latch")
+        add(f"latnn_{k}", "nfet", n["w"], n["l"], "ln", "lp", "dn", "latch")
+    for k in range(q["fingers"]):
+        add(f"latpp_{k}", "pfet", q["w"], q["l"], "lp", "ln", "vdd", "latch")
+        add(f"latpn_{k}", "pfet", q["w"], q["l"], "ln", "lp", "vdd", "latch")
+
+    # reset
+    r = p["reset"]
+    for node in ("lp", "ln", "dp", "dn"):
+        for k in range(r["fingers"]):
+            add(f"rst{node}_{k}", "pfet", r["w"], r["l"], node, "clkc", "vdd", "reset")
+
+    # set and reset inputs of the output latch
+    g = p["logic"]
+    for node, out_net in (("lp", "sp"), ("ln", "sn")):
+        add(f"inv{node}_n", "nfet", g["wn"], g["l"], out_net, node, "vss", "logic")
+        add(f"inv{node}_p", "pfet", g["wp"], g["l"], out_net, node, "vdd", "logic")
+
+    # NOR output latch and ready NOR
+    def nor(name, a, b, y, group):
+        mid = f"{name}_m"
+        add(f"{name}_na", "nfet", g["wn"], g["l"], y, a, "vss", group)
+        add(f"{name}_nb", "nfet", g["wn"], g["l"], y, b, "vss", group)
+        add(f"{name}_pa", "pfet", 2 * g["wp"], g["l"], mid, a, "vdd", group)
+        add(f"{name}_pb", "pfet", 2 * g["wp"], g["l"], y, b, mid, group)
+
+    nor("norq", "sn", "qb", "q", "logic")
+    nor("norqb", "sp", "q", "qb", "logic")
+    nor("norr", "sp", "sn", "rb", "logic")
+
+    # output buffers
+    b = p["buffer"]
+
+    def inverter(name, a, y):
+        add(f"{name}_n", "nfet", b["wn"], b["l"], y, a, "vss", "buffer")
+        add(f"{name}_p", "pfet", b["wp"], b["l"], y, a, "vdd", "buffer")
+
+    inverter("bufp", "qb", "outp")
+    inverter("bufn", "q", "outn")
+    inverter("bufr1", "rb", "r1")
+    inverter("bufr2", "r1", "r2")
+    inverter("bufr3", "r2", "ready")
+    return out
+
+
+# ------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------
+def _um(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def schematic(params: dict) -> str:
+    devs = devices(params)
+    kit = params["kit"]
+    lines = [
+        "* " + "-" * 66,
+        f"* {CELL}.spice    six-pair StrongARM comparator",
+        "* " + "-" * 66,
+        "* Generated by tallysar (python3 -m tallysar comp); do not edit.",
+        "* Units are one instance each, so no instance carries m.",
+        "",
+        f".subckt {CELL} " + " ".join(PORTS),
+    ]
+    group = None
+    for d in devs:
+        if d.group != group:
+            lines.append(f"* {d.group}")
+            group = d.group
+        lines.append(f"X{d.name} {d.drain} {d.gate} {d.source} {d.body} "
+                     f"{model_name(kit, d.kind)} w={_um(d.w)} l={_um(d.l)}")
+    lines += [".ends", ""]
+    return "\n".join(lines)

@@ -1,0 +1,144 @@
+# ------------------------------------------------------------------
+# test_comp_netlist.py    sar10_comp netlist generator
+# ------------------------------------------------------------------
+import copy
+import re
+from collections import Counter
+
+import pytest
+
+from conftest import COMP_PARAMS, ROOT
+from tallysar.__main__ import main
+from tallysar.cells import sar10_comp
+from tallysar.errors import KitError, ParameterError
+
+
+# ------------------------------------------------------------------
+# Committed schematic
+# ------------------------------------------------------------------
+def test_committed_schematic_is_generated(comp_params):
+    committed = (ROOT / "design" / "sar10" / "sar10_comp.spice").read_text()
+    assert committed == sar10_comp.schematic(comp_params)
+
+
+def test_no_instance_multiplier(comp_params):
+    text = sar10_comp.schematic(comp_params)
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+# ------------------------------------------------------------------
+# Input pairs
+# ------------------------------------------------------------------
+def test_unit_counts_follow_the_ratio(comp_params):
+    devs = sar10_comp.devices(comp_params)
+    gates = Counter(d.gate for d in devs if d.source == "tail")
+    assert gates["dacp"] == gates["dacn"] == 33
+    for i, count in enumerate([1, 2, 4, 8, 16]):
+        assert gates[f"can_p{i}"] == gates[f"can_n{i}"] == count
+
+
+def test_ripple_pairs_have_inverted_sense(comp_params):
+    devs = sar10_comp.devices(comp_params)
+    drains = {d.gate: d.drain for d in devs if d.source == "tail"}
+    assert drains["dacp"] == "dp" and drains["dacn"] == "dn"
+    for i in range(5):
+        assert drains[f"can_p{i}"] == "dn"
+        assert drains[f"can_n{i}"] == "dp"
+
+
+def test_halves_are_mirror_images(comp_params):
+    swap = {"dp": "dn", "dn": "dp", "lp": "ln", "ln": "lp", "dacp": "dacn", "dacn": "dacp"}
+    for i in range(5):
+        swap[f"can_p{i}"], swap[f"can_n{i}"] = f"can_n{i}", f"can_p{i}"
+    devs = sar10_comp.devices(comp_params)
+    core = [d for d in devs if d.group in ("sig", "latch", "reset") or d.group.startswith("rip")]
+    key = Counter((d.kind, d.w, d.l, d.drain, d.gate, d.source) for d in core)
+    mirrored = Counter((k, w, l, swap.get(dr, dr), swap.get(g, g), swap.get(s, s))
+                       for (k, w, l, dr, g, s), n in key.items() for _ in range(n))
+    assert key == mirrored
+
+
+def test_names_are_unique(comp_params):
+    names = [d.name for d in sar10_comp.devices(comp_params)]
+    assert len(names) == len(set(names))
+
+
+# ------------------------------------------------------------------
+# Refused parameters
+# ------------------------------------------------------------------
+def test_wrong_kit_is_refused(comp_params):
+    comp_params["kit"] = "nokit"
+    with pytest.raises(KitError, match="nokit"):
+        sar10_comp.devices(comp_params)
+
+
+def test_missing_parameter_is_named(comp_params):
+    del comp_params["input"]["unit_l"]
+    with pytest.raises(ParameterError, match=r"input\.unit_l: missing"):
+        sar10_comp.devices(comp_params)
+
+
+def test_missing_table_is_named(comp_params):
+    del comp_params["latch_p"]
+    with pytest.raises(ParameterError, match="latch_p"):
+        sar10_comp.devices(comp_params)
+
+
+@pytest.mark.parametrize("section,key,value", [
+    ("input", "unit_w", "wide"),
+    ("tail", "fingers", 2.5),
+    ("tail", "fingers", 0),
+    ("input", "ripple", [1, 2, 4, 8]),
+    ("logic", "wn", True),
+])
+def test_garbled_parameter_is_named(comp_params, section, key, value):
+    comp_params[section][key] = value
+    with pytest.raises(ParameterError, match=f"{section}.{key}"):
+        sar10_comp.devices(comp_params)
+
+
+def test_width_just_under_the_minimum(comp_params):
+    comp_params["reset"]["w"] = 0.42
+    sar10_comp.devices(comp_params)
+    comp_params["reset"]["w"] = 0.41
+    with pytest.raises(ParameterError, match="reset.w"):
+        sar10_comp.devices(comp_params)
+
+
+def test_length_just_under_the_minimum(comp_params):
+    comp_params["input"]["unit_l"] = 0.15
+    sar10_comp.devices(comp_params)
+    comp_params["input"]["unit_l"] = 0.14
+    with pytest.raises(ParameterError, match="input.unit_l"):
+        sar10_comp.devices(comp_params)
+
+
+def test_unknown_key_is_named(comp_params):
+    comp_params["tail"]["width"] = 2.0
+    with pytest.raises(ParameterError, match="tail.width"):
+        sar10_comp.devices(comp_params)
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+def test_command_refuses_a_garbled_file(tmp_path, capsys):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(COMP_PARAMS.read_text().replace("unit_w      = 1.0", "unit_w = [1"))
+    out = tmp_path / "out.spice"
+    assert main(["comp", "--params", str(bad), "--schematic", str(out)]) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_refuses_a_missing_file(tmp_path, capsys):
+    out = tmp_path / "out.spice"
+    assert main(["comp", "--params", str(tmp_path / "none.toml"), "--schematic", str(out)]) == 2
+    assert "cannot read" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_writes_the_schematic(tmp_path):
+    out = tmp_path / "out.spice"
+    assert main(["comp", "--params", str(COMP_PARAMS), "--schematic", str(out)]) == 0
+    assert out.read_text().startswith("* ---")

@@ -1,0 +1,52 @@
+# tallysar
+
+tallysar is a Python tool that sizes, draws and verifies SAR ADCs on the SKY130 process. It is proved on the SAR10 core, a 10-bit 10 MS/s differential SAR ADC core with one redundant decision and reference ripple cancellation. The core is built from four cells (sar10_comp, sar10_dac, sar10_rdac and sar10_core). Each cell has a generated schematic, a layout drawn by the tool's own klayout.db primitives, and benches that run on its extracted netlist at every corner of the specification.
+
+The first cell built is sar10_comp, the six-pair StrongARM comparator. Its sizes are a first pass by hand (reports/comparator-first-sizing.md) until the sizer exists. The other cells, the sizer and most benches are not built yet, and signoff/pending lists each of them.
+
+## 1. Requirements
+
+The project needs the tools below on the machine. They are not installed by pip.
+
+| Tool | Use |
+|---|---|
+| signoff | Sign-off of every cell: DRC, LVS, extraction, the specification's rows, faults |
+| ngspice 45 | Benches |
+| Magic and Netgen | Extraction and LVS, run by signoff |
+| KLayout | DRC deck, run by signoff |
+| sky130A kit under PDK_ROOT | Models, rules, layer map |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending, and is not a sign-off.
+
+The Python packages are numpy, scipy, sympy, pandas and klayout, with pytest for the tests. All of them are served by PyPI, so none is replaced.
+
+## 2. Install
+
+```
+python3 -m pip install -e ".[test]"
+```
+
+## 3. Commands
+
+The two commands below are the whole flow.
+
+| Command | Action |
+|---|---|
+| `make` | Writes the cell schematics (design/sar10/) and draws the layouts (build/gds/) |
+| `make check` | Draws the layouts, runs the tests and `signoff run signoff/sar10.toml` at the CI corners tt, ss_cold and ff_hot |
+
+`make release-check` runs `signoff run signoff/sar10_release.toml --release` at all nine corners, outside CI. `.ci/run` installs what CI uses and runs `make check` with an empty HOME.
+
+## 4. Files
+
+The project is laid out as listed below.
+
+| Path | Contents |
+|---|---|
+| tallysar/ | Python package: cell netlists, layout library and generators, command line |
+| design/sar10/ | Cell parameters and generated schematics |
+| benches/ | ngspice decks run by signoff |
+| signoff/ | Locked specification, project configuration and the pending list |
+| tests/ | pytest tests, planted faults (tests/faults), own inputs (tests/cases) and outside files (tests/fixtures) |
+| reports/ | Short design reports |
+| docs/ | Review table |
