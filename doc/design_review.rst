@@ -1,0 +1,400 @@
+=========================
+SAR10 design review table
+=========================
+
+The SAR10 core is a 10-bit, 10 MS/s differential SAR ADC core on the sky130A kit, with one
+redundant decision and reference ripple cancellation. Its plan was read in a design review of
+three parts (ordinary operation, limits and mode changes, budgets), in a second review of three
+cases and in a review of the comparator repair. The repair that the first extracted comparator
+needed is entered here as a separate finding.
+
+Every finding is listed with its failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Where the part is not built yet, the last column names the step
+of the order of work that will build it (tallysar architecture, section 10).
+
+1. Severity and status
+======================
+
+Each finding is given one of the severities below.
+
+.. list-table:: Severity scale
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Severity
+     - Meaning
+   * - high
+     - A row of the specification could pass on a design that fails it, or the design as
+       planned cannot meet a row.
+   * - medium
+     - A bench, check, fault or budget is wrong, so that a correct design fails, a figure does
+       not repeat, a fault escapes or the flow cannot run, while each row still judges the
+       design correctly.
+   * - low
+     - The finding costs time, margin or clarity and changes no verdict.
+
+The status of a finding is Built, Partly built or Not built. Listed means that the case is also
+held open in signoff/pending until its part is built.
+
+2. Ordinary operation
+=====================
+
+The findings of the design review on ordinary operation are listed below.
+
+.. list-table:: Ordinary operation
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - O1
+     - With d5r weighted 16 in the code sum, inputs of +0.25 LSB and +16.25 LSB both give code
+       528, a step of 16 codes.
+     - high
+     - Not built
+     - The code is the sum of the code weights of the decisions that are 1 (d5r weighs 32, as
+       d5 does), less 16, clipped to 0 to 1023.
+     - Step 2 (code function and its tests, with 512 and 528 at the two inputs and an ideal
+       ramp without missing codes)
+   * - O2
+     - Sized for settling alone, the cancellation switches come out at minimum width. Their
+       time constant then differs from that of the main switches, and at a reference ring near
+       1 GHz the attenuation falls to about 2.5.
+     - high
+     - Not built
+     - Cell i's switches and drivers are scaled copies of those of B(i+4), and the DAC cells
+       are extracted with rc.
+     - Step 7 (scaled switches), step 14 (ripple bench at the ring frequency, kept case with
+       minimum-width switches)
+   * - O3
+     - The main ripple reaches the top plate as C[i]/(Ctot + Cp)·e, and a gain target of
+       C[i]/Ctot over-cancels it by Cp/Ctot. At Cp = 8 % the attenuation at +465 LSB is 6.5
+       while the gain row reads near zero.
+     - high
+     - Not built
+     - The target is gi,target = C[i]/((Ctot + Cp)·Ti), with Cp and Ti from extraction and
+       Ti including the floating twin and the shield.
+     - Step 4 (sizing test recomputing the targets from a fixture netlist), step 14 (ripple
+       bench at all ones)
+   * - O4
+     - The attenuation depends on the input. At +0.25 LSB only 16 Cu are cancelled and perfect
+       cancellation reads about 1.1. Near an MSB threshold the bond-wire run can decide unlike
+       the ideal run, and their difference then holds whole DAC steps.
+     - high
+     - Not built
+     - Recorded decisions are replayed open loop for two stated patterns (all ones and all
+       zeros). The figure is the largest rc-low ripple over the largest rc-high ripple.
+     - Step 14 (open-loop replay of all ones and all zeros, forced-flip case)
+   * - O5
+     - The metal-finger arrays are wires to LVS and the schematic holds no capacitor. An
+       ideal-switch peer built from it has floating nodes.
+     - medium
+     - Not built
+     - The peer is a simulation-only netlist with the extracted array capacitances as elements
+       beside the ideal switches.
+     - Step 16 (peer with extracted capacitances, peer without capacitors fails)
+
+3. Limits, errors and mode changes
+==================================
+
+The findings of the design review on limits, errors and mode changes are listed below.
+
+.. list-table:: Limits, errors and mode changes
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - L1
+     - Measured at +20 LSB, a perfect design reads an attenuation of about 2. The cross-check
+       from bound (2) needs a residue of more than 30 LSB after d5, which no correct conversion
+       has.
+     - medium
+     - Not built
+     - As O4. The hand check is the ratio of switched to uncancelled capacitance of the
+       replayed pattern, not bound (2).
+     - Step 14 and step 16 (hand ratio of the replayed pattern)
+   * - L2
+     - With 5 LSB of ripple, d2 can flip in the bond-wire run alone. The difference of two
+       closed-loop runs then counts a 4 LSB DAC step as ripple, and a working design reads 2.5
+       instead of 30.
+     - high
+     - Not built
+     - As O4, and the bench fails when the recorded decisions are missing.
+     - Step 14 (bench fails without recorded decisions, forced opposite decision)
+   * - L3
+     - Halving C'4 lowers the path gain of cell 4 by x/(1 + 2x), with x the fixed load over
+       C'4, and the attenuation row fails only for x above 0.29. With an 8 fF unit the fault
+       escapes under any fixed load below 37 fF.
+     - medium
+     - Not built
+     - The fault halves all four capacitors of cell 4 and the sizing record predicts its
+       effect. A second entry is caught by an own check of the extracted cancellation weights
+       within 2 %.
+     - Step 7 (weight check and its fault), step 14 (attenuation fault or listed miss)
+   * - L4
+     - A 1 um × 0.15 um unit has a threshold sigma near 19 mV, which moves the one-unit pair's
+       gain by about 6.7 % at 0.2 V overdrive. A flat 5 % limit on each pair over 40 samples
+       would need eleven times the gate area and would load each Ti.
+     - high
+     - Partly built
+     - The row bounds the gain errors weighted by C[i]/(Ctot + Cp), which is what reaches the
+       residue, at 2.5 % of the reference error. The sizer bounds the area and inversion level
+       of the smallest pair.
+     - The unit of 1.0 um × 0.15 um was replaced by 1.0 um × 0.3 um in the comparator's
+       first-pass sizing, whose hand estimate puts the worst of 40 samples near 2.1 %. Step 9
+       measures it, with the doubled-pair fault.
+   * - L5
+     - At ss_cold a switch passing 0.9 V has a threshold of about 0.8 V against 0.81 V of drive,
+       while the whole tracking current of top-plate sampling flows through the bottom-plate
+       switches. No bench sampled through them.
+     - high
+     - Not built
+     - Split capacitors replace the main bottom-plate vcm switches, every switch passing 0.9 V
+       is checked for overdrive at ss_cold, and the sampler bench runs on sar10_dac in its
+       tracking state.
+     - Step 4 (overdrive check of each switch passing 0.9 V), step 11 (sampler bench at
+       ss_cold and ff_hot)
+
+4. Budgets
+==========
+
+The findings of the design review on budgets are listed below.
+
+.. list-table:: Budgets
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - B1
+     - Every core bench at nine corners, the noise deck at 40 samples and the faults that repeat
+       them come to hundreds of CPU minutes, because a 100 ns transient of 400 devices took 53 s
+       on one core. CI cannot end within 60 minutes.
+     - medium
+     - Built
+     - CI signs off at tt, ss_cold and ff_hot in the short form of the run budget, and the
+       release sign-off adds the other six corners from a second locked file. Gain and noise
+       are separate benches.
+     - .ci/run signs off at tt, ss_cold and ff_hot only, and each issue report records the
+       measured CI time and counted runs.
+   * - B2
+     - The unit was sized with the MIM coefficient, although the kit's vpp capacitor models
+       carry about 1.2 to 1.5 %·sqrt(fF) of mismatch, roughly twice as much. A 3 sigma target
+       on the midscale DNL also left nothing for systematic error.
+     - high
+     - Not built
+     - The coefficient comes from the vpp model nearest the drawn unit, with MIM as the
+       cross-check. The DNL budget is 0.5 LSB random at 3.5 sigma and 0.1 LSB systematic, and
+       DNL comes from bisected transition levels without noise.
+     - Step 3 (vpp Monte Carlo with MIM cross-check), step 12 (40 samples, hand-built weight
+       set)
+   * - B3
+     - With units of 10 fF or more, the B8 step through 3 pF leaves the reference tens of LSB
+       short during the MSB decisions. That is beyond the 16 LSB redundancy, and decisions then
+       differ between runs.
+     - high
+     - Not built
+     - The sizer sizes the decoupling capacitor from the B8 charge at the stated R and L, so
+       that the error stays inside 8 LSB, and its area counts.
+     - Step 3 (sizing), step 14 (MSB-phase error printed and decisions compared)
+   * - B4
+     - Because all six pairs share the drain nodes, a noise sizing on the signal pair alone
+       lands near twice the limit. TRNOISE does not repeat under signoff, which makes a figure near
+       its limit pass on one run and fail on the next.
+     - high
+     - Partly built
+     - The sizer counts all six pairs and targets 0.20 LSB. The noise sources are seeded TRRANDOM,
+       with at least 1,000 decisions.
+     - The first-pass noise estimate counts all 64 units a side (0.19 LSB, against 0.08 LSB for
+       the signal pair alone). Step 10 builds the TRRANDOM bench, the repeat run and the case
+       without ripple-pair sources.
+   * - B5
+     - Steps of the first plan held three or four issues each, and the comparator was to be
+       drawn before any sizing existed.
+     - low
+     - Built
+     - The order of work has 18 steps, each one part with its bench, test and fault. The first
+       comparator is drawn from a hand calculation recorded as a first pass.
+     - 18 steps. Step 4 regenerates the first comparator from the sizer.
+
+5. Second review
+================
+
+A second review of the plan, made by reading alone, raised the three cases below, numbered S1 to
+S3 here. Each was checked with the shortest simulation that the built parts allow. A part that is
+not built yet carries the rule in its description, and its case is listed.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - S1
+     - The top-plate parasitic Cp adds to the 528 Cu and shrinks one step to
+       Vref/(528 + Cp/Cu). At Cp = 5 % the codes span about ±1.294 V and a ±1.358 V sine clips
+       to about 5.5 bit. A bench that scaled its sine to the loop's own range would pass every
+       row.
+     - high
+     - Not built, listed
+     - During tracking, array units whose sum equals Cp follow the input on their bottom
+       plates, so that the input is sampled on 528 Cu in all. The ENOB sine of the linearity
+       bench is fixed at ±1.358 V and is not scaled to the loop's range.
+     - Steps 6 and 12
+   * - S2
+     - Cancellation paths 11 % too strong read 9.7 at all ones and pass. A normal input of
+       +480.5 LSB adds R to the excess and gives 7.0. Errors of opposite sign in different
+       cells cancel in all ones and all zeros but add at midscale.
+     - high
+     - Not built, listed
+     - The rc-high figure combines each cell's residue, taken from the replays, with the worst
+       reachable decision signs of R to B0. Replays at +480.5 LSB and at midscale are kept as
+       checks.
+     - Step 14
+   * - S3
+     - The conversion bench converts code centres, where no decision sees less than 0.5 LSB. An
+       input 1 uV from the edge between codes 511 and 512 leaves decisions 1 and 7 near
+       balance, a conversion that read 69 ns can then overrun 70 ns, and the plan did not say
+       what the logic does when clks rises first.
+     - high
+     - Partly built, listed
+     - The logic must force any missing decisions and stop switching before clks rises, and
+       decide_ns is also measured 1 uV from a major carry.
+     - The comparator bench measures the delay at ±1 uV besides ±1 LSB. On the schematic at
+       ss_cold it was 1.00 ns against 0.45 ns, about 0.55 ns more for each near-balanced
+       decision. Step 13
+
+Case S3 was simulated on the comparator alone, since the logic is not built. Its hand estimate of
+nearly 3 ns for two near-balanced decisions assumed a regeneration time constant of 0.2 ns. The
+schematic's time constant at ss_cold is nearer 0.07 ns (0.55 ns over ln(2652) = 7.9), so the
+extra time in this comparator is about 1.1 ns for the two decisions. That is the schematic's
+figure, and the extracted comparator and the logic's delays will add to it.
+
+6. Comparator repair
+====================
+
+The first extracted sar10_comp failed its decision bench. The cause and the repair are entered
+below as finding C1.
+
+.. list-table:: Comparator repair
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - C1
+     - The first extracted comparator tripped at about −6.75 mV at tt (−6.585 mV in a 0.01 mV
+       scan), without hysteresis. Its drain nodes dp and dn coupled unequally to dacp and dacn
+       (4.36 and 4.58 fF), to sp and sn (0.91 and 1.09 fF), to clkc (0.16 and 0.63 fF) and to
+       the ready chain, and can_p0 coupled 0.25 fF to dp against 0.09 fF to dn. The bench
+       judged ±1 LSB around zero, where ripple pair 0 moves the trip point by only about
+       0.08 mV, and all six pairs decided wrongly.
+     - high
+     - Built
+     - The layout is drawn as two mirror images about the axis between the P and N halves. The
+       input array halves, drain wiring, latch, reset devices and output latch are mirrored,
+       and the tail, clkc and the ready logic lie on the axis. The cross-coupled nets (lp and
+       ln, sp and sn, q and qb) cross the axis in a channel that maps onto itself under a half
+       turn with the two nets swapped. The decision bench (benches/decision.sp) finds the trip
+       point by bisection to 2 uV and refers every decision to it.
+     - The own row comparator_offset (at most 1.0 mV in magnitude at each CI corner), the row
+       comparator_sense with the fault ripple_pair_sense, the mirror symmetry test in
+       tests/test_layout.py and the tests of the decision bench.
+
+The decision bench measured the trip point of the mirrored layout on its extracted netlist at
+tt, ss_cold and ff_hot.
+
+7. Review of the comparator repair
+==================================
+
+The repair was read once more for wrong measurements, untestable limits and budget faults. The
+findings were worked by hand from the kit's mismatch coefficient and the measured cost of the
+extracted comparator, and R1 was then probed on the first extracted comparator at tt. Each
+finding is listed below with the step that builds its fix.
+
+.. list-table:: Review of the comparator repair
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - R1
+     - In the core, can_p[i] and can_n[i] float through the LSB decisions on about 10.5 fF a
+       unit. The channel charge drawn when the tail turns on lowers the ripple pairs' gain by 7
+       to 14 %, against about 1 % for the signal pair on its 5 pF. The core then has a gain error
+       of 6 to 12 % where a bench with ideal gate sources reads near zero. In the probe, pair 4's
+       gain fell by 9.5 %, 3.6 % and about 0.5 % with its gates floating on 72, 144 and 288 fF.
+     - high
+     - Not built
+     - The comparator bench drives each gate through the core's capacitances from far-plate
+       sources, with a switch that sets the common mode and opens before the measured cycles.
+       Gi is the path gain gi·Ti.
+     - Step 9 (comparator gain bench)
+   * - R2
+     - The run budget left out the fault re-runs and the long benches. At the measured 0.046 s
+       per simulated ns, the noise, sampler, ripple and conversion benches with four fault
+       re-runs come to about 134 CPU minutes, or 67 minutes on two cores before DRC, LVS and
+       extraction.
+     - medium
+     - Partly built
+     - The run budget counts the CPU seconds of each run, fault re-runs included, and each
+       issue measures them on two cores. The noise bench clocks at the shortest period whose
+       decisions are independent, and each bench's time step is shown once to change no
+       figure.
+     - Run budget (tallysar architecture, section 5.7), kept in each issue report. Step 10
+       (noise bench clocking)
+   * - R3
+     - Pair 4 carries 0.44 of the row's weight, and an error that passes a 5 % check spends
+       2.2 % of the 2.5 % row. A trip-point shift of pair 0 resolved to 0.02 mV carries 25 %
+       error. A drain response read after regeneration starts is compressed towards the
+       stimulus ratio, and a doubled pair then reads about 1.
+     - high
+     - Not built
+     - The one-time check holds pair 4 within 0.5 % (at least 4 mV, bisection to 2 uV) and
+       pair 0 within 2 % (at least 33 mV). Every run repeats the signal step at twice its size
+       and requires a ratio of 2.00 ± 0.5 %, and the read time is set per corner from the
+       drains' common-mode fall.
+     - Step 9 (comparator gain bench)
+   * - R4
+     - The gain row moves by about 0.85 % for each 1 % of error in (1 + Cp/Ctot)·Ti. A first Cp
+       of 10 % against an extracted 15 % moves it by about 3.7 %.
+     - high
+     - Not built
+     - Cp and Ti are held in one design file that the bench reads and fails without, and the
+       report states that they are first values. The pair sizes are derived again when sar10_dac
+       and sar10_rdac are extracted, and the row keeps gating through that step.
+     - Step 9 (comparator gain bench), steps 6 and 7 (Cp and Ti derived again from extraction)
+   * - R5
+     - A trip point bisected to 0.02 mV is known only to ±10 uV, so an input 1 uV from it lies
+       anywhere from −9 to +11 uV and is on the wrong side in nearly half the cases. The
+       delays at 1 and 11 uV differ by 2.4 regeneration time constants.
+     - medium
+     - Built
+     - The delay is measured at 10 uV, 100 uV, 1 mV and 1 LSB on both sides of the trip point,
+       τ is fitted to t = t0 + τ·ln(1/Δv), and the delay at 1 uV is extrapolated.
+     - Decision bench (benches/decision.sp), built in the comparator repair (C1)

@@ -49,4 +49,4 @@ The project is laid out as listed below.
 | signoff/ | Locked specification, project configuration and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults), own inputs (tests/cases) and outside files (tests/fixtures) |
 | reports/ | Short design reports |
-| docs/ | Review table |
+| doc/ | Review table |
