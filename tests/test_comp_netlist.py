@@ -47,15 +47,30 @@ def test_ripple_pairs_have_inverted_sense(comp_params):
 
 
 def test_halves_are_mirror_images(comp_params):
-    swap = {"dp": "dn", "dn": "dp", "lp": "ln", "ln": "lp", "dacp": "dacn", "dacn": "dacp"}
-    for i in range(5):
-        swap[f"can_p{i}"], swap[f"can_n{i}"] = f"can_n{i}", f"can_p{i}"
     devs = sar10_comp.devices(comp_params)
-    core = [d for d in devs if d.group in ("sig", "latch", "reset") or d.group.startswith("rip")]
-    key = Counter((d.kind, d.w, d.l, d.drain, d.gate, d.source) for d in core)
-    mirrored = Counter((k, w, l, swap.get(dr, dr), swap.get(g, g), swap.get(s, s))
+    key = Counter((d.kind, d.w, d.l, d.drain, d.gate, d.source) for d in devs)
+    mirror = sar10_comp.mirror
+    mirrored = Counter((k, w, l, mirror(dr), mirror(g), mirror(s))
                        for (k, w, l, dr, g, s), n in key.items() for _ in range(n))
     assert key == mirrored
+
+
+def test_every_net_has_a_mirror_image(comp_params):
+    nets = {net for d in sar10_comp.devices(comp_params) for net in (d.drain, d.gate, d.source)}
+    for net in nets:
+        assert sar10_comp.mirror(sar10_comp.mirror(net)) == net
+
+
+def test_unknown_net_has_no_mirror_image():
+    with pytest.raises(KeyError, match="nonet"):
+        sar10_comp.mirror("nonet")
+
+
+def test_ready_nor_stacks_take_the_inputs_in_both_orders(comp_params):
+    devs = {d.name: d for d in sar10_comp.devices(comp_params)}
+    assert (devs["norr_pa0"].gate, devs["norr_pb0"].gate) == ("sp", "sn")
+    assert (devs["norr_pa1"].gate, devs["norr_pb1"].gate) == ("sn", "sp")
+    assert devs["norr_pb0"].drain == devs["norr_pb1"].drain == "rb"
 
 
 def test_names_are_unique(comp_params):

@@ -4,6 +4,7 @@
 import klayout.db as db
 import pytest
 
+from tallysar.cells import sar10_comp as cell
 from tallysar.errors import KitError, ParameterError
 from tallysar.layout import primitives as pr
 from tallysar.layout import sar10_comp as comp_layout
@@ -73,10 +74,75 @@ def test_identical_parameters_give_identical_polygons(comp_params):
     assert first == second and len(first) > 1000
 
 
-def test_centroids_lie_at_the_centre(comp_params):
-    pitch = pr.mos_size(1000, 300, 2)[1] * tech.DBU
+def test_each_side_is_common_centroid_about_its_half(comp_params):
+    half_centre = comp_layout.SLOTS / 2
     for net, (x, y) in comp_layout.centroids(comp_params).items():
-        assert abs(x) <= pitch and abs(y) <= 1, net
+        side = -1 if net in cell.P_HALF else 1
+        assert abs(x - side * half_centre) <= 1 and abs(y) <= 1, net
+
+
+def test_both_sides_of_every_pair_centre_on_the_array(comp_params):
+    found = comp_layout.centroids(comp_params)
+    for p_net in ["dacp"] + [f"can_n{i}" for i in range(5)]:
+        (xp, yp), (xn, yn) = found[p_net], found[cell.mirror(p_net)]
+        assert abs(xp + xn) / 2 <= 1 and abs(yp + yn) / 2 <= 1, p_net
+
+
+def test_ripple_units_sit_between_signal_units():
+    for row in comp_layout.half_map():
+        for s, group in enumerate(row):
+            if group != "sig":
+                neighbours = [row[k] for k in (s - 1, s + 1) if 0 <= k < len(row)]
+                assert all(n == "sig" for n in neighbours), row
+
+
+# ------------------------------------------------------------------
+# Mirror symmetry
+# ------------------------------------------------------------------
+def test_layout_is_symmetric(comp_params):
+    drawn = comp_layout.draw(comp_params)
+    assert comp_layout.asymmetry(drawn) == []
+    assert [name for name, *_ in drawn.links] == ["lp", "ln", "qb", "q", "sp", "sn"]
+
+
+def _plus_box(drawn, layer, box):
+    drawn.layout.top_cell().shapes(drawn.layout.layer(*tech.layer(layer))).insert(box)
+    return drawn
+
+
+def test_a_box_without_its_mirror_image_is_found(comp_params):
+    drawn = comp_layout.draw(comp_params)
+    _plus_box(drawn, "met1", db.Box(-3000, 1000, -2995, 1005))
+    assert comp_layout.asymmetry(drawn) == [("68/20", "mirror", 50)]
+
+
+def test_a_mirrored_pair_inside_the_window_is_not_a_half_turn(comp_params):
+    drawn = comp_layout.draw(comp_params)
+    low, high = drawn.window
+    for x in (-3000, 2995):
+        _plus_box(drawn, "met2", db.Box(x, low + 10, x + 5, low + 15))
+    assert comp_layout.asymmetry(drawn) == [("69/20", "half turn", 100)]
+
+
+def test_a_half_turn_pair_outside_the_window_is_not_a_mirror(comp_params):
+    drawn = comp_layout.draw(comp_params)
+    low, high = drawn.window
+    _plus_box(drawn, "met2", db.Box(-3000, low - 100, -2995, low - 95))
+    _plus_box(drawn, "met2", db.Box(2995, high + 95, 3000, high + 100))
+    assert comp_layout.asymmetry(drawn) == [("69/20", "mirror", 100)]
+
+
+def test_an_empty_window_is_refused(comp_params):
+    drawn = comp_layout.draw(comp_params)
+    drawn.window = (drawn.window[1], drawn.window[0])
+    with pytest.raises(ParameterError, match="window"):
+        comp_layout.asymmetry(drawn)
+
+
+def test_drawn_devices_follow_the_schematic(comp_params):
+    nmos, pmos = comp_layout.floor_plan(comp_params)
+    drawn = sum(len(island.gates) for row in nmos + pmos for island in row.islands)
+    assert drawn == len(cell.devices(comp_params))
 
 
 def test_ports_and_probed_nets_are_labelled(comp_params):
@@ -87,8 +153,7 @@ def test_ports_and_probed_nets_are_labelled(comp_params):
             for shape in layout.top_cell().shapes(index).each():
                 if shape.is_text():
                     texts.add(shape.text_string)
-    from tallysar.cells.sar10_comp import PORTS, PROBED
-    assert set(PORTS) | set(PROBED) <= texts
+    assert set(cell.PORTS) | set(cell.PROBED) <= texts
 
 
 def test_layout_refuses_a_wrong_kit(comp_params):

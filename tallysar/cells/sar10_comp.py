@@ -21,6 +21,25 @@ PORTS = (["dacp", "dacn"]
 # Nets that benches probe, labelled in the layout's top cell
 PROBED = ["tail", "dp", "dn", "lp", "ln"]
 
+# Nets of the P half and their mirror images in the N half; the nets
+# on the axis are their own images.
+P_HALF = {"dacp": "dacn", "dp": "dn", "lp": "ln", "sp": "sn", "qb": "q", "outp": "outn",
+          "norqb_m": "norq_m", "norr_ma": "norr_mb",
+          **{f"can_n{i}": f"can_p{i}" for i in range(PAIRS)}}
+AXIS = ("tail", "clkc", "vdd", "vss", "rb", "r1", "r2", "ready")
+
+
+def mirror(net: str) -> str:
+    """The net's image in the other half."""
+    if net in AXIS:
+        return net
+    for p_net, n_net in P_HALF.items():
+        if net == p_net:
+            return n_net
+        if net == n_net:
+            return p_net
+    raise KeyError(f"net {net} has no mirror image")
+
 
 @dataclass(frozen=True)
 class Device:
@@ -46,6 +65,7 @@ SECTIONS = {
     "reset":   {"w": float, "l": float, "fingers": int},
     "logic":   {"l": float, "wn": float, "wp": float},
     "buffer":  {"l": float, "wn": float, "wp": float},
+    "ready":   {"l": float, "wn": float, "wp": float},
 }
 
 MIN_W = 0.42
@@ -157,7 +177,7 @@ def devices(params: dict) -> list[Device]:
         add(f"inv{node}_n", "nfet", g["wn"], g["l"], out_net, node, "vss", "logic")
         add(f"inv{node}_p", "pfet", g["wp"], g["l"], out_net, node, "vdd", "logic")
 
-    # NOR output latch and ready NOR
+    # NOR output latch
     def nor(name, a, b, y, group):
         mid = f"{name}_m"
         add(f"{name}_na", "nfet", g["wn"], g["l"], y, a, "vss", group)
@@ -167,7 +187,16 @@ def devices(params: dict) -> list[Device]:
 
     nor("norq", "sn", "qb", "q", "logic")
     nor("norqb", "sp", "q", "qb", "logic")
-    nor("norr", "sp", "sn", "rb", "logic")
+
+    # Ready NOR on the axis: its pfet series stack is split into two
+    # stacks with the inputs in opposite order, one on each side, so
+    # that sp and sn see equal loads.
+    add("norr_na", "nfet", g["wn"], g["l"], "rb", "sp", "vss", "ready")
+    add("norr_nb", "nfet", g["wn"], g["l"], "rb", "sn", "vss", "ready")
+    add("norr_pa0", "pfet", g["wp"], g["l"], "norr_ma", "sp", "vdd", "ready")
+    add("norr_pb0", "pfet", g["wp"], g["l"], "rb", "sn", "norr_ma", "ready")
+    add("norr_pa1", "pfet", g["wp"], g["l"], "norr_mb", "sn", "vdd", "ready")
+    add("norr_pb1", "pfet", g["wp"], g["l"], "rb", "sp", "norr_mb", "ready")
 
     # output buffers
     b = p["buffer"]
@@ -178,9 +207,13 @@ def devices(params: dict) -> list[Device]:
 
     inverter("bufp", "qb", "outp")
     inverter("bufn", "q", "outn")
-    inverter("bufr1", "rb", "r1")
-    inverter("bufr2", "r1", "r2")
-    inverter("bufr3", "r2", "ready")
+
+    # ready buffers, each as two half-width inverters, one a side
+    r = p["ready"]
+    for name, a, y in (("bufr1", "rb", "r1"), ("bufr2", "r1", "r2"), ("bufr3", "r2", "ready")):
+        for side in range(2):
+            add(f"{name}_n{side}", "nfet", r["wn"], r["l"], y, a, "vss", "ready")
+            add(f"{name}_p{side}", "pfet", r["wp"], r["l"], y, a, "vdd", "ready")
     return out
 
 
