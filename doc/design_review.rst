@@ -6,7 +6,8 @@ The SAR10 core is a 10-bit, 10 MS/s differential SAR ADC core on the sky130A kit
 redundant decision and reference ripple cancellation. Its plan was read in a design review of
 three parts (ordinary operation, limits and mode changes, budgets), in a second review of three
 cases and in a review of the comparator repair. The repair that the first extracted comparator
-needed is entered here as a separate finding.
+needed is entered here as a separate finding, and the mirrored comparator that it drew was read
+once more for the failures that the change could bring.
 
 Every finding is listed with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Where the part is not built yet, the last column names the step
@@ -277,15 +278,16 @@ not built yet carries the rule in its description, and its case is listed.
      - Partly built, listed
      - The logic must force any missing decisions and stop switching before clks rises, and
        decide_ns is also measured 1 uV from a major carry.
-     - The comparator bench measures the delay at ±1 uV besides ±1 LSB. On the schematic at
-       ss_cold it was 1.00 ns against 0.45 ns, about 0.55 ns more for each near-balanced
-       decision. Step 13
+     - The decision bench measures the delay from 10 uV to 1 LSB on both sides of the trip
+       point and extrapolates it to 1 uV. On the extracted comparator at ss_cold it was 1.40 ns
+       at 1 LSB and 2.67 ns at 1 uV (reports/comparator-repair.md). Step 13
 
 Case S3 was simulated on the comparator alone, since the logic is not built. Its hand estimate of
 nearly 3 ns for two near-balanced decisions assumed a regeneration time constant of 0.2 ns. The
-schematic's time constant at ss_cold is nearer 0.07 ns (0.55 ns over ln(2652) = 7.9), so the
-extra time in this comparator is about 1.1 ns for the two decisions. That is the schematic's
-figure, and the extracted comparator and the logic's delays will add to it.
+decision bench on the extracted mirrored comparator at ss_cold fitted 0.17 ns, and a decision at
+1 uV took about 1.3 ns longer than one at 1 LSB, so two such decisions add about 2.5 ns. The
+local slope below 100 uV is steeper than the fit, which would make it about 2.7 ns. The case
+stands, and the logic's own delays will add to it.
 
 6. Comparator repair
 ====================
@@ -323,7 +325,12 @@ below as finding C1.
        tests/test_layout.py and the tests of the decision bench.
 
 The decision bench measured the trip point of the mirrored layout on its extracted netlist at
-tt, ss_cold and ff_hot.
+tt, ss_cold and ff_hot as +0.004 mV, −0.006 mV and +0.004 mV, against −6.807 mV, −4.887 mV and
+−8.643 mV for the first layout, with all six pairs deciding in their own sense at every corner
+(sign-off run of make check). The "rc" netlist at tt, run once outside CI, gave +0.211 mV. The
+mirrored layout regenerates more slowly (τ 44.5 ps at tt against 35.8 ps), because each
+cross-coupled net runs twice over the height between the latch rows. Both are entered in
+reports/comparator-repair.md.
 
 7. Review of the comparator repair
 ==================================
@@ -398,3 +405,70 @@ finding is listed below with the step that builds its fix.
      - The delay is measured at 10 uV, 100 uV, 1 mV and 1 LSB on both sides of the trip point,
        τ is fitted to t = t0 + τ·ln(1/Δv), and the delay at 1 uV is extrapolated.
      - Decision bench (benches/decision.sp), built in the comparator repair (C1)
+
+8. Review of the mirrored comparator
+====================================
+
+The mirrored layout changed the comparator's ready NOR, ready buffers and routing, so it was read
+for the failures that the change could bring, and each case was checked against the decision
+bench's figures and the extracted netlists of reports/comparator-repair.md. The findings are
+listed below.
+
+.. list-table:: Review of the mirrored comparator
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - M1
+     - Each cross-coupled net runs twice over the height between the latch rows, once in its
+       own half and once as its image's foreign piece, so lp and ln carry 14.1 fF of wiring
+       against 8.8 fF. τ rose from 35.8 to 44.5 ps at tt and from 123.7 to 165.8 ps at
+       ss_cold, and the delay at 1 LSB from 0.70 to 1.01 ns at tt, of which the ready path
+       from sp takes 0.56 ns.
+     - medium
+     - Not built
+     - None in the repair. Crossing bands next to each latch row were tried. They brought lp
+       to 12.5 fF but left τ at 45.5 ps and moved the trip point to −0.19 mV, so they were
+       dropped. The latch and ready path are sized again when the sizer regenerates the
+       comparator.
+     - The decision bench prints τ and the delays at every CI corner. Step 4 (comparator
+       sizing), step 13 (decision_time)
+   * - M2
+     - The sides of a pair no longer interleave across the axis, so a process gradient across
+       the axis becomes an offset of the comparator. The ratios of the pair gains are not
+       moved, because each side is common-centroid within its half.
+     - low
+     - Built
+     - None needed for the SAR, whose linearity does not depend on a common offset. The pair
+       centroids are held at the array's centre.
+     - Centroid tests of tests/test_layout.py (each side within one pitch of its half's centre,
+       both sides of every pair within one pitch of the array's centre)
+   * - M3
+     - The resistance network of the "rc" extraction is not an exact mirror image, and the
+       "rc" netlist trips at +0.211 mV at tt against +0.004 mV for "c".
+     - low
+     - Built
+     - None. The figure lies inside the 1.0 mV row, and the comparator is signed off with "c".
+     - One-time "rc" run at tt outside CI, in reports/comparator-repair.md
+   * - M4
+     - Every measured cycle of the decision bench starts from the reset operating point, so a
+       memory of the previous decision (a slow reset of dp, dn, lp or ln) is not seen.
+     - medium
+     - Not built
+     - Consecutive decisions are run by the noise bench (1,000 decisions) and by the
+       transistor-level conversions.
+     - Step 10 (noise bench), step 13 (conversion bench)
+   * - M5
+     - At ss_cold the delay is not straight in ln(1/Δv). Its slope grows from 103 ps near 1 LSB
+       to 193 ps between 100 uV and 10 uV, so the fitted delay at 1 uV (2.67 ns) is about
+       0.1 ns low.
+     - low
+     - Built
+     - The report gives the local slopes beside the fit, and decide_ns is measured with the
+       input 1 uV from a major carry.
+     - Decision bench fit residual (39 ps at ss_cold), step 13 (decision_time)

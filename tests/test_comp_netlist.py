@@ -105,6 +105,7 @@ def test_missing_table_is_named(comp_params):
     ("tail", "fingers", 0),
     ("input", "ripple", [1, 2, 4, 8]),
     ("logic", "wn", True),
+    ("ready", "wp", "wide"),
 ])
 def test_garbled_parameter_is_named(comp_params, section, key, value):
     comp_params[section][key] = value

@@ -2,7 +2,7 @@
 
 tallysar is a Python tool that sizes, draws and verifies SAR ADCs on the SKY130 process. It is proved on the SAR10 core, a 10-bit 10 MS/s differential SAR ADC core with one redundant decision and reference ripple cancellation. The core is built from four cells (sar10_comp, sar10_dac, sar10_rdac and sar10_core). Each cell has a generated schematic, a layout drawn by the tool's own klayout.db primitives, and benches that run on its extracted netlist at every corner of the specification.
 
-The first cell built is sar10_comp, the six-pair StrongARM comparator. Its sizes are a first pass by hand (reports/comparator-first-sizing.md) until the sizer exists. The other cells, the sizer and most benches are not built yet, and signoff/pending lists each of them.
+The first cell built is sar10_comp, the six-pair StrongARM comparator. Its sizes are a first pass by hand (reports/comparator-first-sizing.md) until the sizer exists. Its layout is drawn as two mirror images about the axis between its P and N halves, and its decision bench (benches/decision.sp) finds the trip point by bisection and refers every decision to it (reports/comparator-repair.md). The other cells, the sizer and most benches are not built yet, and signoff/pending lists each of them.
 
 ## 1. Requirements
 

@@ -51,7 +51,7 @@ The other devices are sized as listed below.
 
 ## 5. First simulation
 
-The decision bench (benches/comparator.sp) was run once on the schematic, before the layout existed, with `signoff sim signoff/sar10.toml comparator --schematic --samples 0` at each CI corner. All six pairs decided ±1 LSB in the right sense at every corner. The delays from the clkc edge to ready are listed below. The figures on the extracted netlist come from the sign-off run.
+The decision bench (benches/comparator.sp) was run once on the schematic, before the layout existed, with `signoff sim signoff/sar10.toml comparator --schematic --samples 0` at each CI corner. All six pairs decided ±1 LSB in the right sense at every corner. The delays from the clkc edge to ready are listed below. The figures on the extracted netlist come from the sign-off run. That bench was later replaced by benches/decision.sp (reports/comparator-repair.md).
 
 | Corner | Delay at 1 LSB | Delay at 1 uV |
 |---|---|---|
