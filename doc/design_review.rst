@@ -234,8 +234,8 @@ The findings of the design review on budgets are listed below.
 5. Second review
 ================
 
-A second review of the plan, made by reading alone, raised the three cases below, numbered S1 to
-S3 here. Each was checked with the shortest simulation that the built parts allow. A part that is
+A second review of the tallysar architecture, made by reading alone, raised the three cases
+below, numbered S1 to S3 here. Each was checked with the shortest simulation that the built parts allow. A part that is
 not built yet carries the rule in its description, and its case is listed.
 
 .. list-table:: Second review
@@ -272,8 +272,8 @@ not built yet carries the rule in its description, and its case is listed.
    * - S3
      - The conversion bench converts code centres, where no decision sees less than 0.5 LSB. An
        input 1 uV from the edge between codes 511 and 512 leaves decisions 1 and 7 near
-       balance, a conversion that read 69 ns can then overrun 70 ns, and the plan did not say
-       what the logic does when clks rises first.
+       balance, a conversion that read 69 ns can then overrun 70 ns, and the architecture did not
+       say what the logic does when clks rises first.
      - high
      - Partly built, listed
      - The logic must force any missing decisions and stop switching before clks rises, and
