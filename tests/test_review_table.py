@@ -192,24 +192,15 @@ def test_good_case_is_read_cell_by_cell():
     assert sorted(check_review(case("good"), GOOD)) == GOOD
 
 
-def test_missing_finding_fails():
-    with pytest.raises(ReviewError, match="O2: no row"):
-        check_review(case("missing_finding"), GOOD)
-
-
-def test_empty_cell_fails():
-    with pytest.raises(ReviewError, match="O2: empty Fix cell"):
-        check_review(case("empty_cell"), GOOD)
-
-
-def test_unknown_severity_fails():
-    with pytest.raises(ReviewError, match="O2: unknown severity 'severe'"):
-        check_review(case("unknown_severity"), GOOD)
-
-
-def test_row_short_of_a_cell_fails():
-    with pytest.raises(ReviewError, match="a row of 5 cells under a header of 6"):
-        check_review(case("garbled"), GOOD)
+@pytest.mark.parametrize("name,message", [
+    ("missing_finding",  "O2: no row"),
+    ("empty_cell",       "O2: empty Fix cell"),
+    ("unknown_severity", "O2: unknown severity 'severe'"),
+    ("garbled",          "a row of 5 cells under a header of 6"),
+])
+def test_broken_case_fails(name, message):
+    with pytest.raises(ReviewError, match=message):
+        check_review(case(name), GOOD)
 
 
 def test_missing_file_fails():
