@@ -91,7 +91,7 @@ The CI runs of this repair are listed below. CPU seconds were measured by runnin
 
 Each decision run holds 35 transients of 5 ns (2 range ends, 15 bisection steps and 18 measured cycles). The comparator bench of the first cell also ran in 40 mismatch samples at tt, because the locked row ripple_gain_error names it. No bench is named comparator now, so no mismatch sample runs until the gain bench is built.
 
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone took 61.6 s (`make check` 56 s), with 198 tests passing and signoff ending in SIGNOFF OPEN. The lock check was not applicable there, because the clone had no shared folder beside it, and it passed in the working tree.
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone took 61.6 s (`make check` 56 s), and 52.2 s (`make check` 47 s) on the last commit, with 198 tests passing and signoff ending in SIGNOFF OPEN. The lock check was not applicable there, because the clone had no shared folder beside it, and it passed in the working tree.
 
 ## 6. Open points
 
