@@ -4,13 +4,22 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
+SPEC           = specs/sar10.toml
+SIZING         = build/sizing/sar10.json
 COMP_PARAMS    = design/sar10/sar10_comp.toml
 COMP_SCHEMATIC = design/sar10/sar10_comp.spice
 COMP_GDS       = build/gds/sar10_comp.gds
 
-.PHONY: all schematics layouts test check release-check clean
+.PHONY: all sizing schematics layouts test check release-check clean
 
-all: schematics layouts
+all: sizing schematics layouts
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
+# The sizing record is generated and rebuilt on every run.
+sizing:
+	$(PYTHON) -m tallysar size $(SPEC) --out $(SIZING)
 
 # ------------------------------------------------------------------
 # Cells
@@ -29,10 +38,10 @@ layouts:
 test:
 	$(PYTHON) -m pytest -q
 
-check: layouts test
+check: sizing layouts test
 	$(SIGNOFF) run signoff/sar10.toml
 
-release-check: layouts test
+release-check: sizing layouts test
 	$(SIGNOFF) run signoff/sar10_release.toml --release
 
 clean:

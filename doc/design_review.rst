@@ -56,11 +56,13 @@ The findings of the design review on ordinary operation are listed below.
      - With d5r weighted 16 in the code sum, inputs of +0.25 LSB and +16.25 LSB both give code
        528, a step of 16 codes.
      - high
-     - Not built
+     - Built
      - The code is the sum of the code weights of the decisions that are 1 (d5r weighs 32, as
-       d5 does), less 16, clipped to 0 to 1023.
-     - Step 2 (code function and its tests, with 512 and 528 at the two inputs and an ideal
-       ramp without missing codes)
+       d5 does), less 16, clipped to 0 to 1023, in the one function
+       tallysar.conversion.output_code.
+     - tests/test_output_code.py: 512 and 528 at the two inputs, the Cu-weight sum repeating
+       528, every code once at the code centres, a 1/8 LSB ramp without missing codes and
+       with DNL 0, both ends clipped, and the redundancy covering ±16 LSB but not ±16.5 LSB
    * - O2
      - Sized for settling alone, the cancellation switches come out at minimum width. Their
        time constant then differs from that of the main switches, and at a reference ring near

@@ -28,6 +28,17 @@ def _comp(args) -> None:
         comp_layout.write_gds(params, path)
 
 
+def _size(args) -> None:
+    from tallysar.sizing.record import size, write_record
+
+    record = size(args.spec)
+    out = args.out or f"build/sizing/{record['name']}.json"
+    write_record(record, out)
+    residue = record["residue"]
+    print(f"tallysar size: {out}: N = {residue['N']}, M = {residue['M']}, "
+          f"bound {residue['bound']}, brute force {residue['brute_force']}")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tallysar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,6 +48,11 @@ def main(argv: list[str] | None = None) -> int:
     comp.add_argument("--schematic", help="path of the SPICE schematic to write")
     comp.add_argument("--gds", help="path of the GDS layout to write")
     comp.set_defaults(run=_comp)
+
+    sizer = commands.add_parser("size", help="size a SAR from its specification")
+    sizer.add_argument("spec", help="specification, for example specs/sar10.toml")
+    sizer.add_argument("--out", help="sizing record to write (default build/sizing/NAME.json)")
+    sizer.set_defaults(run=_size)
 
     args = parser.parse_args(argv)
     try:

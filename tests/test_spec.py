@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------
+# test_spec.py    specification reader and the size command
+# ------------------------------------------------------------------
+import json
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+from tallysar.__main__ import main
+from tallysar.errors import KitError, ParameterError
+from tallysar.spec import load_spec, main_bits
+
+SPEC   = ROOT / "specs" / "sar10.toml"
+LIMITS = ROOT / "signoff" / "sar10.limits.toml"
+RELEASE_LIMITS = ROOT / "signoff" / "sar10_release.limits.toml"
+DESIGN = ROOT / "signoff" / "sar10.design.toml"
+
+
+def edited(tmp_path, old, new):
+    """A copy of the committed specification with one line changed."""
+    text = SPEC.read_text()
+    assert text.count(old) == 1, f"{old!r} is not one line of the specification"
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ------------------------------------------------------------------
+# Committed specification
+# ------------------------------------------------------------------
+def test_committed_specification_reads():
+    spec = load_spec(SPEC)
+    assert spec["name"] == "sar10" and spec["kit"] == "sky130"
+    assert main_bits(spec) == 9
+    assert spec["ripple"]["attenuation"] == 8
+
+
+def rows(path):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return table, {row["name"]: row for row in table.get("spec", [])}
+
+
+def test_specification_agrees_with_the_locked_rows():
+    spec = load_spec(SPEC)
+    limits, locked = rows(LIMITS)
+    _, own = rows(DESIGN)
+    assert spec["kit"] == limits["kit"]
+    assert locked["enob"]["min"] == spec["linearity"]["enob_bits"]
+    assert locked["dnl"]["max"] == spec["linearity"]["dnl_lsb"]
+    assert locked["inl"]["max"] == spec["linearity"]["inl_lsb"]
+    assert locked["decision_time"]["max"] == spec["converter"]["conversion_ns"]
+    assert locked["comparator_noise"]["max"] == spec["comparator"]["noise_lsb"]
+    assert locked["power"]["max"] == spec["power"]["max_mw"]
+    assert locked["ripple_attenuation"]["min"] == spec["ripple"]["attenuation"]
+    assert locked["ripple_gain_error"]["max"] == spec["ripple"]["gain_error_pct"]
+    assert locked["area"]["max"] == spec["area"]["max_um2"]
+    assert own["comparator_offset"]["max"] == spec["comparator"]["offset_mv"]
+
+
+def test_specification_agrees_with_the_corners():
+    spec = load_spec(SPEC)
+    corners = rows(LIMITS)[0]["corner"] + rows(RELEASE_LIMITS)[0]["corner"]
+    vdd = spec["supply"]["vdd_v"]
+    tolerance = spec["supply"]["tolerance"]
+    assert {round(c["vdd"], 4) for c in corners} == \
+        {round(vdd * (1 - tolerance), 4), vdd, round(vdd * (1 + tolerance), 4)}
+    temperatures = [c["temp"] for c in corners]
+    assert min(temperatures) == spec["temperature"]["min_c"]
+    assert max(temperatures) == spec["temperature"]["max_c"]
+    refs = spec["references"]
+    for corner in corners:
+        assert corner["params"] == {"vrefp": refs["vrefp_v"], "vrefn": refs["vrefn_v"],
+                                    "vcm": refs["vcm_v"]}
+
+
+# ------------------------------------------------------------------
+# Refused specifications
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("old, new, error, message", [
+    ("vrefp_v = 1.6",        "",                        ParameterError, "references.vrefp_v: missing"),
+    ("vrefp_v = 1.6",        'vrefp_v = "1.6 V"',       ParameterError, "references.vrefp_v: expected a number in V"),
+    ("vrefp_v = 1.6",        "vrefp_v = 1.6.0",         ParameterError, r"not valid TOML \(.*line \d+"),
+    ("resolution_bits     = 10", "resolution_bits = 10.0", ParameterError, "converter.resolution_bits: expected a whole number"),
+    ("resolution_bits     = 10", "resolution_bits = true", ParameterError, "converter.resolution_bits: expected a whole number"),
+    ('kit  = "sky130"',      'kit  = "nokit"',          KitError,       "nokit"),
+    ('kit  = "sky130"',      "",                        ParameterError, "kit: missing"),
+    ("[area]",               "[areas]",                 ParameterError, "areas: unknown key"),
+    ("max_um2 = 100000.0",   "max_um2 = 100000.0\nmin_um2 = 1.0", ParameterError, "area.min_um2: unknown key"),
+    ("attenuation    = 8.0", "attenuation    = nan",    ParameterError, "ripple.attenuation: expected a finite number"),
+])
+def test_refused_specification(tmp_path, old, new, error, message):
+    with pytest.raises(error, match=message):
+        load_spec(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tolerance = 0.05",            "tolerance = 0.2",            None),
+    ("tolerance = 0.05",            "tolerance = 0.2000001",      "supply.tolerance: 0.2000001 is outside 0.0 to 0.2"),
+    ("redundant_decisions = 1",     "redundant_decisions = 2",    "converter.redundant_decisions: 2 is outside 1 to 1"),
+    ("tracking_ns         = 30.0",  "tracking_ns         = 30.01", "add to 100.01 ns, over the 100 ns period"),
+    ("dnl_random_lsb     = 0.5",    "dnl_random_lsb     = 0.51",  "add to more than dnl_lsb"),
+    ("vcm_v   = 0.9",               "vcm_v   = 1.6",              "vcm_v must lie between"),
+    ("noise_target_lsb = 0.20",     "noise_target_lsb = 0.26",    "noise_target_lsb is above noise_lsb"),
+    ("max_c = 125.0",               "max_c = -40.0",              "min_c must be below max_c"),
+])
+def test_limits_of_the_reader(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    if message is None:
+        load_spec(path)
+    else:
+        with pytest.raises(ParameterError, match=message):
+            load_spec(path)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(ParameterError, match="cannot read"):
+        load_spec(tmp_path / "none.toml")
+
+
+# ------------------------------------------------------------------
+# tallysar size
+# ------------------------------------------------------------------
+def test_size_writes_the_residue_record(tmp_path, capsys):
+    out = tmp_path / "sizing" / "sar10.json"
+    assert main(["size", str(SPEC), "--out", str(out)]) == 0
+    record = json.loads(out.read_text())
+    residue = record["residue"]
+    assert {k: residue[k] for k in ("N", "M", "bound", "brute_force")} == \
+        {"N": 9, "M": 5, "bound": "2/33", "brute_force": "2/33"}
+    assert residue["weights_cu"] == [256, 128, 64, 32, 16, 16, 8, 4, 2, 1, 1]
+    assert residue["code_weights"] == [512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1]
+    assert "M = 5" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vrefp_v = 1.6", ""),
+    ('kit  = "sky130"', 'kit  = "nokit"'),
+    ("vrefp_v = 1.6", "vrefp_v = 1.6.0"),
+    ("attenuation    = 8.0", "attenuation    = 1000000.0"),
+])
+def test_size_refuses_and_writes_nothing(tmp_path, capsys, old, new):
+    out = tmp_path / "sizing" / "sar10.json"
+    assert main(["size", str(edited(tmp_path, old, new)), "--out", str(out)]) == 2
+    assert not out.parent.exists()
+    assert capsys.readouterr().err.startswith("tallysar: ")
+
+
+def test_size_keeps_an_old_record_whole_on_failure(tmp_path):
+    out = tmp_path / "sar10.json"
+    out.write_text("{}\n")
+    assert main(["size", str(edited(tmp_path, "vrefp_v = 1.6", "")), "--out", str(out)]) == 2
+    assert out.read_text() == "{}\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["sar10.json", "spec.toml"]
