@@ -4,11 +4,11 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from pathlib import Path
 
 from tallysar.errors import ParameterError
 from tallysar.kit import require_kit
+from tallysar.tomlfile import read_toml
 
 # ------------------------------------------------------------------
 # Keys: kind, least, greatest, unit
@@ -148,16 +148,7 @@ def check_spec(raw) -> dict:
 
 
 def load_spec(path: str | Path) -> dict:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        raw = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ParameterError(f"{path}: not valid TOML ({error})") from None
-    return check_spec(raw)
+    return check_spec(read_toml(path))
 
 
 # ------------------------------------------------------------------

@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from tallysar.errors import ParameterError
 from tallysar.kit import model_name, require_kit
+from tallysar.tomlfile import read_toml
 
 CELL = "sar10_comp"
 PAIRS = 5
@@ -118,16 +118,7 @@ def check_params(params: dict) -> dict:
 
 
 def load_params(path: str | Path) -> dict:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        params = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ParameterError(f"{path}: not valid TOML ({error})") from None
-    return check_params(params)
+    return check_params(read_toml(path))
 
 
 # ------------------------------------------------------------------

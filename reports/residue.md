@@ -77,4 +77,12 @@ The fault swapped_minmax (tests/faults/swapped_minmax.patch) swaps the least and
 
 ## 7. Runs and CI time
 
-This step runs no ngspice. `tallysar size specs/sar10.toml` took 0.6 s of CPU here. The new tests (tests/test_residue.py, tests/test_output_code.py, tests/test_spec.py) take about 5 s, and the fault's re-run about 2 s. The CI time on two cores is given in section 8.
+This step adds no ngspice run, so its counted runs are zero. The CPU times of what it adds, measured here, are listed below.
+
+| Item | CPU time |
+|---|---|
+| `tallysar size specs/sar10.toml` | 0.6 s |
+| New tests (tests/test_residue.py, tests/test_output_code.py, tests/test_spec.py, 93 cases) | 4.3 s |
+| Re-run of the fault swapped_minmax (its command on the patched copy) | 1.3 s |
+
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main took 70.5 s on two cores (make check 65 s, 291 tests), green and ending in SIGNOFF OPEN. The comparator repair's last clean-clone run took 52.2 s. In this run the faults check, which now holds two faults, took 33 s of the 65 s.
