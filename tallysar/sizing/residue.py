@@ -100,12 +100,17 @@ def brute_force(n: int, m: int, termination_switched: bool = True) -> Fraction:
 # ------------------------------------------------------------------
 # Cancelled bits
 # ------------------------------------------------------------------
+def residue_target(attenuation) -> Fraction:
+    """Half of 1/attenuation, with a float read as the decimal it prints."""
+    exact = Fraction(str(attenuation)) if isinstance(attenuation, float) else Fraction(attenuation)
+    if exact <= 1:
+        raise SizingError(f"attenuation: {exact} is not above 1")
+    return 1 / (2 * exact)
+
+
 def choose_cancelled_bits(n: int, attenuation) -> int:
     """Smallest M whose bound is at most half of 1/attenuation."""
-    attenuation = Fraction(str(attenuation)) if isinstance(attenuation, float) else Fraction(attenuation)
-    if attenuation <= 1:
-        raise SizingError(f"attenuation: {attenuation} is not above 1")
-    target = 1 / (2 * attenuation)
+    target = residue_target(attenuation)
     fits = [m for m in range(1, n + 1) if bound(n, m) <= target]
     if not fits:
         raise SizingError(
@@ -127,8 +132,8 @@ def residue_record(n: int, attenuation) -> dict:
     return {
         "N":                 n,
         "M":                 m,
-        "attenuation":       str(Fraction(str(attenuation))),
-        "target":            str(1 / (2 * Fraction(str(attenuation)))),
+        "attenuation":       attenuation,
+        "target":            str(residue_target(attenuation)),
         "bound":             str(closed),
         "brute_force":       str(brute),
         "bound_formula":     str(bound_expression()),
