@@ -85,4 +85,4 @@ This step adds no ngspice run, so its counted runs are zero. The CPU times of wh
 | New tests (tests/test_residue.py, tests/test_output_code.py, tests/test_spec.py, 93 cases) | 4.3 s |
 | Re-run of the fault swapped_minmax (its command on the patched copy) | 1.3 s |
 
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main was run twice, on the first commit of this step and on the commit that joined the TOML readers. It took 70.5 s and 66.0 s on two cores (make check 65 s and 61 s, 291 tests), green and ending in SIGNOFF OPEN both times. The comparator repair's last clean-clone run took 52.2 s. The faults check, which now holds two faults, took 33 s and 30 s of make check.
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of main was run three times: on the first commit of this step, on the commit that joined the TOML readers, and on the final code commit, which reads the attenuation once. It took 70.5 s, 66.0 s and 70.4 s on two cores (make check 65 s, 61 s and 65 s, 291 tests). All three runs were green and ended in SIGNOFF OPEN. The first two runs also set CI=true. The comparator repair's last clean-clone run took 52.2 s. The faults check, which now holds two faults, took 33 s, 30 s and 32 s of make check.
