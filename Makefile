@@ -36,7 +36,7 @@ layouts:
 # Tests and sign-off
 # ------------------------------------------------------------------
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 check: sizing layouts test
 	$(SIGNOFF) run signoff/sar10.toml

@@ -31,12 +31,16 @@ def _comp(args) -> None:
 def _size(args) -> None:
     from tallysar.sizing.record import size, write_record
 
-    record = size(args.spec)
-    out = args.out or f"build/sizing/{record['name']}.json"
+    from tallysar.spec import load_spec
+
+    out = Path(args.out or f"build/sizing/{load_spec(args.spec)['name']}.json")
+    record = size(args.spec, runs=out.parent / "runs", parasitics=args.parasitics)
     write_record(record, out)
-    residue = record["residue"]
+    residue, caps = record["residue"], record["capacitors"]
     print(f"tallysar size: {out}: N = {residue['N']}, M = {residue['M']}, "
           f"bound {residue['bound']}, brute force {residue['brute_force']}")
+    print(f"tallysar size: mismatch {caps['mismatch_pct_sqrt_ff']:.3f} %·sqrt(fF), "
+          f"Cu = {caps['cu_ff']:.2f} fF ({caps['cu_set_by']}), Cdec = {caps['cdec_pf']:.1f} pF")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -52,6 +56,7 @@ def main(argv: list[str] | None = None) -> int:
     sizer = commands.add_parser("size", help="size a SAR from its specification")
     sizer.add_argument("spec", help="specification, for example specs/sar10.toml")
     sizer.add_argument("--out", help="sizing record to write (default build/sizing/NAME.json)")
+    sizer.add_argument("--parasitics", help="first parasitic values (default design/NAME/parasitics.toml)")
     sizer.set_defaults(run=_size)
 
     args = parser.parse_args(argv)

@@ -10,9 +10,17 @@ from tallysar.errors import KitError
 
 KITS = {
     "sky130": {
-        "variant": "sky130A",
-        "nfet":    "sky130_fd_pr__nfet_01v8",
-        "pfet":    "sky130_fd_pr__pfet_01v8",
+        "variant":       "sky130A",
+        "nfet":          "sky130_fd_pr__nfet_01v8",
+        "pfet":          "sky130_fd_pr__pfet_01v8",
+        "finger_cap":    "sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1",
+        "mim_cap":       "sky130_fd_pr__cap_mim_m3_1",
+        "library":       "libs.tech/ngspice/sky130.lib.spice",
+        "mismatch_lib":  "tt_mm",
+        "model_folder":  "libs.ref/sky130_fd_pr/spice",
+        "typical_files": ("libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice",
+                          "libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
+                          "libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"),
     },
 }
 

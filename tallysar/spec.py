@@ -43,6 +43,9 @@ SECTIONS = {
         "dnl_sigmas":          (float, 1.0,    7.0,    "sigma"),
         "dnl_systematic_lsb":  (float, 0.0,    1.0,    "LSB"),
     },
+    "sampling": {
+        "ktc_noise_lsb":       (float, 0.01,   2.0,    "LSB"),
+    },
     "comparator": {
         "noise_lsb":           (float, 0.01,   2.0,    "LSB"),
         "noise_target_lsb":    (float, 0.01,   2.0,    "LSB"),
@@ -107,6 +110,14 @@ def _relations(spec):
         raise ParameterError("linearity: dnl_random_lsb and dnl_systematic_lsb add to more than dnl_lsb")
     if comp["noise_target_lsb"] > comp["noise_lsb"]:
         raise ParameterError("comparator: noise_target_lsb is above noise_lsb")
+
+    # quantization, comparator and kT/C noise against the ENOB row
+    noise = math.sqrt(1 / 12 + comp["noise_lsb"] ** 2 + spec["sampling"]["ktc_noise_lsb"] ** 2)
+    enob = conv["resolution_bits"] - math.log2(noise * math.sqrt(12))
+    if enob < lin["enob_bits"]:
+        raise ParameterError(
+            f"sampling: ktc_noise_lsb with comparator.noise_lsb leaves {enob:.2f} bit, "
+            f"below linearity.enob_bits")
 
 
 def check_spec(raw) -> dict:

@@ -104,6 +104,9 @@ def test_refused_specification(tmp_path, old, new, error, message):
     ("vcm_v   = 0.9",               "vcm_v   = 1.6",              "vcm_v must lie between"),
     ("noise_target_lsb = 0.20",     "noise_target_lsb = 0.26",    "noise_target_lsb is above noise_lsb"),
     ("max_c = 125.0",               "max_c = -40.0",              "min_c must be below max_c"),
+    ("ktc_noise_lsb = 0.20",        "ktc_noise_lsb = 0.72",       None),
+    ("ktc_noise_lsb = 0.20",        "ktc_noise_lsb = 0.73",       "leaves 8.49 bit, below linearity.enob_bits"),
+    ("ktc_noise_lsb = 0.20",        "ktc_noise_lsb = 0.0",        "sampling.ktc_noise_lsb: 0.0 LSB is outside"),
 ])
 def test_limits_of_the_reader(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)
@@ -122,16 +125,14 @@ def test_missing_file_is_refused(tmp_path):
 # ------------------------------------------------------------------
 # tallysar size
 # ------------------------------------------------------------------
-def test_size_writes_the_residue_record(tmp_path, capsys):
-    out = tmp_path / "sizing" / "sar10.json"
-    assert main(["size", str(SPEC), "--out", str(out)]) == 0
-    record = json.loads(out.read_text())
+def test_size_writes_the_residue_record(sized):
+    record, printed = sized
     residue = record["residue"]
     assert {k: residue[k] for k in ("N", "M", "bound", "brute_force")} == \
         {"N": 9, "M": 5, "bound": "2/33", "brute_force": "2/33"}
     assert residue["weights_cu"] == [256, 128, 64, 32, 16, 16, 8, 4, 2, 1, 1]
     assert residue["code_weights"] == [512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1]
-    assert "M = 5" in capsys.readouterr().out
+    assert "M = 5" in printed
 
 
 @pytest.mark.parametrize("old, new", [
