@@ -198,21 +198,28 @@ The findings of the design review on budgets are listed below.
        carry about 1.2 to 1.5 %·sqrt(fF) of mismatch, roughly twice as much. A 3 sigma target
        on the midscale DNL also left nothing for systematic error.
      - high
-     - Not built
-     - The coefficient comes from the vpp model nearest the drawn unit, with MIM as the
-       cross-check. The DNL budget is 0.5 LSB random at 3.5 sigma and 0.1 LSB systematic, and
-       DNL comes from bisected transition levels without noise.
-     - Step 3 (vpp Monte Carlo with MIM cross-check), step 12 (40 samples, hand-built weight
-       set)
+     - Partly built
+     - The coefficient comes from a fixed-seed ngspice Monte Carlo of the vpp model nearest the
+       drawn unit (sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1, 1.44 %·sqrt(fF)), with
+       the MIM model as the cross-check. The DNL budget is 0.5 LSB random at the tail
+       probability of 3.5 sigma plus 0.1 LSB systematic, which gives Cu = 9.42 fF (K1 and K2
+       below). DNL from bisected transition levels without noise is built with the
+       linearity bench.
+     - tests/test_capacitors.py and tests/test_spicemodel.py (fit, hand readings, Cu choice,
+       failed run), tests/test_dnl.py (midscale DNL against drawn DACs). Step 12 (40 samples,
+       hand-built weight set)
    * - B3
      - With units of 10 fF or more, the B8 step through 3 pF leaves the reference tens of LSB
        short during the MSB decisions. That is beyond the 16 LSB redundancy, and decisions then
        differ between runs.
      - high
-     - Not built
-     - The sizer sizes the decoupling capacitor from the B8 charge at the stated R and L, so
-       that the error stays inside 8 LSB, and its area counts.
-     - Step 3 (sizing), step 14 (MSB-phase error printed and decisions compared)
+     - Partly built
+     - The sizer sizes the decoupling capacitor from the charge of the B8 step by charge
+       sharing alone, so that the droop stays inside 8 LSB (44.5 pF at Cu = 9.42 fF, 55 MIM
+       units of 20 um, 22,000 um² of plate). The check with the stated R and L of the bond
+       wire comes with the ripple bench (K4 below).
+     - tests/test_capacitors.py (B8 charge by hand, Cdec against its limit). Step 8 (Cdec drawn,
+       its area counted), step 14 (MSB-phase error printed and decisions compared)
    * - B4
      - Because all six pairs share the drain nodes, a noise sizing on the signal pair alone
        lands near twice the limit. TRNOISE does not repeat under signoff, which makes a figure near
@@ -474,3 +481,88 @@ listed below.
      - The report gives the local slopes beside the fit, and decide_ns is measured with the
        input 1 uV from a major carry.
      - Decision bench fit residual (39 ps at ss_cold), step 13 (decision_time)
+
+9. Review of the capacitor sizing
+=================================
+
+The capacitor sizing of step 3 was read for wrong statistics, wrong premises and budgets that
+the later steps would find broken. Each finding was checked with the runs of
+reports/capacitors.md. The findings are listed below.
+
+.. list-table:: Review of the capacitor sizing
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - K1
+     - ngspice-45 draws a parameter that holds a random function anew at each use. The vpp
+       model spreads its one mismatch draw (ctot_a) over four capacitors, so its Monte Carlo
+       gives 0.85 %·sqrt(fF) against the 1.42 %·sqrt(fF) of the model's own expression. A
+       unit sized on the raw figure would have 0.35 times the area it needs.
+     - high
+     - Built
+     - The fit is compared with the hand reading of the same model under per-use draws, which
+       must lie inside its 95 % interval, and is then referred to one draw a device by the
+       model's own ratio (1.688). Cu takes the greater of that figure and the hand value. The
+       MIM model uses its draw once and needs no ratio.
+     - tests/test_capacitors.py (twin capacitor run in ngspice, compare just inside and just
+       outside the interval, record), tests/test_spicemodel.py (two uses)
+   * - K2
+     - The decision after R has its ideal threshold at 0 LSB, as the first decision has,
+       because B8 equals the weights of B7 to R. With mismatch the transition into code 512
+       moves and folds, and the midscale DNL is not a normal of sigma sqrt(527)·sigma_u. At the
+       Cu of that relation (5.34 fF) its |DNL| passes 0.5 LSB in 0.64 % of drawn DACs, against
+       0.047 % for 3.5 sigma, and in about a quarter of them the transfer is not monotonic
+       across midscale.
+     - high
+     - Built
+     - Cu is sized on the closed-form tail of the folded midscale DNL, 106.7·sigma_u at the
+       probability of 3.5 sigma, checked against 100,000 drawn DACs. Cu rose to 9.42 fF. A DAC
+       whose two thresholds do not coincide would avoid the fold, but it changes the weights of
+       the architecture and was not taken.
+     - tests/test_dnl.py (fold cases, closed form against drawn DACs, two listed misses that
+       hold the normal premise), sizing gate of the record. Step 12 (the linearity bench must
+       read a transfer that is not monotonic at midscale)
+   * - K3
+     - The review read the MIM model at about 0.67 %·sqrt(fF). Its expression gives
+       2.8 %/sqrt(area in um²), which is 4.3 %·sqrt(fF) at 2 fF/um², and the Monte Carlo agrees
+       (4.28 %·sqrt(fF)). The MIM device is therefore the worse choice for matching, not the
+       better one.
+     - low
+     - Built
+     - None needed. The unit is a metal-finger capacitor, and the MIM figure is kept in the
+       record as the cross-check.
+     - MIM Monte Carlo in the record, tests/test_spicemodel.py (MIM hand reading)
+   * - K4
+     - Cdec is sized on the first MSB step. Four MSB steps without any recharge draw 2.8 times
+       its charge (pattern 0, 1, 1, 1), a droop of 22.6 LSB, which is beyond the 16 LSB
+       redundancy.
+     - medium
+     - Not built
+     - The bond wire and the off-chip reference recharge Cdec between the decisions. The ripple
+       bench with the stated R and L prints the largest MSB-phase error, which must stay inside
+       8 LSB, and Cdec is raised if it does not.
+     - Step 14 (ripple bench), the unrecharged droop in the record
+   * - K5
+     - The kit has no vpp model of the drawn unit's size. The coefficient is taken from the
+       10.7 fF model and applied to a 4.71 fF half unit as constant in %·sqrt(fF). In the
+       m1m2m3_shieldl1 family it grows with size (1.42, 1.53 and 1.66 %·sqrt(fF) at 10.7,
+       42.8 and 97.0 fF), so the smaller unit is likely to match at least as well.
+     - low
+     - Built
+     - The smallest model of the family is used, which gives the lowest of the three figures
+       with the trend pointing to a smaller one below it. No kit data can check it.
+     - Hand readings of the three models in reports/capacitors.md
+   * - K6
+     - The charge of the B8 step grows with the top-plate parasitic, and Cdec rests on a first
+       value of 10 % of Ctot. At 0 % the charge is 8 % lower.
+     - low
+     - Not built
+     - The first value is held in design/sar10/parasitics.toml, and Cdec is derived again when
+       sar10_dac is extracted.
+     - tests/test_capacitors.py (charge grows with the parasitic). Step 6 (extracted Cp)
