@@ -106,8 +106,8 @@ The ngspice runs that this step adds are listed below, with their CPU time on on
 | Twin capacitor case (tests) | 1 | under 1 s |
 | Failed runs on an empty library (tests) | 3 | under 1 s each |
 
-`make check` runs the sizer twice, once in `make` and once in the tests. Each run takes 25 to 26 s of wall time, of which the 100,000 drawn DACs take 8 s and the two ngspice runs, side by side, about 16 s. CI time: see section 6.
+`make check` runs the sizer twice, once in `make` and once in the tests. Each run takes 25 to 26 s of wall time, of which the 100,000 drawn DACs take 8 s and the two ngspice runs, side by side, about 16 s.
 
 ## 6. CI time
 
-To be measured on the final commit of this step.
+.ci/run was run on a clean clone of commit ae650a5 with `taskset -c 0,1` (two cores) and an empty HOME. It was green in 118 s, of which `make check` took 113 s (389 tests passed and 4 listed misses in 33.5 s, faults check 34 s), and it ended in SIGNOFF OPEN. Before this step the same run took 70.4 s, so the step adds about 48 s, nearly all of it in the two runs of the sizer. The lock check is not applicable in the clone, because it has no locked copy beside it. It passed in the working tree.
