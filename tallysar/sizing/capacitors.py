@@ -246,9 +246,13 @@ def compare(label: str, fit: MismatchFit, hand: spicemodel.HandCapacitance) -> d
 # ------------------------------------------------------------------
 # Unit capacitor
 # ------------------------------------------------------------------
-def lsb_volts(spec: dict, model: SarModel) -> float:
+def reference_span(spec: dict) -> float:
     refs = spec["references"]
-    return (refs["vrefp_v"] - refs["vrefn_v"]) / model.total_cu
+    return refs["vrefp_v"] - refs["vrefn_v"]
+
+
+def lsb_volts(spec: dict, model: SarModel) -> float:
+    return reference_span(spec) / model.total_cu
 
 
 def ktc_minimum(spec: dict, model: SarModel) -> tuple[float, float]:
@@ -329,7 +333,7 @@ def reference_charges(bits, model: SarModel, cp_cu: float, vref: float) -> list[
 
 def decoupling(spec: dict, model: SarModel, cu_ff: float, cp_fraction: float) -> dict:
     """Cdec from the first MSB step's charge, by charge sharing alone."""
-    vref = spec["references"]["vrefp_v"] - spec["references"]["vrefn_v"]
+    vref = reference_span(spec)
     limit_v = spec["ripple"]["msb_error_lsb"] * lsb_volts(spec, model)
     cp_cu = cp_fraction * model.total_cu
     first = greatest([0, 1], key=lambda bit: reference_charges([bit], model, cp_cu, vref)[0],
