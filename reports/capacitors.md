@@ -110,4 +110,4 @@ The ngspice runs that this step adds are listed below, with their CPU time on on
 
 ## 6. CI time
 
-.ci/run was run on a clean clone of commit ae650a5 with `taskset -c 0,1` (two cores) and an empty HOME. It was green in 118 s, of which `make check` took 113 s (389 tests passed and 4 listed misses in 33.5 s, faults check 34 s), and it ended in SIGNOFF OPEN. Before this step the same run took 70.4 s, so the step adds about 48 s, nearly all of it in the two runs of the sizer. The lock check is not applicable in the clone, because it has no locked copy beside it. It passed in the working tree.
+.ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. On commit ae650a5 it was green in 118 s, of which `make check` took 113 s (389 tests passed and 4 listed misses in 33.5 s, faults check 34 s). On the final code commit adf15d4, which only reads the reference span in one place, it was green in 114 s, of which `make check` took 109 s (faults check 31 s). Both runs ended in SIGNOFF OPEN. Before this step the same run took 70.4 s, so the step adds about 45 s, nearly all of it in the two runs of the sizer. The lock check is not applicable in the clone, because it has no locked copy beside it. It passed in the working tree.
