@@ -9,10 +9,12 @@ SIZING         = build/sizing/sar10.json
 COMP_PARAMS    = design/sar10/sar10_comp.toml
 COMP_SCHEMATIC = design/sar10/sar10_comp.spice
 COMP_GDS       = build/gds/sar10_comp.gds
+GMID_PLAN      = design/sar10/gmid.toml
+GMID_TABLES    = build/gmid
 
-.PHONY: all sizing schematics layouts test check release-check clean
+.PHONY: all sizing gmid schematics layouts test check release-check clean
 
-all: sizing schematics layouts
+all: sizing gmid schematics layouts
 
 # ------------------------------------------------------------------
 # Sizing
@@ -20,6 +22,10 @@ all: sizing schematics layouts
 # The sizing record is generated and rebuilt on every run.
 sizing:
 	$(PYTHON) -m tallysar size $(SPEC) --out $(SIZING)
+
+# gm/ID tables of the 1.8 V devices at every corner, also generated
+gmid:
+	$(PYTHON) -m tallysar gmid --plan $(GMID_PLAN) --out $(GMID_TABLES)
 
 # ------------------------------------------------------------------
 # Cells
@@ -38,10 +44,10 @@ layouts:
 test:
 	$(PYTHON) -m pytest -q -rx
 
-check: sizing layouts test
+check: sizing gmid layouts test
 	$(SIGNOFF) run signoff/sar10.toml
 
-release-check: sizing layouts test
+release-check: sizing gmid layouts test
 	$(SIGNOFF) run signoff/sar10_release.toml --release
 
 clean:

@@ -10,6 +10,7 @@ from pathlib import Path
 from tallysar.errors import TallysarError
 
 COMP_PARAMS = "design/sar10/sar10_comp.toml"
+GMID_PLAN   = "design/sar10/gmid.toml"
 
 
 def _comp(args) -> None:
@@ -43,6 +44,36 @@ def _size(args) -> None:
           f"Cu = {caps['cu_ff']:.2f} fF ({caps['cu_set_by']}), Cdec = {caps['cdec_pf']:.1f} pF")
 
 
+def _gmid(args) -> None:
+    from tallysar.sizing import gmid
+
+    plan = gmid.read_plan(args.plan)
+    generator = f"tallysar gmid --plan {args.plan} --out {args.out}"
+    runs = args.runs or str(Path(args.out) / "runs")
+    index = gmid.write_tables(plan, args.out, runs=runs, jobs=args.jobs, generator=generator)
+    weak = index["weak_inversion"]
+    worst_check = max(abs(e) for c in index["check"] for e in c["error_pct"].values())
+    print(f"tallysar gmid: {args.out}: {len(index['tables'])} tables, {index['runs']} ngspice runs, "
+          f"{index['cpu_s']:.1f} CPU s on {index['jobs']} workers")
+    print(f"tallysar gmid: separate .op within {worst_check:.3f} %, weak inversion within "
+          f"{abs(weak['worst']['error_pct']):.2f} % on {weak['curves']} curves, "
+          f"n from {weak['n_range'][0]:.3f} to {weak['n_range'][1]:.3f}")
+
+
+def _gmid_plot(args) -> None:
+    from tallysar.plots import gmid_unit_plot
+    from tallysar.sizing.gmid import load_tables
+
+    tables = load_tables(args.tables)
+    generator = f"tallysar gmid-plot --tables {args.tables} --out {args.out}"
+    points = gmid_unit_plot(tables, args.out, generator, "nfet", args.l, args.vds, args.vsb,
+                            args.overdrive, args.assumed, args.corners)
+    for point in points:
+        print(f"tallysar gmid-plot: {point['corner']}: VGS {point['vgs']:.3f} V, Vth {point['vth']:.3f} V, "
+              f"gm/ID {point['gm_id']:.2f} /V, ID/W {point['id_w'] * 1e6:.3f} uA/um, "
+              f"fT {point['ft'] / 1e9:.2f} GHz")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tallysar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,6 +89,26 @@ def main(argv: list[str] | None = None) -> int:
     sizer.add_argument("--out", help="sizing record to write (default build/sizing/NAME.json)")
     sizer.add_argument("--parasitics", help="first parasitic values (default design/NAME/parasitics.toml)")
     sizer.set_defaults(run=_size)
+
+    tables = commands.add_parser("gmid", help="sweep the gm/ID tables in ngspice")
+    tables.add_argument("--plan", default=GMID_PLAN, help=f"sweep plan (default {GMID_PLAN})")
+    tables.add_argument("--out", default="build/gmid", help="folder of the tables (default build/gmid)")
+    tables.add_argument("--runs", help="folder of the ngspice runs (default OUT/runs)")
+    tables.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
+    tables.set_defaults(run=_gmid)
+
+    plot = commands.add_parser("gmid-plot", help="plot gm/ID against ID/W of the comparator input unit")
+    plot.add_argument("--tables", default="build/gmid")
+    plot.add_argument("--out", default="reports/gmid-unit.png")
+    plot.add_argument("--l", type=float, default=0.3, help="length in um (default the first-pass unit's)")
+    plot.add_argument("--vds", type=float, default=0.9)
+    plot.add_argument("--vsb", type=float, default=0.0)
+    plot.add_argument("--overdrive", type=float, default=0.2,
+                      help="VGS - Vth of the marked point (default the first-pass sizing's)")
+    plot.add_argument("--assumed", type=float, default=10.0,
+                      help="gm/ID that the first-pass sizing assumed (default 10 /V)")
+    plot.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
+    plot.set_defaults(run=_gmid_plot)
 
     args = parser.parse_args(argv)
     try:

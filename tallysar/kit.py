@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import os
+import re
 from pathlib import Path
 
 from tallysar.errors import KitError
@@ -18,6 +19,7 @@ KITS = {
         "library":       "libs.tech/ngspice/sky130.lib.spice",
         "mismatch_lib":  "tt_mm",
         "model_folder":  "libs.ref/sky130_fd_pr/spice",
+        "processes":     ("tt", "ss", "ff", "sf", "fs"),
         "typical_files": ("libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice",
                           "libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
                           "libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"),
@@ -47,3 +49,80 @@ def kit_root(kit: str) -> Path:
     if not path.is_dir():
         raise KitError(f"PDK_ROOT: no folder {path}")
     return path
+
+
+# ------------------------------------------------------------------
+# Device models of one process corner
+# ------------------------------------------------------------------
+STATEMENT = re.compile(r"^\s*\.(\w+)", re.I)
+INCLUDE   = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I)
+MODELS    = re.compile(r"^\s*\.(subckt|model|include)\b", re.I)
+
+
+def _statements(lines):
+    """(keyword, lines) of each statement, continuation lines joined."""
+    keyword, held = None, []
+    for line in lines:
+        if line.startswith("+") and keyword is not None:
+            held.append(line)
+            continue
+        if keyword is not None:
+            yield keyword, held
+        match = STATEMENT.match(line)
+        keyword, held = (match.group(1).lower(), [line]) if match else (None, [])
+    if keyword is not None:
+        yield keyword, held
+
+
+def _holds_parameters_only(path: Path) -> bool:
+    with open(path, errors="replace") as stream:
+        return not any(MODELS.match(line) for line in stream)
+
+
+def _walk(lines, folder: Path, models, found, out):
+    for keyword, held in _statements(lines):
+        if keyword in ("param", "option", "options"):
+            out.extend(held)
+            continue
+        if keyword != "include":
+            continue
+        target = (folder / INCLUDE.match(held[0]).group(1)).resolve()
+        if not target.is_file():
+            raise KitError(f"{target}: missing kit file")
+        owner = [model for model in models if target.name.startswith(model + "__")]
+        if owner:
+            found.update(owner)
+            out.append(f'.include "{target}"')
+        elif _holds_parameters_only(target):
+            out.append(f'.include "{target}"')
+        elif not target.name.startswith("sky130_fd_pr__"):
+            _walk(target.read_text(errors="replace").splitlines(), target.parent, models, found, out)
+
+
+def device_models(kit: str, process: str, models: list[str]) -> list[str]:
+    """Deck lines that load only MODELS of one process section of the library.
+
+    The whole library takes about 14 s to load, nearly all of it in models
+    that a device sweep never uses. The section is walked as ngspice would
+    read it, keeping its parameters, every file that holds only
+    parameters, and the named devices' own model files.
+    """
+    names = require_kit(kit)
+    if process not in names["processes"]:
+        raise KitError(f"process: '{process}' is not a corner of {kit} "
+                       f"({', '.join(names['processes'])})")
+    library = kit_root(kit) / names["library"]
+    if not library.is_file():
+        raise KitError(f"{library}: missing kit library")
+    text = library.read_text(errors="replace")
+    section = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\s+{re.escape(process)}\s*$",
+                        text, re.M | re.S | re.I)
+    if not section:
+        raise KitError(f"{library}: no section {process}")
+
+    found, out = set(), []
+    _walk(section.group(1).splitlines(), library.parent, list(models), found, out)
+    for model in models:
+        if model not in found:
+            raise KitError(f"{model}: no model file in section {process} of {library}")
+    return out

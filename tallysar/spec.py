@@ -172,3 +172,45 @@ def main_bits(spec: dict) -> int:
     converter of B bits has B - 1 binary capacitors.
     """
     return spec["converter"]["resolution_bits"] - 1
+
+
+# ------------------------------------------------------------------
+# Corners of the locked specification
+# ------------------------------------------------------------------
+CORNER_SETTINGS = ("low", "high")
+
+
+def load_corners(paths, kit: str) -> list[dict]:
+    """Name, process, vdd, temp, res and cap of every [[corner]] in PATHS."""
+    processes = require_kit(kit)["processes"]
+    corners = []
+    for path in paths:
+        table = read_toml(path)
+        listed = table.get("corner")
+        if not isinstance(listed, list) or not listed:
+            raise ParameterError(f"{path}: no [[corner]] tables")
+        for k, raw in enumerate(listed, 1):
+            where = f"{path}: corner {k}"
+            if not isinstance(raw, dict):
+                raise ParameterError(f"{where}: expected a table")
+            name = raw.get("name")
+            if not isinstance(name, str) or not name.isidentifier():
+                raise ParameterError(f"{where}: name: expected a plain word, got {name!r}")
+            where = f"{path}: corner {name}"
+            process = raw.get("process")
+            if process not in processes:
+                raise ParameterError(f"{where}: process: expected one of {', '.join(processes)}, got {process!r}")
+            corner = {"name": name, "process": process,
+                      "vdd": _value(f"{where}: vdd", raw.get("vdd"), float, 0.5, 3.3, "V"),
+                      "temp": _value(f"{where}: temp", raw.get("temp"), float, -55.0, 175.0, "C")}
+            for key in ("res", "cap"):
+                setting = raw.get(key, "nominal")
+                if setting not in CORNER_SETTINGS + ("nominal",):
+                    raise ParameterError(f"{where}: {key}: expected low or high, got {setting!r}")
+                corner[key] = setting
+            corners.append(corner)
+    names = [c["name"] for c in corners]
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise ParameterError(f"corner {repeated[0]}: given twice")
+    return corners

@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 from tallysar.__main__ import main
 from tallysar.errors import KitError, ParameterError
-from tallysar.spec import load_spec, main_bits
+from tallysar.spec import load_corners, load_spec, main_bits
 
 SPEC   = ROOT / "specs" / "sar10.toml"
 LIMITS = ROOT / "signoff" / "sar10.limits.toml"
@@ -154,3 +154,33 @@ def test_size_keeps_an_old_record_whole_on_failure(tmp_path):
     assert main(["size", str(edited(tmp_path, "vrefp_v = 1.6", "")), "--out", str(out)]) == 2
     assert out.read_text() == "{}\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["sar10.json", "spec.toml"]
+
+
+# ------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------
+def test_corners_of_the_locked_files():
+    corners = load_corners([LIMITS, RELEASE_LIMITS], "sky130")
+    assert [c["name"] for c in corners][:3] == ["tt", "ss_cold", "ff_hot"]
+    assert len(corners) == 9
+    ss = corners[1]
+    assert (ss["process"], ss["vdd"], ss["temp"], ss["res"], ss["cap"]) == ("ss", 1.71, -40.0, "high", "high")
+    assert corners[0]["cap"] == "nominal", "a corner without a cap setting is nominal"
+
+
+CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (CORNER.replace("vdd = 1.8\n", ""), r"corner tt: vdd: expected a number"),
+    (CORNER.replace('process = "tt"', 'process = "nokit"'), r"corner tt: process: expected one of"),
+    (CORNER.replace("temp = 27", "temp = 200"), r"corner tt: temp: 200.0 C is outside"),
+    (CORNER + 'cap = "huge"\n', r"corner tt: cap: expected low or high"),
+    (CORNER + CORNER, r"corner tt: given twice"),
+    ('kind = "analog"\n', r"no \[\[corner\]\] tables"),
+])
+def test_bad_corner_fails(tmp_path, text, message):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(ParameterError, match=message):
+        load_corners([path], "sky130")

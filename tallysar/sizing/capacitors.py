@@ -5,10 +5,7 @@ from __future__ import annotations
 
 import itertools
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +17,7 @@ from tallysar.conversion import SarModel
 from tallysar.kit import kit_root, require_kit
 from tallysar.sizing import dnl, spicemodel
 from tallysar.sizing.search import SizingError, greatest
+from tallysar.spicerun import SpiceError, run_ngspice
 from tallysar.tomlfile import read_toml
 
 BOLTZMANN = 1.380649e-23
@@ -136,23 +134,10 @@ def monte_carlo_deck(title: str, library: Path, section: str, instance: str,
 
 def run_deck(deck: str, folder: Path, name: str) -> Path:
     """Run one deck in its own folder and return its sample file."""
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice: not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    samples = folder / f"{name}.samples"
-    if samples.exists():
-        samples.unlink()
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors or not samples.exists():
-        first = errors[0] if errors else f"exit {result.returncode}, no sample file"
-        raise SizingError(f"ngspice {folder / (name + '.sp')}: {first}")
-    return samples
+    try:
+        return run_ngspice(deck, folder, name, [f"{name}.samples"]).outputs[0]
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 @dataclass(frozen=True)
