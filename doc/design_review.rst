@@ -566,3 +566,80 @@ reports/capacitors.md. The findings are listed below.
      - The first value is held in design/sar10/parasitics.toml, and Cdec is derived again when
        sar10_dac is extracted.
      - tests/test_capacitors.py (charge grows with the parasitic). Step 6 (extracted Cp)
+
+10. Review of the gm/ID tables
+==============================
+
+The gm/ID tables of step 4 were read for sweeps that do not measure what they name, lookups that
+interpolate past what the grid can carry, and device facts that the later sizing steps must
+meet. Each finding was checked with the runs of reports/gmid.md. The findings are listed below.
+
+.. list-table:: Review of the gm/ID tables
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - G1
+     - A minimum-length pfet (L = 0.15 um) has its threshold near 0 V at 125 °C in the ff and
+       fs corners. Held off with 1.4 V across it, it passes 0.11 uA/um at ff_hot and
+       0.26 uA/um at fs_hot, against 0.05 and 0.15 nA/um at L = 0.3 um. A cancellation cell's
+       lower plate floats at vrefn0 through the MSB decisions while its pfet to vrefp is off,
+       so a 0.42 um × 0.15 um switch moves a 9.42 fF plate by 0.14 V in 30 ns at ff_hot and by
+       0.35 V at fs_hot, far beyond the 28 mV of charge injection that X1 mends.
+     - high
+     - Not built
+     - Every switch that is off across a floating node is checked against its float time at
+       every corner with the off current of the tables, and takes a length of 0.3 um or more
+       where a minimum length fails. The main DAC's pfet switches that sit off across the
+       references draw static reference current by the same figure, which the power row
+       counts.
+     - Step 4 (switch sizing), step 7 (cancellation DAC), listed as plan:case:off_leakage
+   * - G2
+     - The lookup interpolates linearly between swept biases. On vds of 0.2, 0.9 and 1.8 V and
+       vsb of 0 and 0.2 V alone, gm/ID at a bias between them was up to 17 % off a direct
+       point, id up to 26 % and fT up to 41 %.
+     - medium
+     - Built
+     - vds is swept at nine values from 0.1 to 1.8 V and vsb at 0, 0.1, 0.2 and 0.4 V.
+       Against a dense sweep, gm/ID is then within 1.7 % above vds = 0.9 V, 3.9 % from 0.3 to
+       0.9 V and 4.1 % below 0.3 V. gds stays coarse (up to 42 %) and is read at a swept vds
+       where it matters.
+     - tests/test_gmid.py (direct points halfway in vgs, vds and vsb), the one-time dense
+       study of reports/gmid.md
+   * - G3
+     - A save line of some thousands of device vectors is dropped by ngspice without an error.
+       The dc sweep then still runs, and every vector holds the device's last operating point,
+       so a table of 756 curves read 2.8e-4 A at every vgs.
+     - medium
+     - Built
+     - One save line an instance. The sweep reader refuses a curve whose id does not change
+       along the sweep, and the separate .op of the check, which caught the case, compares
+       the table at two corners in every run.
+     - tests/test_gmid.py (sweep output holding one operating point), the check in every run
+       of tallysar gmid
+   * - G4
+     - The kit's whole library takes about 14 s to load in each ngspice run, nearly all of it
+       in models that a device sweep never uses. Eighteen sweeps would spend over 4 CPU
+       minutes on loading.
+     - low
+     - Built
+     - The sweeps load only the named devices' model files and the parameter files of their
+       process section, found by walking the library as ngspice reads it (1.2 s a run). The
+       separate .op loads the whole library at tt and ss_cold, and the tables agree with it
+       within 0.35 %.
+     - tests/test_kit.py (files of each process), the check in every run of tallysar gmid
+   * - G5
+     - The first-pass sizing took gm/ID = 10 /V at 0.2 V of overdrive for the 1.0 um × 0.3 um
+       input unit. The tables give 8.1 /V at tt, 8.4 /V at ss_cold and 8.6 /V at ff_hot at that
+       overdrive, and 10 /V at 0.15 to 0.16 V. The first-pass noise estimate, which scales with
+       1/sqrt(gm/ID), is therefore about 10 % low.
+     - low
+     - Not built
+     - The comparator sizing takes gm/ID from the tables at the integration bias read from an
+       .op of the schematic, and the noise bench measures the result.
+     - Step 4 (comparator sizing), step 10 (noise bench)

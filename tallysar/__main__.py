@@ -74,6 +74,19 @@ def _gmid_plot(args) -> None:
               f"fT {point['ft'] / 1e9:.2f} GHz")
 
 
+def _gmid_study(args) -> None:
+    from tallysar.sizing.gmid import load_tables
+    from tallysar.sizing.gmid_checks import interpolation_errors
+
+    dense = load_tables(args.dense)
+    for low, high in zip(args.bands[::2], args.bands[1::2]):
+        errors = interpolation_errors(dense, args.vds, args.vsb, (low, high))
+        figures = ", ".join(f"{q} {e['p95_pct']:.2f}/{e['max_pct']:.2f}" for q, e in errors.items())
+        points = next(iter(errors.values()))["points"]
+        print(f"tallysar gmid-study: vds {low:g} to {high:g} V, {points} points, "
+              f"95th percentile/largest error in %: {figures}")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tallysar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -109,6 +122,14 @@ def main(argv: list[str] | None = None) -> int:
                       help="gm/ID that the first-pass sizing assumed (default 10 /V)")
     plot.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
     plot.set_defaults(run=_gmid_plot)
+
+    study = commands.add_parser("gmid-study", help="error of the lookup on a sub-grid of a dense sweep")
+    study.add_argument("--dense", required=True, help="folder of the dense tables")
+    study.add_argument("--vds", type=float, nargs="+", required=True, help="vds values of the sub-grid")
+    study.add_argument("--vsb", type=float, nargs="+", required=True, help="vsb values of the sub-grid")
+    study.add_argument("--bands", type=float, nargs="+", default=[0.1, 0.3, 0.3, 0.9, 0.9, 1.8],
+                       help="vds bands, as pairs of low and high")
+    study.set_defaults(run=_gmid_study)
 
     args = parser.parse_args(argv)
     try:

@@ -353,8 +353,8 @@ def test_check_output_missing_a_vector_fails(at_root):
 
 @pytest.mark.parametrize("text, message", [
     (" v a b\n 0 1 2\n 1 2\n", r"w:3: 2 fields, expected 3"),
-    (" v a b\n 0 1 2\n 1 2 x\n", r"w:3: a field is not a number"),
-    (" v a b\n 0 1 inf\n", r"w:2: a field is not finite"),
+    (" v a b\n 0 1 2\n 1 2 x\n", r"w:3: b: 'x' is not a number"),
+    (" v a b\n 0 1 inf\n", r"w:2: b: 'inf' is not finite"),
     ("", r"w: empty output"),
 ])
 def test_garbled_ngspice_output_fails(text, message):
@@ -426,7 +426,7 @@ def test_pfet_deck_drives_magnitudes_with_their_signs(at_root):
 
 def test_unknown_model_fails_and_writes_no_table(tmp_path, at_root):
     plan = gmid.read_plan(CASES / "gmid_coarse.toml")
-    plan = dataclasses.replace(plan, devices=(gmid.Device("nfet", "nokit"),))
+    plan = dataclasses.replace(plan, devices=(gmid.Device("nfet", "nokit"),), check_corners=())
     with pytest.raises(KitError, match="nokit: no model file in section tt"):
         gmid.write_tables(plan, tmp_path / "out", jobs=1)
     assert not list((tmp_path / "out").glob("*.csv")) and not (tmp_path / "out" / gmid.INDEX).exists()
@@ -475,3 +475,43 @@ def test_plot_of_a_missing_curve_fails(tmp_path, capsys):
     assert main(["gmid-plot", "--tables", str(COARSE), "--out", str(tmp_path / "unit.png"),
                  "--vds", "0.5", "--corners", "tt"]) == 2
     assert "no curve at l=0.3 vds=0.5" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Interpolation study on a sub-grid
+# ------------------------------------------------------------------
+def test_study_leaves_out_a_curve_and_measures_it(coarse):
+    errors = gmid_checks.interpolation_errors(coarse, [0.45, 0.9], [0.0, 0.1], (0.5, 0.7), stride=1)
+    table = coarse.table("nfet", "tt")
+    small = gmid.Tables({("nfet", "tt"): gmid.Table(table.path, table.corner, table.device, table.width,
+                                                    {k: c for k, c in table.curves.items() if k[1] != 0.6})})
+    worst = 0.0
+    for vsb in (0.0, 0.1):
+        curve = table.curves[(0.3, 0.6, vsb)]
+        vth = float(numpy.median(curve.columns["vth"]))
+        for j, vgs in enumerate(curve.vgs):
+            if vth - 0.1 <= vgs <= 1.7:
+                row = small.lookup("nfet", "tt", 0.3, 0.6, vsb, vgs=float(vgs))
+                worst = max(worst, abs(row["gm_id"] / curve.columns["gm_id"][j] - 1))
+    assert errors["gm_id"]["max_pct"] == pytest.approx(100 * worst, rel=1e-9), "largest gm/ID error"
+    assert errors["gm_id"]["points"] > 100
+
+
+def test_study_refuses_a_grid_it_cannot_cut(coarse):
+    with pytest.raises(SizingError, match=r"vds 0.5 is not a curve of nfet tt"):
+        gmid_checks.interpolation_errors(coarse, [0.45, 0.5, 0.9], [0.0, 0.1], (0.5, 0.7))
+    with pytest.raises(SizingError, match=r"no left-out point with vds from 1 to 1.2 V"):
+        gmid_checks.interpolation_errors(coarse, [0.45, 0.9], [0.0, 0.1], (1.0, 1.2))
+
+
+def test_sweep_whose_vectors_were_not_saved_fails(at_root):
+    plan = gmid.read_plan(CASES / "gmid_coarse.toml")
+    plan = dataclasses.replace(plan, vds_v=(0.9,), vsb_v=(0.0,))
+    device, corner = plan.devices[0], plan.corners[0]
+    grid = plan.vgs_grid(corner)
+    names = [gmid.model_path(device, "x0", q) for q in gmid.MODEL_VALUES]
+    # every point holds the last operating point, as after a dropped save line
+    row = " ".join("1e-15" if q.startswith("c") else "1e-4" for q in gmid.MODEL_VALUES)
+    text = " v-sweep " + " ".join(names) + "\n" + "".join(f" {v:.6f} {row}\n" for v in grid)
+    with pytest.raises(SizingError, match=r"does not change along the sweep"):
+        gmid.sweep_frame(plan, device, corner, text, "case")

@@ -170,12 +170,12 @@ def read_plan(path: str | Path) -> SweepPlan:
     if not isinstance(to_supply, bool):
         raise SizingError(f"{path}: sweep.vgs_to_supply: expected true or false, got {to_supply!r}")
 
-    where = f"{path}: sweep"
-    vgs_min = _number(sweep, "vgs_min_v", where, -1.0, 3.3)
-    vgs_max = _number(sweep, "vgs_max_v", where, 0.0, 3.3)
-    step = _number(sweep, "vgs_step_v", where, 1e-4, 0.1)
+    swept = f"{path}: sweep"
+    vgs_min = _number(sweep, "vgs_min_v", swept, -1.0, 3.3)
+    vgs_max = _number(sweep, "vgs_max_v", swept, 0.0, 3.3)
+    step = _number(sweep, "vgs_step_v", swept, 1e-4, 0.1)
     if vgs_max - vgs_min < 4 * step:
-        raise SizingError(f"{where}.vgs_max_v: the sweep must hold at least five points")
+        raise SizingError(f"{swept}.vgs_max_v: the sweep must hold at least five points")
 
     check = raw.get("check")
     if not isinstance(check, dict):
@@ -196,10 +196,10 @@ def read_plan(path: str | Path) -> SweepPlan:
 
     plan = SweepPlan(
         kit=kit, devices=devices, corners=tuple(corners),
-        width_um=_number(sweep, "width_um", f"{path}: sweep", 0.42, 100.0),
-        lengths_um=_numbers(sweep, "lengths_um", f"{path}: sweep", 0.15, 100.0),
-        vds_v=_numbers(sweep, "vds_v", f"{path}: sweep", 0.0, 3.3),
-        vsb_v=_numbers(sweep, "vsb_v", f"{path}: sweep", 0.0, 3.3),
+        width_um=_number(sweep, "width_um", swept, 0.42, 100.0),
+        lengths_um=_numbers(sweep, "lengths_um", swept, 0.15, 100.0),
+        vds_v=_numbers(sweep, "vds_v", swept, 0.0, 3.3),
+        vsb_v=_numbers(sweep, "vsb_v", swept, 0.0, 3.3),
         vgs_min_v=vgs_min, vgs_max_v=vgs_max, vgs_step_v=step, vgs_to_supply=to_supply,
         check_corners=tuple(check_corners), check_bias=bias, source=str(path))
     for label, value, grid in (("l_um", bias.l_um, plan.lengths_um), ("vds_v", bias.vds_v, plan.vds_v),
@@ -264,6 +264,16 @@ def sweep_deck(plan: SweepPlan, device: Device, corner: dict, output: str) -> st
     return "\n".join(lines)
 
 
+def _finite(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: '{text}' is not finite")
+    return value
+
+
 def read_columns(text: str, source: str, names: list[str],
                  rows: int | None = None) -> tuple[numpy.ndarray, dict]:
     """Scale and named columns of a wrdata file with a header of vector names."""
@@ -283,12 +293,8 @@ def read_columns(text: str, source: str, names: list[str],
             fields = line.split()
             if len(fields) != len(header):
                 raise SizingError(f"{source}:{number}: {len(fields)} fields, expected {len(header)}")
-            try:
-                values = [float(f) for f in fields]
-            except ValueError:
-                raise SizingError(f"{source}:{number}: a field is not a number") from None
-            if not all(math.isfinite(v) for v in values):
-                raise SizingError(f"{source}:{number}: a field is not finite")
+            for name, text in zip(header, fields):
+                _finite(text, f"{source}:{number}: {name}")
         raise SizingError(f"{source}: unreadable output")
     array = array.reshape(len(lines) - 1, len(header))
     if rows is not None and len(array) != rows:
@@ -391,12 +397,7 @@ def _first_bad_line(path: Path, lines: list[str], first: int) -> None:
                 if not text.strip():
                     raise SizingError(f"{path}:{number}: column {name} is empty")
                 continue
-            try:
-                value = float(text)
-            except ValueError:
-                raise SizingError(f"{path}:{number}: column {name}: '{text}' is not a number") from None
-            if not math.isfinite(value):
-                raise SizingError(f"{path}:{number}: column {name}: '{text}' is not finite")
+            _finite(text, f"{path}:{number}: column {name}")
 
 
 def _frame(path: Path) -> tuple[pandas.DataFrame, int]:
@@ -503,17 +504,16 @@ def _blend(parts: list[tuple[dict, float]], name: str):
 def _on_curve(curve: Curve, vgs: float, where: str) -> dict:
     grid = curve.vgs
     pairs = _bracket(list(grid), vgs, "vgs", where)
-    index = {float(g): k for k, g in enumerate(grid)}
-    parts = [({m: float(curve.columns[m][index[float(g)]]) for m in MEASURED}, w) for g, w in pairs]
+    parts = [({m: float(curve.columns[m][int(numpy.searchsorted(grid, g))]) for m in MEASURED}, w)
+             for g, w in pairs]
     return {m: _blend(parts, m) for m in MEASURED}
 
 
 class Tables:
     """Tables of one sweep, keyed by device kind and corner."""
 
-    def __init__(self, tables: dict, index: dict | None = None):
+    def __init__(self, tables: dict):
         self.tables = dict(tables)
-        self.index = index or {}
 
     @property
     def corners(self) -> list[str]:
@@ -604,7 +604,7 @@ def load_tables(folder: str | Path) -> Tables:
         if table.corner != corner:
             raise SizingError(f"{folder / name}: holds corner {table.corner}, the index says {corner}")
         tables[(kind, corner)] = table
-    return Tables(tables, index)
+    return Tables(tables)
 
 
 # ------------------------------------------------------------------

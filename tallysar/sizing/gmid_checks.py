@@ -233,3 +233,44 @@ def curve_of(tables: Tables, kind: str, corner: str, l: float, vds: float, vsb: 
         if all(abs(a - b) <= 1e-9 for a, b in zip(key, (l, vds, vsb))):
             return curve
     raise SizingError(f"gm/ID {kind} {corner}: no curve at l={l:g} vds={vds:g} vsb={vsb:g}")
+
+
+# ------------------------------------------------------------------
+# Interpolation against the left-out curves of a dense sweep
+# ------------------------------------------------------------------
+STUDY_QUANTITIES = ("id", "gm", "gm_id", "ft", "cgg", "gds")
+
+
+def interpolation_errors(dense: Tables, vds_grid, vsb_grid, vds_band, stride: int = 5,
+                         quantities=STUDY_QUANTITIES) -> dict:
+    """95th percentile and largest relative error of the lookup on a sub-grid.
+
+    Each table of DENSE is cut down to VDS_GRID and VSB_GRID, and every
+    curve left out with its vds inside VDS_BAND is looked up at every
+    STRIDE-th vgs from 0.1 V below its threshold to 1.7 V.
+    """
+    errors = {q: [] for q in quantities}
+    for (kind, corner), table in dense.tables.items():
+        for grid, position, name in ((vds_grid, 1, "vds"), (vsb_grid, 2, "vsb")):
+            missing = [g for g in grid if not any(abs(g - a) <= 1e-9 for a in table.axis(position))]
+            if missing:
+                raise SizingError(f"gm/ID study: {name} {missing[0]:g} is not a curve of {kind} {corner}")
+        kept = {key: curve for key, curve in table.curves.items()
+                if any(abs(key[1] - g) <= 1e-9 for g in vds_grid) and any(abs(key[2] - g) <= 1e-9 for g in vsb_grid)}
+        small = Tables({(kind, corner): Table(table.path, table.corner, table.device, table.width, kept)})
+        for key, curve in table.curves.items():
+            if key in kept or not vds_band[0] <= key[1] <= vds_band[1]:
+                continue
+            if not (vds_grid[0] <= key[1] <= vds_grid[-1] and vsb_grid[0] <= key[2] <= vsb_grid[-1]):
+                continue
+            vth = float(numpy.median(curve.columns["vth"]))
+            for j in range(0, len(curve.vgs), stride):
+                vgs = float(curve.vgs[j])
+                if vth - 0.1 <= vgs <= 1.7:
+                    row = small.lookup(kind, corner, *key, vgs=vgs)
+                    for q in quantities:
+                        errors[q].append(abs(row[q] / curve.columns[q][j] - 1))
+    if not errors[quantities[0]]:
+        raise SizingError(f"gm/ID study: no left-out point with vds from {vds_band[0]:g} to {vds_band[1]:g} V")
+    return {q: {"points": len(e), "p95_pct": 100 * float(numpy.percentile(e, 95)),
+                "max_pct": 100 * float(greatest(e, what="interpolation error"))} for q, e in errors.items()}

@@ -2,7 +2,7 @@
 
 tallysar is a Python tool that sizes, draws and verifies SAR ADCs on the SKY130 process. It is proved on the SAR10 core, a 10-bit 10 MS/s differential SAR ADC core with one redundant decision and reference ripple cancellation. The core is built from four cells (sar10_comp, sar10_dac, sar10_rdac and sar10_core). Each cell has a generated schematic, a layout drawn by the tool's own klayout.db primitives, and benches that run on its extracted netlist at every corner of the specification.
 
-The first cell built is sar10_comp, the six-pair StrongARM comparator. Its sizes are a first pass by hand (reports/comparator-first-sizing.md) until the sizer sizes the comparator. Its layout is drawn as two mirror images about the axis between its P and N halves, and its decision bench (benches/decision.sp) finds the trip point by bisection and refers every decision to it (reports/comparator-repair.md). The sizer reads the specification specs/sar10.toml. Its first step derives the residue bound of the ripple cancellation, checks it against a brute force over every decision pattern and chooses the number of cancelled bits (reports/residue.md). The one output code function of the project is tallysar.conversion.output_code. The sizer's second step sizes the unit capacitor from the mismatch of the kit's metal-finger capacitor model, found by a fixed-seed ngspice Monte Carlo and checked against the model's own expression, and sizes the decoupling capacitor between the references (reports/capacitors.md). The other sizing steps, the other cells and most benches are not built yet, and signoff/pending lists each of them.
+The first cell built is sar10_comp, the six-pair StrongARM comparator. Its sizes are a first pass by hand (reports/comparator-first-sizing.md) until the sizer sizes the comparator. Its layout is drawn as two mirror images about the axis between its P and N halves, and its decision bench (benches/decision.sp) finds the trip point by bisection and refers every decision to it (reports/comparator-repair.md). The sizer reads the specification specs/sar10.toml. Its first step derives the residue bound of the ripple cancellation, checks it against a brute force over every decision pattern and chooses the number of cancelled bits (reports/residue.md). The one output code function of the project is tallysar.conversion.output_code. The sizer's second step sizes the unit capacitor from the mismatch of the kit's metal-finger capacitor model, found by a fixed-seed ngspice Monte Carlo and checked against the model's own expression, and sizes the decoupling capacitor between the references (reports/capacitors.md). `tallysar gmid` sweeps the gm/ID tables of the kit's 1.8 V nfet and pfet at every corner of the specification, which the comparator and switch sizing will read, and checks them against a separate operating point on the kit's whole library (reports/gmid.md). The other sizing steps, the other cells and most benches are not built yet, and signoff/pending lists each of them.
 
 ## 1. Requirements
 
@@ -18,7 +18,7 @@ The project needs the tools below on the machine. They are not installed by pip.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending, and is not a sign-off.
 
-The Python packages are numpy, scipy, sympy, pandas and klayout, with pytest for the tests. All of them are served by PyPI, so none is replaced.
+The Python packages are numpy, scipy, sympy, pandas and klayout, with pytest and matplotlib for the tests. matplotlib draws the plots of the reports (`pip install -e ".[plot]"`). All of them are served by PyPI, so none is replaced.
 
 ## 2. Install
 
@@ -32,10 +32,10 @@ The two commands below are the whole flow.
 
 | Command | Action |
 |---|---|
-| `make` | Sizes the core from specs/sar10.toml (build/sizing/sar10.json), writes the cell schematics (design/sar10/) and draws the layouts (build/gds/) |
-| `make check` | Sizes the core, draws the layouts, runs the tests and `signoff run signoff/sar10.toml` at the CI corners tt, ss_cold and ff_hot |
+| `make` | Sizes the core from specs/sar10.toml (build/sizing/sar10.json), sweeps the gm/ID tables (build/gmid/), writes the cell schematics (design/sar10/) and draws the layouts (build/gds/) |
+| `make check` | Sizes the core, sweeps the gm/ID tables, draws the layouts, runs the tests and `signoff run signoff/sar10.toml` at the CI corners tt, ss_cold and ff_hot |
 
-`make release-check` runs `signoff run signoff/sar10_release.toml --release` at all nine corners, outside CI. `.ci/run` installs what CI uses and runs `make check` with an empty HOME.
+`make release-check` runs `signoff run signoff/sar10_release.toml --release` at all nine corners, outside CI. `.ci/run` installs what CI uses and runs `make check` with an empty HOME. `tallysar gmid-plot` and `tallysar gmid-study` make the plot and the interpolation study of reports/gmid.md, outside CI.
 
 ## 4. Files
 
@@ -45,7 +45,7 @@ The project is laid out as listed below.
 |---|---|
 | tallysar/ | Python package: specification reader, sizer, output code, cell netlists, layout library and generators, command line |
 | specs/ | The specification of the SAR10 core, read by the sizer |
-| design/sar10/ | Cell parameters, first parasitic values and generated schematics |
+| design/sar10/ | Cell parameters, first parasitic values, the gm/ID sweep plan, study plans (studies/) and generated schematics |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | Locked specification, project configuration and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults), own inputs (tests/cases) and outside files (tests/fixtures) |
