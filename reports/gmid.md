@@ -146,6 +146,6 @@ The ngspice runs that this step adds are listed below, with their CPU time.
 | Failed run with an unknown model (tests) | 1 | under 1 s |
 | Dense study (outside CI) | 5 | 39 to 64 s a sweep, 14 s for its check |
 
-`tallysar gmid` took 123 CPU s in all, which is about 75 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
+`tallysar gmid` took 123 to 130 CPU s in the three runs made for this report (the table above is from the first), which is about 75 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
 
 .ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. On commit 13720ec, the first commit of this step, it was green in 218 s, of which `make check` took 213 s (493 tests passed and 4 listed misses in 61 s). On commit 6530773, the final code commit, it was green in 211 s, of which `make check` took 206 s. `tallysar gmid` took 126 CPU s there, the tests 50 s (496 passed and 4 listed misses) and the faults check 35 s. Both runs ended in SIGNOFF OPEN. Before this step the same run took 114 s, so the step adds about 97 s. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
