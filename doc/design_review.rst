@@ -630,9 +630,10 @@ meet. Each finding was checked with the runs of reports/gmid.md. The findings ar
      - Built
      - The sweeps load only the named devices' model files and the parameter files of their
        process section, found by walking the library as ngspice reads it (1.2 s a run). The
-       separate .op loads the whole library at tt and ss_cold, and the tables agree with it
-       within 0.35 %.
-     - tests/test_kit.py (files of each process), the check in every run of tallysar gmid
+       separate .op loads the whole library at tt and ss_cold in every run, and at all nine
+       corners in a one-time study, and the tables agree with it within 0.067 %.
+     - tests/test_kit.py (files of each process), the check in every run of tallysar gmid,
+       the study of every corner in reports/gmid.md
    * - G5
      - The first-pass sizing took gm/ID = 10 /V at 0.2 V of overdrive for the 1.0 um × 0.3 um
        input unit. The tables give 8.1 /V at tt, 8.4 /V at ss_cold and 8.6 /V at ff_hot at that
@@ -643,3 +644,15 @@ meet. Each finding was checked with the runs of reports/gmid.md. The findings ar
      - The comparator sizing takes gm/ID from the tables at the integration bias read from an
        .op of the schematic, and the noise bench measures the result.
      - Step 4 (comparator sizing), step 10 (noise bench)
+   * - G6
+     - ngspice puts gmin (1 pS by default) across every junction, and the separate .op reads
+       the drain source's current, which carries it. At the check bias the pfet's drain
+       junction has 1.1 V of reverse bias, so 1.1 pA and 1 pS were added. At sf_cold, where
+       the pfet's channel current is 0.2 nA there, the check failed a correct table with gds
+       1.19 % off.
+     - medium
+     - Built
+     - The separate .op sets gmin to 1e-18 S, since the table holds the model's own currents.
+       The study at all nine corners then agreed within 0.067 %.
+     - tests/test_gmid.py (the check deck's gmin), the study of every corner in
+       reports/gmid.md

@@ -345,6 +345,13 @@ def test_check_values_by_hand(at_root):
         assert values[name] == pytest.approx(value, rel=1e-6), name
 
 
+def test_check_deck_loads_the_whole_library_without_gmin(at_root):
+    plan = gmid.read_plan(CASES / "gmid_coarse.toml")
+    deck = gmid_checks.check_deck(plan, plan.corners[0], "op.txt", "ac.txt")
+    assert "sky130.lib.spice tt\n" in deck, "the kit's whole library at the corner's process"
+    assert "\n.option gmin=1e-18\n" in deck, "gmin far below the device's conductances"
+
+
 def test_check_output_missing_a_vector_fails(at_root):
     plan = gmid.read_plan(CASES / "gmid_coarse.toml")
     with pytest.raises(SizingError, match=r"case op:1: no vector i_nfeta"):

@@ -24,6 +24,7 @@ WEAK_WINDOW_V   = (0.20, 0.10)         # below vth: from, to
 WEAK_POINTS     = 5
 STEP_V          = 0.002                # finite-difference half step
 AC_HZ           = 1e6
+CHECK_GMIN      = 1e-18
 CHECKED         = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdb")
 
 # instance: (gate, drain, body) offsets in units of STEP_V, AC terminal
@@ -54,9 +55,13 @@ def check_deck(plan: SweepPlan, corner: dict, op_file: str, ac_file: str) -> str
     if not library.is_file():
         raise SizingError(f"{library}: missing kit library")
     bias = plan.check_bias
+    # ngspice puts gmin (1 pS by default) across every junction, which adds
+    # 1.1 pA at the pfet's 1.1 V of drain reverse bias, 1.2 % of its gds at
+    # sf_cold. The table holds the model's own currents, so gmin is set low.
     lines = [f"gm/ID check at {corner['name']}",
              f".lib {library} {corner['process']}",
              f".temp {corner['temp']:g}",
+             f".option gmin={CHECK_GMIN:g}",
              ""]
     currents, gate_ac, drain_ac, body_ac = [], [], [], []
     for device in plan.devices:

@@ -40,7 +40,7 @@ The reader refuses a table whose header, field count, numbers, corner, width, VG
 
 There is one ngspice run for each device and corner, with one instance for every length, VDS and VSB (216 instances) on a shared gate sweep, so the models load once a run. Each run has its own folder and one thread, and the runs go to a pool of worker processes of the given count, which also write and read back the tables. The tables are written to a staging folder and moved in only when every run and check has passed. The index is removed first, so that a failed run leaves no index for a later step to read.
 
-Loading the kit's whole library takes about 14 s a run here, nearly all of it in models that a device sweep does not use. A sweep therefore loads only the named devices' model files and the parameter files of its process section, found by walking the library's section as ngspice reads it (tallysar.kit.device_models). That takes 1.2 s. The check of section 2.1 loads the whole library and holds the two ways of loading equal.
+Loading the kit's whole library takes about 14 s a run here, nearly all of it in models that a device sweep does not use. A sweep therefore loads only the named devices' model files and the parameter files of its process section, found by walking the library's section as ngspice reads it (tallysar.kit.device_models). That takes 1.2 s. The check of section 2.1 loads the whole library and holds the two ways of loading equal, at tt and ss_cold in every run and once at all nine corners (section 2.2).
 
 ngspice drops a save line of some thousands of device vectors without an error. The sweep still runs, and every vector then holds the device's last operating point. A study deck of 756 instances read 2.8e-4 A at every VGS in this way, and the check of section 2.1 caught it. The deck therefore has one save line an instance, and the reader refuses a curve whose id does not change along the sweep. The saved vectors are written with wrdata as they are, because a let for each costs time that grows with the square of their number.
 
@@ -53,13 +53,19 @@ At tt and ss_cold, one ngspice run of the whole library (`.lib sky130.lib.spice`
 | Device, corner | id | gm | gds | gmb | cgg | cgd | cdb |
 |---|---|---|---|---|---|---|---|
 | nfet, tt | 5.208 uA, 0.000 % | 72.36 uS, −0.002 % | 1.104 uS, 0.000 % | 15.39 uS, 0.000 % | 2.030 fF, 0.000 % | 0.2414 fF, 0.000 % | 0.4209 fF, 0.000 % |
-| pfet, tt | 70.45 nA, −0.002 % | 1.147 uS, −0.018 % | 22.89 nS, −0.004 % | 0.2553 uS, −0.001 % | 1.179 fF, 0.000 % | 0.0709 fF, 0.000 % | 0.3953 fF, 0.000 % |
-| nfet, ss_cold | 0.9292 uA, 0.000 % | 19.63 uS, −0.019 % | 0.2755 uS, −0.001 % | 4.409 uS, −0.001 % | 1.949 fF, 0.000 % | 0.2357 fF, 0.000 % | 0.4746 fF, 0.000 % |
-| pfet, ss_cold | 0.6934 nA, −0.158 % | 20.61 nS, −0.041 % | 0.2897 nS, −0.344 % | 4.708 nS, +0.018 % | 0.8375 fF, 0.000 % | 0.0775 fF, 0.000 % | 0.4106 fF, 0.000 % |
+| pfet, tt | 70.45 nA, 0.000 % | 1.147 uS, −0.018 % | 22.89 nS, 0.000 % | 0.2553 uS, −0.001 % | 1.179 fF, 0.000 % | 0.0709 fF, 0.000 % | 0.3953 fF, 0.000 % |
+| nfet, ss_cold | 0.9292 uA, 0.000 % | 19.63 uS, −0.019 % | 0.2755 uS, 0.000 % | 4.409 uS, −0.002 % | 1.949 fF, 0.000 % | 0.2357 fF, 0.000 % | 0.4746 fF, 0.000 % |
+| pfet, ss_cold | 0.6934 nA, 0.000 % | 20.61 nS, −0.041 % | 0.2897 nS, 0.000 % | 4.708 nS, −0.003 % | 0.8375 fF, 0.000 % | 0.0775 fF, 0.000 % | 0.4106 fF, 0.000 % |
 
-Each entry gives the table's value and its difference from the separate run. The pfet at ss_cold is in weak inversion at this bias. Its drain source also carries junction and gate currents that the model's id leaves out, about 1 pA here, which accounts for the largest differences. The differences in gm of about 0.02 % are the error of the central difference.
+Each entry gives the table's value and its difference from the separate run. The differences in gm of up to 0.04 % are the error of the central difference.
 
-### 2.2 Weak inversion
+ngspice puts gmin, 1 pS by default, across every junction. At the check bias the pfet's drain junction has 1.1 V of reverse bias, so gmin adds 1.1 pA to the drain current (the model's ibd is exactly −1.10 pA) and 1 pS to gds. With the default gmin the pfet at ss_cold, which is in weak inversion at this bias, differed by −0.16 % in id and −0.34 % in gds, and at sf_cold, where its channel current is 0.2 nA, by −0.55 % and −1.19 %, past the limit. The table holds the model's own currents, so the separate run sets gmin to 1e-18 S (design review finding G6).
+
+### 2.2 Check at every corner
+
+The check of section 2.1 was also run once at all nine corners, outside CI, with `tallysar gmid --plan design/sar10/studies/gmid_checks.toml --out build/gmid_checks` (27 runs, 235 CPU s). This compares the loading of the named devices alone (section 1.3) with the whole library at every process. Every quantity of both devices agreed within 0.067 %, the largest difference being gm of the pfet at sf_cold. Before gmin was set low, the same run stopped at the pfet at sf_cold with gds 1.19 % off.
+
+### 2.3 Weak inversion
 
 On every curve of every table (3,888 in all), gm/ID from 0.20 to 0.10 V below vth is compared with 1/(n·kT/q), where n comes from a least-squares fit of ln(id) against VGS over the same window at the corner's temperature. The limit is 15 %. The check also refuses n below 1. The worst curve differs by 0.66 % (nfet, fs_cold, L = 0.18 um, VDS = 0.1 V, VSB = 0.2 V). The slope factors at the CI corners are listed below.
 
@@ -145,6 +151,7 @@ The ngspice runs that this step adds are listed below, with their CPU time.
 | Rebuild of the coarse case, sweep and check (tests) | 2 | about 14 s |
 | Failed run with an unknown model (tests) | 1 | under 1 s |
 | Dense study (outside CI) | 5 | 39 to 64 s a sweep, 14 s for its check |
+| Check at every corner (outside CI) | 27 | 235 s in all, 15 s a check |
 
 `tallysar gmid` took 123 to 130 CPU s in the three runs made for this report (the table above is from the first), which is about 75 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
 
