@@ -153,6 +153,14 @@ The ngspice runs that this step adds are listed below, with their CPU time.
 | Dense study (outside CI) | 5 | 39 to 64 s a sweep, 14 s for its check |
 | Check at every corner (outside CI) | 27 | 235 s in all, 15 s a check |
 
-`tallysar gmid` took 123 to 130 CPU s in the three runs made for this report (the table above is from the first), which is about 75 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
+`tallysar gmid` took 123 to 144 CPU s in the five runs made for this report and its CI runs (the table above is from the first), which is 75 to 80 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
 
-.ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. On commit 13720ec, the first commit of this step, it was green in 218 s, of which `make check` took 213 s (493 tests passed and 4 listed misses in 61 s). On commit 6530773, the final code commit, it was green in 211 s, of which `make check` took 206 s. `tallysar gmid` took 126 CPU s there, the tests 50 s (496 passed and 4 listed misses) and the faults check 35 s. Both runs ended in SIGNOFF OPEN. Before this step the same run took 114 s, so the step adds about 97 s. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
+.ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. The runs are listed below. Each ended in SIGNOFF OPEN.
+
+| Commit | .ci/run | make check | tallysar gmid | Tests | Faults check |
+|---|---|---|---|---|---|
+| 13720ec, first commit of this step | 218 s | 213 s | 123 CPU s | 61 s, 493 passed, 4 listed misses | 34 s |
+| 6530773, report and study | 211 s | 206 s | 126 CPU s | 50 s, 496 passed, 4 listed misses | 35 s |
+| df61623, final code commit (gmin of the check) | 227 s | 220 s | 137 CPU s | 53 s, 497 passed, 4 listed misses | 36 s |
+
+Before this step the same run took 114 s, so the step adds about 110 s. The later commits touch only this report. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
