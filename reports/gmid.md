@@ -153,7 +153,7 @@ The ngspice runs that this step adds are listed below, with their CPU time.
 | Dense study (outside CI) | 5 | 39 to 64 s a sweep, 14 s for its check |
 | Check at every corner (outside CI) | 27 | 235 s in all, 15 s a check |
 
-`tallysar gmid` took 123 to 144 CPU s in the five runs made for this report and its CI runs (the table above is from the first), which is 75 to 80 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
+`tallysar gmid` took 123 to 144 CPU s in the seven runs of the product plan made for this report and its four CI runs (the table above is from the first), which is 75 to 80 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
 
 .ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. The runs are listed below. Each ended in SIGNOFF OPEN.
 
