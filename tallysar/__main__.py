@@ -45,12 +45,12 @@ def _size(args) -> None:
 
 
 def _gmid(args) -> None:
-    from tallysar.sizing import gmid
+    from tallysar.sizing import gmid, gmid_sweep
 
     plan = gmid.read_plan(args.plan)
     generator = f"tallysar gmid --plan {args.plan} --out {args.out}"
     runs = args.runs or str(Path(args.out) / "runs")
-    index = gmid.write_tables(plan, args.out, runs=runs, jobs=args.jobs, generator=generator)
+    index = gmid_sweep.write_tables(plan, args.out, runs=runs, jobs=args.jobs, generator=generator)
     weak = index["weak_inversion"]
     worst_check = max(abs(e) for c in index["check"] for e in c["error_pct"].values())
     print(f"tallysar gmid: {args.out}: {len(index['tables'])} tables, {index['runs']} ngspice runs, "

@@ -73,7 +73,7 @@ TOP_KEYS = {"name", "kit"} | set(SECTIONS)
 # ------------------------------------------------------------------
 # Values
 # ------------------------------------------------------------------
-def _value(name, value, kind, low, high, unit):
+def checked_value(name, value, kind, low, high, unit=""):
     units = f" {unit}" if unit else ""
     if kind is int:
         if isinstance(value, bool) or not isinstance(value, int):
@@ -148,7 +148,7 @@ def check_spec(raw) -> dict:
             name = f"{section}.{key}"
             if key not in table:
                 raise ParameterError(f"{name}: missing")
-            out[key] = _value(name, table[key], kind, low, high, unit)
+            out[key] = checked_value(name, table[key], kind, low, high, unit)
         extra = sorted(set(table) - set(keys))
         if extra:
             raise ParameterError(f"{section}.{extra[0]}: unknown key")
@@ -201,8 +201,8 @@ def load_corners(paths, kit: str) -> list[dict]:
             if process not in processes:
                 raise ParameterError(f"{where}: process: expected one of {', '.join(processes)}, got {process!r}")
             corner = {"name": name, "process": process,
-                      "vdd": _value(f"{where}: vdd", raw.get("vdd"), float, 0.5, 3.3, "V"),
-                      "temp": _value(f"{where}: temp", raw.get("temp"), float, -55.0, 175.0, "C")}
+                      "vdd": checked_value(f"{where}: vdd", raw.get("vdd"), float, 0.5, 3.3, "V"),
+                      "temp": checked_value(f"{where}: temp", raw.get("temp"), float, -55.0, 175.0, "C")}
             for key in ("res", "cap"):
                 setting = raw.get(key, "nominal")
                 if setting not in CORNER_SETTINGS + ("nominal",):

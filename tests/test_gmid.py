@@ -13,7 +13,7 @@ import pytest
 from conftest import COMP_PARAMS, ROOT
 from tallysar.__main__ import main
 from tallysar.errors import KitError, TallysarError
-from tallysar.sizing import gmid, gmid_checks
+from tallysar.sizing import gmid, gmid_checks, gmid_sweep
 from tallysar.sizing.search import SizingError
 
 PLAN   = ROOT / "design" / "sar10" / "gmid.toml"
@@ -435,7 +435,7 @@ def test_unknown_model_fails_and_writes_no_table(tmp_path, at_root):
     plan = gmid.read_plan(CASES / "gmid_coarse.toml")
     plan = dataclasses.replace(plan, devices=(gmid.Device("nfet", "nokit"),), check_corners=())
     with pytest.raises(KitError, match="nokit: no model file in section tt"):
-        gmid.write_tables(plan, tmp_path / "out", jobs=1)
+        gmid_sweep.write_tables(plan, tmp_path / "out", jobs=1)
     assert not list((tmp_path / "out").glob("*.csv")) and not (tmp_path / "out" / gmid.INDEX).exists()
 
 
@@ -446,7 +446,7 @@ def test_failed_ngspice_run_writes_no_table(tmp_path, at_root, monkeypatch):
     monkeypatch.setattr(gmid, "device_models",
                         lambda kit, process, models: real(kit, process, ["sky130_fd_pr__nfet_01v8"]))
     with pytest.raises(TallysarError, match="unknown subckt"):
-        gmid.write_tables(plan, tmp_path / "out", jobs=1)
+        gmid_sweep.write_tables(plan, tmp_path / "out", jobs=1)
     assert not list((tmp_path / "out").glob("*.csv")) and not (tmp_path / "out" / gmid.INDEX).exists()
 
 

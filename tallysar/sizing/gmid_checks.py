@@ -63,7 +63,7 @@ def check_deck(plan: SweepPlan, corner: dict, op_file: str, ac_file: str) -> str
              f".temp {corner['temp']:g}",
              f".option gmin={CHECK_GMIN:g}",
              ""]
-    currents, gate_ac, drain_ac, body_ac = [], [], [], []
+    currents, gate_ac, drain_ac = [], [], []
     for device in plan.devices:
         s = device.polarity
         for suffix, ((dg, dd, db), ac) in INSTANCES.items():
