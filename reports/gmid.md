@@ -153,7 +153,7 @@ The ngspice runs that this step adds are listed below, with their CPU time.
 | Dense study (outside CI) | 5 | 39 to 64 s a sweep, 14 s for its check |
 | Check at every corner (outside CI) | 27 | 235 s in all, 15 s a check |
 
-`tallysar gmid` took 123 to 144 CPU s in the seven runs of the product plan made for this report and its four CI runs (the table above is from the first), which is 75 to 80 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
+`tallysar gmid` took 123 to 144 CPU s in the eight runs of the product plan made for this report and its five CI runs (the table above is from the first), which is 75 to 80 s of wall time on two cores with the writing of the tables. The issue had expected well under a minute on two cores for the grid it named. The grid of section 1.1 holds about ten times the curves, because the named grid interpolated gm/ID with up to 17 % error.
 
 .ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. The runs are listed below. Each ended in SIGNOFF OPEN.
 
@@ -161,6 +161,7 @@ The ngspice runs that this step adds are listed below, with their CPU time.
 |---|---|---|---|---|---|
 | 13720ec, first commit of this step | 218 s | 213 s | 123 CPU s | 61 s, 493 passed, 4 listed misses | 34 s |
 | 6530773, report and study | 211 s | 206 s | 126 CPU s | 50 s, 496 passed, 4 listed misses | 35 s |
-| df61623, final code commit (gmin of the check) | 227 s | 220 s | 137 CPU s | 53 s, 497 passed, 4 listed misses | 36 s |
+| df61623, gmin of the check | 227 s | 220 s | 137 CPU s | 53 s, 497 passed, 4 listed misses | 36 s |
+| d2a2060, final code commit (sweep runs in their own module) | 216 s | 210 s | 127 CPU s | 47 s, 497 passed, 4 listed misses | 36 s |
 
-Before this step the same run took 114 s, so the step adds about 110 s. The later commits touch only this report. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
+Before this step the same run took 114 s, so the step adds about 100 to 110 s. The later commits touch only this report. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
