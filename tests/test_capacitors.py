@@ -267,3 +267,30 @@ def test_compare_refuses_a_wrong_mean():
     fit, hand = fit_and_hand(4.0e-17, nominal_f=10.01e-15)
     with pytest.raises(SizingError, match="Monte Carlo mean"):
         capacitors.compare("case", fit, hand)
+
+
+# ------------------------------------------------------------------
+# Gain bench unit
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("unit_ff,passes", [(9.42, True), (9.42 * 1.0049, True), (9.42 * 1.0051, False),
+                                            (9.42 * 0.9949, False)])
+def test_bench_unit_follows_the_sized_cu(tmp_path, unit_ff, passes):
+    from tallysar.sizing.record import check_bench_unit
+
+    text = (ROOT / "design" / "sar10" / "parasitics.toml").read_text()
+    path = tmp_path / "parasitics.toml"
+    path.write_text(text.replace("unit_ff        = 9.42     # Cu", f"unit_ff        = {unit_ff!r}     # Cu"))
+    if passes:
+        check_bench_unit(path, 9.42)
+    else:
+        with pytest.raises(SizingError, match="main.unit_ff"):
+            check_bench_unit(path, 9.42)
+
+
+def test_bench_unit_missing_fails(tmp_path):
+    from tallysar.sizing.record import check_bench_unit
+
+    path = tmp_path / "parasitics.toml"
+    path.write_text("top_plate_cp_fraction = 0.1\n")
+    with pytest.raises(SizingError, match=r"no table \[main\]"):
+        check_bench_unit(path, 9.42)

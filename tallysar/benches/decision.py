@@ -54,12 +54,12 @@ RAW_NAMES = (["supply", "trip_low_v", "trip_high_v"]
 # ------------------------------------------------------------------
 # Raw values
 # ------------------------------------------------------------------
-def read_raw(text: str, names=RAW_NAMES) -> dict[str, float]:
+def read_raw(text: str, names=RAW_NAMES, pattern=LINE) -> dict[str, float]:
     """The deck's values of the given names, each printed once."""
     wanted = set(names)
     raw: dict[str, float] = {}
     for line in text.splitlines():
-        match = LINE.match(line)
+        match = pattern.match(line)
         if not match or match.group(1) not in wanted:
             continue
         name, word = match.groups()

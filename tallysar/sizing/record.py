@@ -8,7 +8,9 @@ import os
 import tempfile
 from pathlib import Path
 
+from tallysar.benches.comparator import DesignError, read_design
 from tallysar.conversion import SarModel
+from tallysar.sizing.search import SizingError
 from tallysar.sizing.capacitors import capacitor_record, read_parasitics
 from tallysar.sizing.residue import residue_record
 from tallysar.spec import load_spec, main_bits
@@ -19,20 +21,38 @@ def default_parasitics(spec_path: str | Path, name: str) -> Path:
     return Path(spec_path).resolve().parents[1] / "design" / name / "parasitics.toml"
 
 
+# the gain bench's main unit may lag the sized Cu by its print rounding
+UNIT_TOLERANCE = 0.005
+
+
+def check_bench_unit(parasitics: str | Path, cu_ff: float) -> None:
+    """The gain bench's main unit must be the sized Cu."""
+    try:
+        drawn = read_design(parasitics).cu_ff
+    except DesignError as error:
+        raise SizingError(str(error)) from None
+    if abs(drawn / cu_ff - 1) > UNIT_TOLERANCE:
+        raise SizingError(f"{parasitics}: main.unit_ff {drawn:g} fF differs from the sized Cu "
+                          f"{cu_ff:g} fF by more than {100 * UNIT_TOLERANCE:g} %")
+
+
 def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
          parasitics: str | Path | None = None) -> dict:
     """Every sizing step that is built, as one record."""
     spec = load_spec(spec_path)
-    cp_fraction = read_parasitics(parasitics or default_parasitics(spec_path, spec["name"]))
+    parasitics = parasitics or default_parasitics(spec_path, spec["name"])
+    cp_fraction = read_parasitics(parasitics)
     residue = residue_record(main_bits(spec), spec["ripple"]["attenuation"])
     model = SarModel(residue["N"], residue["M"])
+    capacitors = capacitor_record(spec, model, Path(runs), cp_fraction)
+    check_bench_unit(parasitics, capacitors["cu_ff"])
     return {
         "generator":  f"tallysar size {spec_path}",
         "note":       "generated file, rebuilt by make and never edited by hand",
         "name":       spec["name"],
         "kit":        spec["kit"],
         "residue":    residue,
-        "capacitors": capacitor_record(spec, model, Path(runs), cp_fraction),
+        "capacitors": capacitors,
     }
 
 
