@@ -179,6 +179,15 @@ meas tran gate_zero3 find can3 at=$&tbefore
 meas tran gate_zero4 find can4 at=$&tbefore
 print read_late latch_zero top_zero gate_zero0 gate_zero1 gate_zero2 gate_zero3 gate_zero4
 
+* common mode of the plates before the edge
+let plates = (v(dacp) + v(dacn)) / 2
+meas tran plates_before find plates at=$&tbefore
+foreach cell 0 1 2 3 4
+  let level = (v(can_p{$cell}) + v(can_n{$cell})) / 2
+  meas tran can_level{$cell} find level at=$&tbefore
+end
+print plates_before can_level0 can_level1 can_level2 can_level3 can_level4
+
 * signal step, then twice its size for the linearity guard
 foreach size 1 2
   let amp = trim + $size * step

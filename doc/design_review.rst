@@ -366,11 +366,13 @@ finding is listed below with the step that builds its fix.
        of 6 to 12 % where a bench with ideal gate sources reads near zero. In the probe, pair 4's
        gain fell by 9.5 %, 3.6 % and about 0.5 % with its gates floating on 72, 144 and 288 fF.
      - high
-     - Not built
+     - Built
      - The comparator bench drives each gate through the core's capacitances from far-plate
-       sources, with a switch that sets the common mode and opens before the measured cycles.
-       Gi is the path gain gi·Ti.
-     - Step 9 (comparator gain bench)
+       sources, with a bootstrapped minimum switch that sets the common mode and opens before
+       the measured cycle. Gi is the path gain gi·Ti. On the extracted comparator at tt the
+       floating gates lose 18 to 29 % of gi against ideal gate sources (P3).
+     - Comparator bench (benches/comparator.sp, tallysar/benches/comparator.py) in every
+       sign-off run, tests/test_comparator_bench.py, reports/comparator-gain.md
    * - R2
      - The run budget left out the fault re-runs and the long benches. At the measured 0.046 s
        per simulated ns, the noise, sampler, ripple and conversion benches with four fault
@@ -390,21 +392,26 @@ finding is listed below with the step that builds its fix.
        error. A drain response read after regeneration starts is compressed towards the
        stimulus ratio, and a doubled pair then reads about 1.
      - high
-     - Not built
-     - The one-time check holds pair 4 within 0.5 % (at least 4 mV, bisection to 2 uV) and
-       pair 0 within 2 % (at least 33 mV). Every run repeats the signal step at twice its size
-       and requires a ratio of 2.00 ± 0.5 %, and the read time is set per corner from the
-       drains' common-mode fall.
-     - Step 9 (comparator gain bench)
+     - Built
+     - The one-time check holds pair 4 within 0.5 % (at least 4 mV) and pair 0 within 2 % (at
+       least 33 mV), with brackets of 30 nV. Every run repeats the signal step at twice its
+       size and requires a ratio of 2.00 ± 0.5 %, and the read time is set in every run from
+       the zero-input common-mode fall. The read moved from the drains to the latch nodes
+       (P1), after an offset trim that keeps the read linear in every mismatch sample.
+     - Trip-point study (tallysar/benches/comparator_trip.py, reports/comparator-gain.md),
+       tests/test_comparator_bench.py (linearity guard), every sign-off run
    * - R4
      - The gain row moves by about 0.85 % for each 1 % of error in (1 + Cp/Ctot)·Ti. A first Cp
        of 10 % against an extracted 15 % moves it by about 3.7 %.
      - high
-     - Not built
-     - Cp and Ti are held in one design file that the bench reads and fails without, and the
-       report states that they are first values. The pair sizes are derived again when sar10_dac
-       and sar10_rdac are extracted, and the row keeps gating through that step.
-     - Step 9 (comparator gain bench), steps 6 and 7 (Cp and Ti derived again from extraction)
+     - Partly built
+     - Cp, C'u, the cell load and the top-plate switch are held in design/sar10/parasitics.toml
+       with their sources, which the bench reads and fails without, and the sizer fails when
+       its main unit differs from the sized Cu. The report states that they are first values.
+       The pair sizes are derived again when sar10_dac and sar10_rdac are extracted, and the
+       row keeps gating through that step.
+     - tests/test_comparator_bench.py (each missing design value), tests/test_capacitors.py
+       (main unit against Cu), steps 6 and 7 (Cp and Ti derived again from extraction)
    * - R5
      - A trip point bisected to 0.02 mV is known only to ±10 uV, so an input 1 uV from it lies
        anywhere from −9 to +11 uV and is on the wrong side in nearly half the cases. The
@@ -656,3 +663,93 @@ meet. Each finding was checked with the runs of reports/gmid.md. The findings ar
        The study at all nine corners then agreed within 0.067 %.
      - tests/test_gmid.py (the check deck's gmin), the study of every corner in
        reports/gmid.md
+
+
+11. Review of the comparator gain bench
+=======================================
+
+The comparator gain bench of step 9 was read for reads that do not measure the decision, rows
+that the sign-off cannot see, and faults that cannot be caught. Each finding was checked with
+the runs of reports/comparator-gain.md on the extracted sar10_comp. The findings are listed
+below.
+
+.. list-table:: Review of the comparator gain bench
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - P1
+     - With floating gates the gain ratio changes while the drains fall, because the gates'
+       differential and common mode sag as the channels form. Read at the drains' 10 %
+       common-mode fall, the path gains missed the trip-point gains by −3.7 % (pair 0) and
+       +0.7 % (pair 4) at tt, +0.4 and +2.9 % at ss_cold and −5.7 and −0.4 % at ff_hot, and
+       later drain reads moved them by several percent more.
+     - high
+     - Built
+     - The bench reads the latch nodes (lp − ln) at the fall of their common mode by 0.4 of the
+       supply, where the ratios no longer move with the read time. Two offset trims (drains
+       early, then latch nodes) keep that read linear in the mismatch samples.
+     - Trip-point study at tt, ss_cold and ff_hot in reports/comparator-gain.md
+   * - P2
+     - The latch read still reads pair 4 above its trip-point gain, by 0.48 % at tt, 0.43 % at
+       ss_cold and 0.59 % at ff_hot, and pair 0 by 0.13 to 0.31 %. At ff_hot pair 4 lies
+       outside the 0.5 % that the one-time check holds at tt. Pair 4's share moves the row's
+       figure by up to 0.26 %.
+     - medium
+     - Not built
+     - No read point of the linear response removed it (the ratios were flat from 0.40 to 0.48
+       of the supply). The comparator sizing keeps 0.3 % of the row as a stated share for this
+       error of the method.
+     - Step 4 (comparator sizing, systematic share)
+   * - P3
+     - The floating ripple gates sit 40 to 61 mV below the top plates at the read time at tt:
+       the switch leaves 1.4 to 20 mV (cells 4 to 0) and integration draws 44 to 48 mV. gi
+       falls by 18 to 29 % against ideal gate sources, and pair 4's path gain over its target
+       varies from 0.348 (ff_hot) to 0.369 (ss_cold) about 0.364 at tt. Counts fitted at tt
+       would leave about 1.9 % of the row from pair 4 alone at ff_hot.
+     - high
+     - Not built
+     - The comparator sizing must budget the corner spread of the floating-gate loss, and the
+       cancellation DAC step sets the node capacitance a unit (C'u and its load) that the sag
+       depends on. The bench measures both at every CI corner.
+     - Step 4 (comparator sizing), step 7 (C'u), ripple_gain_error_corners in every sign-off
+       run
+   * - P4
+     - The hand-sized counts 1, 2, 4, 8 and 16 against 33 signal units ignore Ti, which the
+       twin capacitor, the cell load and the gates hold at 0.38 to 0.41. With the loss of P3
+       every path gain is 30 to 37 % of its target, and the row reads 54 to 56 % at the CI
+       corners and in the 40 samples, dominated by pair 4.
+     - high
+     - Not built
+     - The pair counts are derived again from the measured gains. From this run's per-unit
+       gains and gate loads, 4, 7, 13, 27 and 55 units with 33 signal units leave about 0.5 %
+       of rounding, with 106 ripple units on the shared drains, which the noise sizing must
+       count.
+     - Step 4 (comparator sizing), listed as sar10:spec:ripple_gain_error and
+       sar10:spec:ripple_gain_error_corners
+   * - P5
+     - signoff judges a row with samples on its tt samples alone, so the locked
+       ripple_gain_error row never ran at ss_cold and ff_hot, where the kit's cap corners move
+       Ti (X4).
+     - medium
+     - Built
+     - An own row, ripple_gain_error_corners, holds the same figure to the same limit at every
+       CI corner, and the bench scales the metal by the kit's corner factor. The tool's part
+       stays listed with a reason starting 'tool:'.
+     - Every sign-off run, listed as plan:tool:sampled_row_corners
+   * - P6
+     - While the pairs lie under their targets, doubling pair 0 lowers the figure (54.5 to
+       53.4 % at tt), so the fault cannot be caught. Its extra array row also couples 1.57 fF
+       of clkc into can_p0 and can_n0 (0.08 fF before), which raises pair 0's common mode during
+       integration, so its path gain grew 2.45 times where ideal gate sources gave 2.00 times.
+     - medium
+     - Partly built
+     - The fault stays listed until the counts meet the row. A generated comparator layout must
+       keep the can nets away from clkc, and its extracted couplings are to be checked with it.
+     - tests/test_doubled_pair.py (predicted change of gi for each pair), listed as
+       sar10:faults:doubled_ripple_pair, step 4 (generated layout)

@@ -21,6 +21,7 @@ WEIGHTS = [16 * 2 ** i / (528 * 1.1) for i in range(CELLS)]
 GAIN       = -30.0
 TRANSFERS  = [0.40, 0.41, 0.39, 0.42, 0.38]
 LATCH_ZERO = 3e-3
+CM_STEPS   = [20e-3, 10e-3, 5e-3, 2.5e-3, 1.25e-3]
 
 
 @pytest.fixture
@@ -51,8 +52,10 @@ def raw_values(design, gains=None, ratio=2.0, **changes):
            "read_late": 0.91e-9,
            "latch_zero": LATCH_ZERO, "top_zero": 0.0,
            "latch_signal1": LATCH_ZERO + GAIN * top, "top_signal1": top,
-           "latch_signal2": LATCH_ZERO + ratio * GAIN * top, "top_signal2": 2 * top}
+           "latch_signal2": LATCH_ZERO + ratio * GAIN * top, "top_signal2": 2 * top,
+           "plates_before": 0.8999}
     for i in range(CELLS):
+        raw[f"can_level{i}"]    = 0.8999 - CM_STEPS[i]
         raw[f"gate_zero{i}"]    = 0.0
         raw[f"gate_ripple{i}"]  = TRANSFERS[i] * steps[i]
         raw[f"latch_ripple{i}"] = LATCH_ZERO - gains[i] * steps[i] * GAIN
@@ -89,6 +92,7 @@ def test_gains_at_target_give_no_error(design, prefix):
         assert figures[f"path_gain{i}"] == pytest.approx(WEIGHTS[i], rel=1e-9)
         assert figures[f"transfer{i}"] == pytest.approx(TRANSFERS[i], rel=1e-9)
         assert figures[f"pair_gain{i}"] == pytest.approx(WEIGHTS[i] / TRANSFERS[i], rel=1e-9)
+        assert figures[f"cm_step{i}_mv"] == pytest.approx(1e3 * CM_STEPS[i], rel=1e-6)
 
     # the same run through the log text
     lines = printed(comparator.report(log_text(raw, prefix), design))
@@ -148,6 +152,16 @@ def test_wrong_sign_counts_twice_the_pair(design, pair):
     assert figures["dominant_pair"] == pair
 
 
+# On a design at its targets, a doubled pair adds its own weight.
+@pytest.mark.parametrize("pair", range(CELLS))
+def test_doubled_pair_is_caught_at_target(design, pair):
+    gains = design.targets()
+    gains[pair] *= 2
+    figure = comparator.figures(raw_values(design, gains), design)["ripple_gain_error_pct"]
+    assert figure == pytest.approx(100 * WEIGHTS[pair])
+    assert figure > row_limit(), f"pair {pair}: {figure:.3f} %"
+
+
 # ------------------------------------------------------------------
 # Guards on the raw values
 # ------------------------------------------------------------------
@@ -166,7 +180,7 @@ def test_linearity_guard(design, ratio, fails):
         assert comparator.figures(raw, design)["linearity_ratio"] == pytest.approx(ratio)
 
 
-@pytest.mark.parametrize("name", ["latch_ripple2", "latch_signal2", "gate_zero4", "capf_used"])
+@pytest.mark.parametrize("name", ["latch_ripple2", "latch_signal2", "gate_zero4", "capf_used", "can_level3"])
 def test_missing_response_fails(design, name):
     raw = raw_values(design)
     del raw[name]

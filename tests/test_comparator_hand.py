@@ -64,3 +64,41 @@ def test_pair4_gain_matches_the_summed_unit_gm(tmp_path):
     bench = float(figures["pair_gain4"])
     assert bench == pytest.approx(by_hand, rel=0.02), \
         f"pair 4: bench {bench:.5f} against {by_hand:.5f} from the summed unit gm"
+
+
+# ------------------------------------------------------------------
+# Transfers against the node capacitance of an AC run
+# ------------------------------------------------------------------
+# Ti = C'i over the whole capacitance of can_p[i] at the operating
+# point before the edge: switches open, clkc low, the node at the level
+# that the bench prints there.
+def node_capacitance(folder, text, cell, level):
+    lines = []
+    for line in text.split("\n.control\n")[0].splitlines():
+        if line.startswith("Vsw "):
+            line = "Vsw gsw 0 0"
+        if line.startswith(f"Xcanp{cell} "):
+            line = line.replace(f" can_p{cell} ", " can_drive ", 1)
+        lines.append(line)
+    lines += [f"Vprobe can_p{cell} can_drive 0", f"Vdrive can_drive 0 dc {level!r} ac 1",
+              ".control", "set num_threads=1", "ac lin 1 1e6 1e6",
+              "let node_c = -imag(i(vdrive)) / (2 * pi * 1e6)", "print node_c", ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, "ac", [])
+    match = re.search(r"^node_c\s*=\s*(\S+)", (folder / "ac.log").read_text(), re.M)
+    assert match, "ac run printed no node capacitance"
+    return float(match.group(1))
+
+
+def test_transfers_match_the_node_capacitance(tmp_path):
+    header = kit_header(tmp_path)
+    design = comparator.read_design()
+    lines, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    log = (tmp_path / "bench" / "comparator.log").read_text()
+    text = comparator.deck(design, header.resolve(), SCHEMATIC)
+    for cell in (0, 4):
+        level = float(re.findall(rf"^can_level{cell}\s*=\s*(\S+)", log, re.M)[-1])
+        capacitance = node_capacitance(tmp_path / f"ac{cell}", text, cell, level)
+        by_ac = 2 ** cell * design.can_unit_ff * 1e-15 / capacitance
+        assert figures[f"transfer{cell}"] == pytest.approx(by_ac, rel=0.01), \
+            f"cell {cell}: bench Ti {figures[f'transfer{cell}']:.4f} against {by_ac:.4f} by AC"

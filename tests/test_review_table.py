@@ -17,6 +17,7 @@ FINDINGS = ([f"O{n}" for n in range(1, 6)]
             + [f"M{n}" for n in range(1, 6)]
             + [f"K{n}" for n in range(1, 7)]
             + [f"G{n}" for n in range(1, 7)]
+            + [f"P{n}" for n in range(1, 7)]
             + ["S1", "S2", "S3", "C1"])
 
 SCALE_HEADER = ["Severity", "Meaning"]

@@ -41,8 +41,9 @@ LINEARITY   = 0.005       # allowed error of the doubled step's ratio
 RAW_NAMES = (["capf_used", "supply", "read_early", "zero_early", "gain_early", "trim_early", "cm_early",
               "read_mid", "zero_mid", "gain_mid", "trim", "read_late",
               "latch_zero", "top_zero", "latch_signal1", "top_signal1",
-              "latch_signal2", "top_signal2"]
+              "latch_signal2", "top_signal2", "plates_before"]
              + [f"gate_zero{i}" for i in range(CELLS)]
+             + [f"can_level{i}" for i in range(CELLS)]
              + [name for i in range(CELLS) for name in (f"latch_ripple{i}", f"gate_ripple{i}")])
 
 
@@ -206,6 +207,7 @@ def figures(raw: dict[str, float], design: Design, step: float = STEP) -> dict[s
         out[f"pair_gain{i}"] = path / transfer
         out[f"error{i}_pct"] = 100 * error
         out[f"term{i}_pct"]  = terms[-1]
+        out[f"cm_step{i}_mv"] = 1e3 * (raw["plates_before"] - raw[f"can_level{i}"])
     out["ripple_gain_error_pct"] = sum(terms)
     out["dominant_pair"] = max(range(CELLS), key=lambda i: terms[i])
     return out

@@ -1,0 +1,165 @@
+# Comparator gain bench: path gains of sar10_comp with floating ripple gates
+
+The comparator gain bench measures the path gain Gi = gi·Ti of each ripple pair of sar10_comp relative to its signal pair, with every comparator input floating on the core's capacitances as in the LSB decisions, and prints the figure of the ripple_gain_error row. It runs as the sign-off's command bench `comparator` at the CI corners and in the 40 mismatch samples at tt. Every figure below names the run that made it. All runs were made on this machine with signoff 1.6c and ngspice-45, on the extracted sar10_comp (parasitics "c") unless stated.
+
+## 1. Bench
+
+### 1.1 Inputs
+
+The top plates (dacp, dacn) and every cancellation top plate (can_p[i], can_n[i]) are floating nodes. Each is set to vcm by a bootstrapped minimum nfet that opens before the clkc edge, and is moved by a step on the far plate of its switched capacitor. The node values are first values, read from design/sar10/parasitics.toml, and are listed below. A missing or out-of-range value fails the run.
+
+| Node | Capacitor to its far plate | Load to ground | Source of the value |
+|---|---|---|---|
+| dacp, dacn | 528 Cu (4.97 pF) | Cp = 0.10 × 528 Cu | Cu of the capacitor sizing (the sizer fails if the file differs by over 0.5 %), Cp first value |
+| can_p[i], can_n[i] | 2^i C'u | twin 2^i C'u, and 0.10 of the cell's two capacitors for wiring and shield | C'u = Cu until the cancellation DAC is sized, load first value |
+| Switch of every node | | nfet_01v8 0.42 um × 0.15 um, gate at vcm + vdd until it opens | minimum bootstrapped switch, first value of design review X5 |
+
+The gates of the comparator's own devices and the switch junctions add to each node's load. The twin sits on the quiet replenish reference, so it is a load to ground. Magic extracts plain metal at its nominal value at every corner, so the bench scales every capacitor above by the kit's factor for sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1, which it reads from the header's own parameter (1.0 at tt, 1.225 at ss_cold, 0.775 at ff_hot). Cp is taken as metal, so Gi,target does not move with the corner while Ti does.
+
+### 1.2 Cycles
+
+Every cycle is one transient from the operating point with the top plates held at vcm. The switches open at 0.2 ns, the far-plate steps rise at 0.4 ns and the clkc edge comes at 0.7 ns. One ngspice run holds the twelve cycles listed below, at a 10 ps step, for 1.6 ns each.
+
+| Cycles | Purpose |
+|---|---|
+| Zero input and a 2 mV probe, read at the drains' 10 % common-mode fall | First offset trim. The early drain response stays linear over the largest mismatch offsets |
+| Trimmed zero input and a 1 mV probe, read at the latch nodes' 20 % common-mode fall | Second offset trim, which adds the latch's own offset |
+| Trimmed zero input | Read time, zero-input response, top-plate and gate levels |
+| Signal step of 0.25 mV on the far plates, then 0.5 mV | Signal gain per volt of top plate, linearity guard |
+| Each cancellation cell alone, stepped by 0.25 mV/Gi,target | Path gain and transfer of each pair |
+
+The response is the differential of the latch nodes, lp − ln, read when their common mode with zero input has fallen by 0.4 of the supply, with the zero-input response subtracted (section 2). The signal gain is that response over the top-plate step before the edge. Gi is a cell's response over its far-plate step and the signal gain, with the sign of a subtracting pair taken as positive, and Ti is the gate step before the edge over the far-plate step. The doubled signal step must give a response ratio of 2.00 ± 0.5 %, or the run fails. The bench prints each Gi, Ti, gi = Gi/Ti, each pair's term |Gi/Gi,target − 1|·Gi,target in percent, their sum ripple_gain_error_pct, the dominant pair, and how far each cancellation top plate sits below the main top plates before the edge.
+
+### 1.3 Rows
+
+The locked row ripple_gain_error has 40 samples, and signoff judges such a row on its tt samples alone. The own row ripple_gain_error_corners holds the same figure to the same 2.5 % at every CI corner, and the tool's part is listed in signoff/pending with a reason starting 'tool:'.
+
+## 2. Read point and the trip-point check
+
+With floating gates the gain ratio changes while the comparator integrates, because the gates' differential and common mode sag as the channels form. A read in the integration phase, at the drains' 10 % common-mode fall, missed the trip-point gains by the amounts listed below (a probe deck of the same circuit at a 5 ps step, not committed). Reads from 0.05 to 0.30 of the supply moved pair 0 by 20 %, and the drains have collapsed before the latch decides.
+
+| Corner | Pair 0, drain read against trip point | Pair 4, drain read against trip point |
+|---|---|---|
+| tt | −3.7 % | +0.7 % |
+| ss_cold | +0.4 % | +2.9 % |
+| ff_hot | −5.7 % | −0.4 % |
+
+The bench therefore reads the latch nodes at the fall of their common mode by 0.4 of the supply, where the ratios no longer move with the read time (they agreed within 0.02 % between 0.40 and 0.48 of the supply in the probe).
+
+The one-time check compares the bench's Gi with the trip-point shift under a far-plate step of one cell (`python3 -m tallysar.benches.comparator_trip`, on the header and netlist of `signoff sim signoff/sar10.toml comparator --samples 0`). The trip point is bisected on the signal far plate to a bracket of 30 nV, with the circuit of the bench and a read of outp at 5.5 ns. It is required at tt and was also run at the other CI corners. The results are listed below.
+
+| Corner | Pair 4 gates | Pair 4 trip / bench | Difference | Pair 0 gates | Pair 0 trip / bench | Difference |
+|---|---|---|---|---|---|---|
+| tt | 4.81 mV | 0.159457 / 0.160229 | +0.48 % | 35.3 mV | 0.008747 / 0.008770 | +0.26 % |
+| ss_cold | 4.92 mV | 0.162454 / 0.163145 | +0.43 % | 36.2 mV | 0.008889 / 0.008900 | +0.13 % |
+| ff_hot | 4.64 mV | 0.152353 / 0.153248 | +0.59 % | 33.9 mV | 0.008289 / 0.008315 | +0.31 % |
+
+At tt the check passes (0.5 % for pair 4, 2 % for pair 0). At ff_hot pair 4 lies 0.09 % outside the tolerance of the tt check. The bench reads pair 4 high by about 0.5 % at every corner, which moves the row's figure by up to 0.26 % (review P2). In the probe deck a signal step of 0.02 mV, read up to 0.2 ns later, brought pair 4 to +0.39 % and pair 0 to +0.16 % at tt, so most of the difference is not compression of the 0.25 mV step. In the probe deck, two trip-point runs at 3 and 12 mV on cell 4's far plate gave the same gain within 0.001 %, so the trip point is linear there.
+
+## 3. Time step
+
+The bench was run at tt with the sign-off run's header and netlist at four steps. The path gains and the figure are listed below.
+
+| Step | G0 | G1 | G2 | G3 | G4 | Figure | CPU |
+|---|---|---|---|---|---|---|---|
+| 2 ps | 0.0087667 | 0.0192828 | 0.0403393 | 0.0801518 | 0.160204 | 54.525 % | 10.4 s |
+| 5 ps | 0.0087693 | 0.0192888 | 0.0403591 | 0.0801949 | 0.160293 | 54.509 % | 5.5 s |
+| 10 ps (bench) | 0.0087704 | 0.0192866 | 0.0403412 | 0.0801622 | 0.160229 | 54.521 % | 3.5 s |
+| 20 ps | 0.0087824 | 0.0192970 | 0.0403548 | 0.0801837 | 0.160268 | 54.511 % | 2.5 s |
+
+At 10 ps every gain lies within 0.045 % of its value at 5 ps. At 20 ps pair 0 moved by 0.15 %, over the 0.1 % allowed.
+
+## 4. Results
+
+### 4.1 Path gains at tt
+
+The gains at tt are listed below, from `signoff sim signoff/sar10.toml comparator --samples 0` (floating gates) and the same bench with `--ideal-gates`, which drives every can node from an ideal source at vcm, on the same header and netlist.
+
+| Pair | Units | Gi,target | Gi, ideal gates | Gi, floating | Ti | gi, floating | gi loss against ideal | Gi/Gi,target |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 1 | 0.02755 | 0.03136 | 0.00877 | 0.3923 | 0.02235 | −28.7 % | 0.318 |
+| 1 | 2 | 0.05510 | 0.06278 | 0.01929 | 0.3926 | 0.04912 | −21.8 % | 0.350 |
+| 2 | 4 | 0.11019 | 0.12552 | 0.04034 | 0.3910 | 0.10319 | −17.8 % | 0.366 |
+| 3 | 8 | 0.22039 | 0.25116 | 0.08016 | 0.3972 | 0.20180 | −19.7 % | 0.364 |
+| 4 | 16 | 0.44077 | 0.50371 | 0.16023 | 0.4056 | 0.39502 | −21.6 % | 0.364 |
+
+With ideal gate sources every gi lies about 3.5 % above the unit ratio n/33, because the signal gates sit on the floating top plates, whose common mode falls 7 mV by the read time. The figure is then 12.1 %, and 54.5 % with floating gates.
+
+The bench prints where the ripple gates sit before the edge (cm_step0_mv to cm_step4_mv). The switch leaves them 20.2, 10.5, 5.2, 2.7 and 1.3 mV below the top plates for cells 0 to 4 at tt, 15.1 to 1.0 mV at ss_cold and 27.6 to 1.9 mV at ff_hot (design review X5 estimated 17 to 1.5 mV). A probe of the same deck with the can nodes saved showed that integration then draws 44 to 48 mV more by the read time. At about 6 per volt of d ln gm/dVG (the .op of section 5) that common-mode difference of 40 to 61 mV accounts for the loss of 18 to 29 %, which confirms review finding R1.
+
+### 4.2 Corners and samples
+
+The figure at the CI corners comes from the own row in the sign-off run, and is listed below with each pair's Gi/Gi,target and Ti.
+
+| Corner | Cap factor | Pair 0 | Pair 1 | Pair 2 | Pair 3 | Pair 4 | Figure | Read time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.0 | 0.318 / 0.392 | 0.350 / 0.393 | 0.366 / 0.391 | 0.364 / 0.397 | 0.364 / 0.406 | 54.52 % | 0.948 ns |
+| ss_cold | 1.225 | 0.322 / 0.403 | 0.356 / 0.403 | 0.373 / 0.401 | 0.369 / 0.407 | 0.369 / 0.414 | 54.02 % | 1.044 ns |
+| ff_hot | 0.775 | 0.302 / 0.377 | 0.334 / 0.377 | 0.350 / 0.375 | 0.348 / 0.383 | 0.348 / 0.393 | 55.87 % | 0.905 ns |
+
+In the 40 samples at tt of the sign-off run the figure lay from 53.97 to 55.48 %, the worst in sample 26, and every sample passed its linearity guard (ratio 1.9962 to 2.0015 at ss_cold in a `signoff sim` of the samples there). Pair 4 dominates every run with a term of about 28 %. The trims lay within ±8.8 mV.
+
+The row is not met. ripple_gain_error and ripple_gain_error_corners stay in signoff/pending with these figures.
+
+### 4.3 Pair counts that would meet the row
+
+Ti is held at 0.38 to 0.41 by the twin capacitor, the cell's load and the gates, and the floating gates lose about a fifth of gi, so the counts of the first-pass sizing give a third of each target. A first estimate of the counts takes each pair's per-unit floating gain u_i = gi/n_i and the gate load of a unit from this run. The tt transfers give 2.45 fF of load a unit and 0.84 fF of switch and fixed wiring, and with Gi(n) = n·u_i·C'_i/(2.2·C'_i + 0.84 fF + n·2.45 fF) the counts that meet Gi,target are 4.15, 7.10, 13.14, 26.97 and 55.45 a side with 33 signal units. Rounded to 4, 7, 13, 27 and 55 they leave 0.48 % of rounding error in this model, before mismatch. That is 106 ripple units beside 33 signal units on the shared drains, about three times the noise weight of the first pass, so the comparator sizing may rather reduce the signal count or raise C'u. The estimate assumes that u_i stays as measured when units are added, and P3 shows that the floating-gate loss depends on the node, so the counts must be measured again with the bench. Counts fitted at tt also leave pair 4 4 % low at ff_hot (P3).
+
+These targets rest on first values of Cp, C'u and the cell load. The figure moves by about 0.85 % for each 1 % of error in (1 + Cp/Ctot)·Ti (review R4), so the pair counts are derived again when sar10_dac and sar10_rdac are extracted.
+
+## 5. Cross-checks
+
+tests/test_comparator_hand.py runs the bench with ideal gate sources on the schematic at tt and an .op of the schematic's input stage at the start of integration (clkc high, drains at vdd, the ripple gates at vcm and the signal gates at the top plates' common mode that the bench prints at its early read, 0.8969 V). The ratio of the summed unit gm of pair 4 to that of the signal pair was 0.49426, and the bench gave 0.49919, 1.0 % apart against the 2 % allowed. With the signal gates at vcm the .op gives 16/33 = 0.48485, 3.0 % below the bench, which is the sag of the floating top plates (section 4.1).
+
+The transfers are checked against the node capacitance in the same test file. An AC run of the bench's circuit at its operating point before the edge (switches open, clkc low, can_p[i] driven at the level that the bench prints) gives the whole capacitance of the node, and C'i over it gave Ti of 0.4280 (cell 0) and 0.4325 (cell 4) on the schematic at tt, against 0.4294 and 0.4325 from the bench's transient, within 0.32 % against the 1 % allowed. On the extracted comparator the same AC run, as a probe outside the tests, gave 24.07 fF and 371.4 fF, which is Ti of 0.3914 and 0.4059 against the bench's 0.3923 and 0.4056.
+
+The linearity guard was run once with larger signal steps at tt on the sign-off netlist. At 1 mV and 2 mV the ratio was 1.9978 and 1.9911 and pair 4's gain moved by 0.03 % and 0.12 %, while 4 mV gave 1.9649 and failed the run.
+
+## 6. Fault doubled_ripple_pair
+
+tests/faults/doubled_ripple_pair.patch repeats the instances of ripple pair 0 in the schematic generator and draws the repeated unit in an extra array row on the axis, one slot a side, so the layout stays mirror-symmetric. In a patched copy the layout passed DRC, LVS and extraction (`signoff run signoff/sar10.toml --only drc,lvs,pex`), with 2 devices on can_p0 and 2 on can_n0. tests/test_doubled_pair.py applies the same change to each of the five pairs in a copy of the netlist function and checks that gi of that pair, its unit count over 33, doubles while the others stay. For a design whose pairs meet their targets, doubling pair i adds about 2.75·2^i % to the figure, so every pair would be caught, pair 0 with 0.25 % to spare.
+
+On the extracted faulted comparator at tt the bench gave the figures below (the tt header of the sign-off run).
+
+| Netlist | G0, ideal gates | G0, floating | T0 | Figure |
+|---|---|---|---|---|
+| Committed comparator | 0.03136 | 0.00877 | 0.392 | 54.52 % |
+| Pair 0 doubled | 0.06261 | 0.02145 | 0.326 | 53.42 % |
+
+With ideal gate sources G0 doubled (1.996 times). With floating gates it grew 2.45 times, because the extra row couples 1.57 fF of clkc into can_p0 and can_n0 (0.08 fF in the committed layout), which lifts pair 0's common mode during integration (review P6). Pair 0 lies under its target, so the fault lowers the figure. In the faults check of the CI run the row's 40 samples on the faulted comparator gave 52.44 to 53.93 %, against 53.97 to 55.48 % without the fault. signoff reports that the row fails without the fault, so the fault can catch nothing yet, and sar10:faults:doubled_ripple_pair stays in signoff/pending.
+
+## 7. Tests
+
+tests/test_comparator_bench.py checks the figures on stand-in outputs: gains at target, a gain error just past and just inside the row's limit, two pairs with unequal errors in both orders, a gain of the wrong sign (an error of 200 % of its pair), the linearity guard at ±0.49 % and ±0.51 %, a missing or garbled response, each missing or out-of-range design value, and the deck's parameters. tests/test_capacitors.py checks the sizer's guard on the main unit just inside and just past 0.5 % on both sides. tests/test_comparator_hand.py holds the two cross-checks of section 5, and tests/test_doubled_pair.py the fault's prediction. A stand-in case also checks that on a design at its targets each doubled pair adds its own weight to the figure and fails the row.
+
+## 8. Runs and CI time
+
+The ngspice runs of this step are listed below with their CPU time.
+
+| Run | Count | CPU time |
+|---|---|---|
+| Gain bench, CI corners and tt samples (sign-off) | 43 | 3.2 to 3.9 s each, 145 s in all, on two cores |
+| Fault doubled_ripple_pair, the row's 40 samples again (sign-off) | 40 | 3.1 to 4.9 s each, 145 s in all, on two cores |
+| Hand checks, two bench runs, an .op and two AC runs (tests) | 5 | about 25 s in all |
+| Trip-point study (outside CI) | 2 a corner | 43 to 45 s a corner |
+| Time-step study (outside CI) | 4 | 2.5 to 10.4 s |
+| Faulted comparator at tt (outside CI) | 2 | 3.5 s each |
+
+The CPU times of the sign-off runs were read from the bench's own cpu_s line (the ngspice child's time from wait4) in the CI run's folders.
+
+.ci/run was run on a clean clone with `taskset -c 0,1` (two cores) and an empty HOME. The runs are listed below. Each ended in SIGNOFF OPEN.
+
+| Commit | .ci/run | make check | Tests | Spec check | Faults check |
+|---|---|---|---|---|---|
+| 178af13, bench, trip check and fault | 415 s | 409 s | 57 s, 553 passed, 4 listed misses | 97 s | 156 s |
+
+Before this step the same run took 216 to 220 s, with a spec check of 13 s and a faults check of 36 s, so the step adds about 195 s: 84 s in the spec check, 120 s in the faults check for the fault's re-run of 40 samples, and a few seconds of tests. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
+
+## 9. Open points
+
+The points below are known and not mended in this step.
+
+- The row is not met. The pair counts are derived in the comparator sizing, which must also budget the corner spread of the floating-gate loss and the method error of P2.
+- Every measured cycle starts from the operating point, so it is the first decision after the can switches open. Later LSB decisions see the kickback and common-mode sag of the cycles before them, which this bench does not measure.
+- The top plates are set by the same minimum switch as the can nodes, not by the sampling switches of sar10_dac.
+- The bench uses ideal capacitors for the DAC cells and a bench source for the bootstrap circuit, with first values until sar10_dac and sar10_rdac are extracted.
