@@ -54,14 +54,13 @@ def input_stage_gm(folder, header, signal_cm):
 # the bench prints at the start of integration.
 def test_pair4_gain_matches_the_summed_unit_gm(tmp_path):
     header = kit_header(tmp_path)
-    lines, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC, ideal_gates=True)
-    figures = dict(line.split(" = ") for line in lines)
-    assert float(figures["transfer4"]) == pytest.approx(1, abs=1e-4), "ideal gates: Ti is 1"
+    figures, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC, ideal_gates=True)
+    assert figures["transfer4"] == pytest.approx(1, abs=1e-4), "ideal gates: Ti is 1"
 
-    groups = input_stage_gm(tmp_path / "op", header, float(figures["top_cm_early"]))
+    groups = input_stage_gm(tmp_path / "op", header, figures["top_cm_early"])
     assert set(groups) == {"sig", "rip0", "rip1", "rip2", "rip3", "rip4"}
     by_hand = groups["rip4"] / groups["sig"]
-    bench = float(figures["pair_gain4"])
+    bench = figures["pair_gain4"]
     assert bench == pytest.approx(by_hand, rel=0.02), \
         f"pair 4: bench {bench:.5f} against {by_hand:.5f} from the summed unit gm"
 
@@ -92,8 +91,7 @@ def node_capacitance(folder, text, cell, level):
 def test_transfers_match_the_node_capacitance(tmp_path):
     header = kit_header(tmp_path)
     design = comparator.read_design()
-    lines, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC)
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    figures, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC)
     log = (tmp_path / "bench" / "comparator.log").read_text()
     text = comparator.deck(design, header.resolve(), SCHEMATIC)
     for cell in (0, 4):

@@ -213,20 +213,22 @@ def figures(raw: dict[str, float], design: Design, step: float = STEP) -> dict[s
     return out
 
 
+def printed(values: dict[str, float]) -> list[str]:
+    """name = value lines, as signoff reads them."""
+    return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"
+            for name, value in values.items()]
+
+
 def report(text: str, design: Design, step: float = STEP) -> list[str]:
-    raw = read_raw(text, RAW_NAMES, LINE)
-    lines = []
-    for name, value in figures(raw, design, step).items():
-        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return lines
+    return printed(figures(read_raw(text, RAW_NAMES, LINE), design, step))
 
 
 # ------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------
 def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
-        ideal_gates: bool = False, tstep: str = TSTEP) -> tuple[list[str], float]:
-    """Figure lines of one run of the bench, and its CPU seconds."""
+        ideal_gates: bool = False, tstep: str = TSTEP) -> tuple[dict[str, float], float]:
+    """Figures of one run of the bench, and its CPU seconds."""
     design = read_design(design_path)
     for label, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
@@ -234,7 +236,7 @@ def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
     text = deck(design, Path(header).resolve(), Path(netlist).resolve(), ideal_gates, tstep)
     result = run_ngspice(text, Path(folder), "comparator", [])
     log = (Path(folder) / "comparator.log").read_text(errors="replace")
-    return report(log, design), result.cpu_s
+    return figures(read_raw(log, RAW_NAMES, LINE), design), result.cpu_s
 
 
 # ------------------------------------------------------------------
@@ -259,13 +261,12 @@ def main(argv: list[str] | None = None) -> int:
             print(f"comparator: no {label} given and SIGNOFF_{label.upper()} is not set", file=sys.stderr)
             return 1
     try:
-        lines, cpu_s = run(Path(args.dir), Path(args.header), Path(args.netlist),
+        values, cpu_s = run(Path(args.dir), Path(args.header), Path(args.netlist),
                            Path(args.design), args.ideal_gates, args.tstep)
     except (TallysarError, SpiceError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
-    lines.append(f"cpu_s = {cpu_s:.3g}")
-    print("\n".join(lines))
+    print("\n".join(printed(values) + [f"cpu_s = {cpu_s:.3g}"]))
     return 0
 
 

@@ -116,11 +116,7 @@ def check(folder: Path, header: Path, netlist: Path, design_path: Path = bench.D
           tstep: str = TSTEP) -> tuple[list[TripCheck], dict[str, float], float]:
     design = bench.read_design(design_path)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    lines, bench_cpu = bench.run(Path(folder) / "bench", header, netlist, design_path, tstep=tstep)
-    figures = {}
-    for line in lines:
-        name, value = line.split(" = ")
-        figures[name] = float(value)
+    figures, bench_cpu = bench.run(Path(folder) / "bench", header, netlist, design_path, tstep=tstep)
 
     names = ["top_zero"] + [f"{kind}_cell{cell}" for cell in CASES for kind in ("top", "gate")]
     result = run_ngspice(trip_deck(design, header, netlist, tstep), Path(folder) / "trip", "trip", [])
