@@ -153,8 +153,9 @@ The CPU times of the sign-off runs were read from the bench's own cpu_s line (th
 |---|---|---|---|---|---|
 | 178af13, bench, trip check and fault | 415 s | 409 s | 57 s, 553 passed, 4 listed misses | 97 s | 156 s |
 | edc8c05, common-mode steps, AC check of the transfers, report | 460 s | 454 s | 91 s, 560 passed, 4 listed misses | 109 s | 150 s |
+| bb2cccc, final code commit (the bench's run returns its figures) | 476 s | 471 s | 86 s, 560 passed, 4 listed misses | 111 s | 166 s |
 
-Before this step the same run took 216 to 220 s, with a spec check of 13 s and a faults check of 36 s, so the step adds about 240 s: 84 to 96 s in the spec check, 114 to 120 s in the faults check for the fault's re-run of 40 samples, and about 35 s of tests, most of it the hand checks' two bench runs on the schematic. The commit after edc8c05 touches only this report. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
+Before this step the same run took 216 to 220 s, with a spec check of 13 s and a faults check of 36 s, so the step adds about 240 to 255 s: 84 to 98 s in the spec check, 114 to 130 s in the faults check for the fault's re-run of 40 samples, and about 30 to 35 s of tests, most of it the hand checks' two bench runs on the schematic. The commit after bb2cccc touches only this report. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
 
 ## 9. Open points
 
