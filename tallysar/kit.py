@@ -20,6 +20,7 @@ KITS = {
         "mismatch_lib":  "tt_mm",
         "model_folder":  "libs.ref/sky130_fd_pr/spice",
         "processes":     ("tt", "ss", "ff", "sf", "fs"),
+        "rc_folder":     "libs.tech/ngspice/r+c",
         "typical_files": ("libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice",
                           "libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
                           "libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"),
@@ -126,3 +127,40 @@ def device_models(kit: str, process: str, models: list[str]) -> list[str]:
         if model not in found:
             raise KitError(f"{model}: no model file in section {process} of {library}")
     return out
+
+
+# ------------------------------------------------------------------
+# Corner factor of the nearest metal-finger device
+# ------------------------------------------------------------------
+# Magic extracts plain metal at its nominal value at every corner, so
+# benches scale metal by the factor that the kit's r+c files give its
+# nearest metal-finger device at the corner's cap setting.
+SETTINGS = {"": "typical", "nominal": "typical", "typical": "typical", "high": "high", "low": "low"}
+
+
+def _setting(value, what: str) -> str:
+    key = (value or "").strip().lower()
+    if key not in SETTINGS:
+        raise KitError(f"{what}: '{value}' is not a setting (nominal, high or low)")
+    return SETTINGS[key]
+
+
+def finger_cap_factor(kit: str, cap: str | None, res: str | None = None) -> tuple[float, Path]:
+    """(factor, file) of the kit's metal-finger device at a cap setting."""
+    names = require_kit(kit)
+    cap_name, res_name = _setting(cap, "cap"), _setting(res, "res")
+    path = kit_root(kit) / names["rc_folder"] / f"res_{res_name}__cap_{cap_name}__lin.spice"
+    if not path.is_file():
+        raise KitError(f"{path}: missing kit file")
+    parameter = names["finger_cap"] + "__cor"
+    found = re.findall(rf"^\+?\s*{re.escape(parameter)}\s*=\s*(\S+)", path.read_text(errors="replace"),
+                       re.M | re.I)
+    if len(found) != 1:
+        raise KitError(f"{path}: {parameter} is given {len(found)} times, expected once")
+    try:
+        factor = float(found[0])
+    except ValueError:
+        raise KitError(f"{path}: {parameter} = {found[0]!r} is not a number") from None
+    if not 0.1 < factor < 10:
+        raise KitError(f"{path}: {parameter} = {factor:g} is out of range")
+    return factor, path

@@ -269,7 +269,7 @@ def test_committed_design_reads():
 @pytest.mark.parametrize("ideal_gates,cell", [(True, "can_ideal"), (False, "can_plate")])
 def test_deck_of_the_committed_design(tmp_path, design, ideal_gates, cell):
     header, netlist = tmp_path / "header.spice", tmp_path / "sar10_comp.spice"
-    text = comparator.deck(design, header, netlist, ideal_gates=ideal_gates)
+    text = comparator.deck(design, header, netlist, 1.0, ideal_gates=ideal_gates)
     lines = text.splitlines()
 
     # title and includes

@@ -93,7 +93,7 @@ def test_transfers_match_the_node_capacitance(tmp_path):
     design = comparator.read_design()
     figures, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC)
     log = (tmp_path / "bench" / "comparator.log").read_text()
-    text = comparator.deck(design, header.resolve(), SCHEMATIC)
+    text = comparator.deck(design, header.resolve(), SCHEMATIC, 1.0)
     for cell in (0, 4):
         level = float(re.findall(rf"^can_level{cell}\s*=\s*(\S+)", log, re.M)[-1])
         capacitance = node_capacitance(tmp_path / f"ac{cell}", text, cell, level)

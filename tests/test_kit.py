@@ -6,6 +6,7 @@ import re
 import pytest
 
 from tallysar.errors import KitError
+from tallysar import kit
 from tallysar.kit import device_models, require_kit
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -58,3 +59,44 @@ def test_loader_refuses_a_library_without_the_section(tmp_path, monkeypatch):
 def test_unknown_kit_is_refused():
     with pytest.raises(KitError, match="'nokit' is not supported"):
         require_kit("nokit")
+
+
+# ------------------------------------------------------------------
+# Corner factor of the metal-finger device
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("cap,res,factor", [("nominal", None, 1.0), ("", "nominal", 1.0),
+                                            ("low", "low", 0.775), ("high", "high", 1.225),
+                                            ("low", "high", 0.775), ("high", "low", 1.225)])
+def test_finger_factor_is_read_from_the_kit(cap, res, factor):
+    value, path = kit.finger_cap_factor("sky130", cap, res)
+    assert value == pytest.approx(factor, abs=1e-9)
+    assert path.parent.name == "r+c"
+
+
+def test_finger_factor_of_a_kit_that_does_not_exist():
+    with pytest.raises(KitError, match="'nokit' is not supported"):
+        kit.finger_cap_factor("nokit", "high", "high")
+
+
+def test_finger_factor_of_an_unknown_setting():
+    with pytest.raises(KitError, match="cap: 'highest' is not a setting"):
+        kit.finger_cap_factor("sky130", "highest", "high")
+
+
+def test_finger_factor_of_a_garbled_kit_file(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "r+c"
+    folder.mkdir(parents=True)
+    (folder / "res_high__cap_high__lin.spice").write_text(
+        ".param\n+ sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1__cor = 1.2x5\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="is not a number"):
+        kit.finger_cap_factor("sky130", "high", "high")
+
+
+def test_finger_factor_missing_from_the_kit_file(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "r+c"
+    folder.mkdir(parents=True)
+    (folder / "res_low__cap_low__lin.spice").write_text(".param\n+ other__cor = 1.0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="given 0 times"):
+        kit.finger_cap_factor("sky130", "low", "low")

@@ -14,6 +14,7 @@ from pathlib import Path
 from tallysar.benches.decision import BenchError, read_raw
 from tallysar.conversion import SAR10, SarModel
 from tallysar.errors import TallysarError
+from tallysar.kit import finger_cap_factor
 from tallysar.spec import checked_value
 from tallysar.spicerun import SpiceError, run_ngspice
 from tallysar.tomlfile import read_toml
@@ -23,8 +24,7 @@ DECK   = ROOT / "benches" / "comparator.sp"
 DESIGN = ROOT / "design" / "sar10" / "parasitics.toml"
 CELLS  = 5
 
-# nearest kit metal-finger device, whose corner factor scales the metal
-FINGER_FACTOR = "sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1__cor"
+KIT    = "sky130"
 
 # ------------------------------------------------------------------
 # Bench settings
@@ -128,7 +128,7 @@ def ripple_steps(design: Design, step: float = STEP) -> list[float]:
     return [step / target for target in design.targets()]
 
 
-def deck(design: Design, header: Path, netlist: Path, ideal_gates: bool = False,
+def deck(design: Design, header: Path, netlist: Path, cap_factor: float, ideal_gates: bool = False,
          tstep: str = TSTEP, step: float = STEP, model: SarModel = SAR10) -> str:
     body = DECK.read_text().splitlines()
     title, rest = body[0], body[1:]
@@ -137,7 +137,7 @@ def deck(design: Design, header: Path, netlist: Path, ideal_gates: bool = False,
         f".include {netlist}",
         "",
         "* design values",
-        f".param capf          = {{{FINGER_FACTOR}}}",
+        f".param capf          = {cap_factor:.6g}",
         f".param cu_main       = {design.cu_ff:.6g}f",
         f".param total_units   = {model.total_cu}",
         f".param cp_fraction   = {design.cp_fraction:.6g}",
@@ -227,13 +227,15 @@ def report(text: str, design: Design, step: float = STEP) -> list[str]:
 # One run
 # ------------------------------------------------------------------
 def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
-        ideal_gates: bool = False, tstep: str = TSTEP) -> tuple[dict[str, float], float]:
-    """Figures of one run of the bench, and its CPU seconds."""
+        ideal_gates: bool = False, tstep: str = TSTEP, cap: str | None = None,
+        res: str | None = None) -> tuple[dict[str, float], float]:
+    """Figures of one run of the bench at a cap and res setting, and its CPU seconds."""
     design = read_design(design_path)
+    cap_factor, _ = finger_cap_factor(KIT, cap, res)
     for label, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
             raise BenchError(f"{label} {path} does not exist")
-    text = deck(design, Path(header).resolve(), Path(netlist).resolve(), ideal_gates, tstep)
+    text = deck(design, Path(header).resolve(), Path(netlist).resolve(), cap_factor, ideal_gates, tstep)
     result = run_ngspice(text, Path(folder), "comparator", [])
     log = (Path(folder) / "comparator.log").read_text(errors="replace")
     return figures(read_raw(log, RAW_NAMES, LINE), design), result.cpu_s
@@ -254,6 +256,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--ideal-gates", action="store_true",
                         help="drive the ripple gates from ideal sources")
     parser.add_argument("--tstep", default=TSTEP)
+    parser.add_argument("--cap", default=os.environ.get("SIGNOFF_CAP"),
+                        help="cap setting of the corner: nominal, high or low (default SIGNOFF_CAP)")
+    parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"),
+                        help="res setting of the corner (default SIGNOFF_RES)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     for label in ("header", "netlist", "dir"):
@@ -262,7 +268,7 @@ def main(argv: list[str] | None = None) -> int:
             return 1
     try:
         values, cpu_s = run(Path(args.dir), Path(args.header), Path(args.netlist),
-                           Path(args.design), args.ideal_gates, args.tstep)
+                           Path(args.design), args.ideal_gates, args.tstep, args.cap, args.res)
     except (TallysarError, SpiceError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ from pathlib import Path
 from tallysar.benches import comparator as bench
 from tallysar.benches.decision import BenchError, read_raw
 from tallysar.errors import TallysarError
+from tallysar.kit import finger_cap_factor
 from tallysar.spicerun import SpiceError, run_ngspice
 
 # ------------------------------------------------------------------
@@ -93,9 +94,9 @@ def trip_control(cells: dict[int, float]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def trip_deck(design: bench.Design, header: Path, netlist: Path, tstep: str = TSTEP) -> str:
+def trip_deck(design: bench.Design, header: Path, netlist: Path, cap_factor: float, tstep: str = TSTEP) -> str:
     """The gain bench's circuit with the bisection in place of its cycles."""
-    text = bench.deck(design, header, netlist, tstep=tstep)
+    text = bench.deck(design, header, netlist, cap_factor, tstep=tstep)
     circuit = text.split("\n.control\n")[0]
     return circuit + "\n" + trip_control({cell: far for cell, (far, _) in CASES.items()})
 
@@ -113,13 +114,16 @@ def trip_gains(raw: dict[str, float]) -> dict[int, tuple[float, float, float]]:
 
 
 def check(folder: Path, header: Path, netlist: Path, design_path: Path = bench.DESIGN,
-          tstep: str = TSTEP) -> tuple[list[TripCheck], dict[str, float], float]:
+          tstep: str = TSTEP, cap: str | None = None,
+          res: str | None = None) -> tuple[list[TripCheck], dict[str, float], float]:
     design = bench.read_design(design_path)
+    cap_factor, _ = finger_cap_factor(bench.KIT, cap, res)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    figures, bench_cpu = bench.run(Path(folder) / "bench", header, netlist, design_path, tstep=tstep)
+    figures, bench_cpu = bench.run(Path(folder) / "bench", header, netlist, design_path, tstep=tstep,
+                                   cap=cap, res=res)
 
     names = ["top_zero"] + [f"{kind}_cell{cell}" for cell in CASES for kind in ("top", "gate")]
-    result = run_ngspice(trip_deck(design, header, netlist, tstep), Path(folder) / "trip", "trip", [])
+    result = run_ngspice(trip_deck(design, header, netlist, cap_factor, tstep), Path(folder) / "trip", "trip", [])
     raw = read_raw((Path(folder) / "trip" / "trip.log").read_text(errors="replace"), names, bench.LINE)
     checks = [TripCheck(cell, far, gate, gain, figures[f"path_gain{cell}"], CASES[cell][1])
               for cell, (far, gate, gain) in trip_gains(raw).items()]
@@ -137,10 +141,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--dir", default="build/comparator_trip")
     parser.add_argument("--design", default=str(bench.DESIGN))
     parser.add_argument("--tstep", default=TSTEP)
+    parser.add_argument("--cap", help="cap setting of the corner: nominal, high or low (default nominal)")
+    parser.add_argument("--res", help="res setting of the corner (default nominal)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         checks, _, cpu_s = check(Path(args.dir), Path(args.header), Path(args.netlist),
-                                 Path(args.design), args.tstep)
+                                 Path(args.design), args.tstep, args.cap, args.res)
     except (TallysarError, SpiceError) as error:
         print(f"comparator_trip: {error}", file=sys.stderr)
         return 1
