@@ -6,7 +6,6 @@ SIGNOFF ?= signoff
 
 SPEC           = specs/sar10.toml
 SIZING         = build/sizing/sar10.json
-COMP_PARAMS    = design/sar10/sar10_comp.toml
 COMP_SCHEMATIC = design/sar10/sar10_comp.spice
 COMP_GDS       = build/gds/sar10_comp.gds
 GMID_PLAN      = design/sar10/gmid.toml
@@ -19,24 +18,32 @@ all: sizing gmid schematics layouts
 # ------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------
-# The sizing record is generated and rebuilt on every run.
-sizing:
-	$(PYTHON) -m tallysar size $(SPEC) --out $(SIZING)
+# The gm/ID tables and the sizing record are generated, and the phony
+# targets rebuild them on every run. The cells take the record as it
+# stands, so that a copy of the project with its build folder (a fault
+# run) does not size again.
+sizing: gmid
+	$(PYTHON) -m tallysar size $(SPEC) --out $(SIZING) --tables $(GMID_TABLES)
 
-# gm/ID tables of the 1.8 V devices at every corner, also generated
 gmid:
 	$(PYTHON) -m tallysar gmid --plan $(GMID_PLAN) --out $(GMID_TABLES)
+
+$(GMID_TABLES)/gmid.json:
+	$(PYTHON) -m tallysar gmid --plan $(GMID_PLAN) --out $(GMID_TABLES)
+
+$(SIZING): | $(GMID_TABLES)/gmid.json
+	$(PYTHON) -m tallysar size $(SPEC) --out $(SIZING) --tables $(GMID_TABLES)
 
 # ------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------
 # Schematics are committed, so the checks only rebuild the layouts and
 # a test compares each committed schematic with its generator.
-schematics:
-	$(PYTHON) -m tallysar comp --params $(COMP_PARAMS) --schematic $(COMP_SCHEMATIC)
+schematics: | $(SIZING)
+	$(PYTHON) -m tallysar comp --record $(SIZING) --schematic $(COMP_SCHEMATIC)
 
-layouts:
-	$(PYTHON) -m tallysar comp --params $(COMP_PARAMS) --gds $(COMP_GDS)
+layouts: | $(SIZING)
+	$(PYTHON) -m tallysar comp --record $(SIZING) --gds $(COMP_GDS)
 
 # ------------------------------------------------------------------
 # Tests and sign-off
@@ -44,10 +51,10 @@ layouts:
 test:
 	$(PYTHON) -m pytest -q -rx
 
-check: sizing gmid layouts test
+check: sizing layouts test
 	$(SIGNOFF) run signoff/sar10.toml
 
-release-check: sizing gmid layouts test
+release-check: sizing layouts test
 	$(SIGNOFF) run signoff/sar10_release.toml --release
 
 clean:

@@ -9,14 +9,15 @@ from pathlib import Path
 
 from tallysar.errors import TallysarError
 
-COMP_PARAMS = "design/sar10/sar10_comp.toml"
+SIZING      = "build/sizing/sar10.json"
 GMID_PLAN   = "design/sar10/gmid.toml"
+GMID_TABLES = "build/gmid"
 
 
 def _comp(args) -> None:
     from tallysar.cells import sar10_comp
 
-    params = sar10_comp.load_params(args.params)
+    params = sar10_comp.record_params(args.record)
     if args.schematic:
         path = Path(args.schematic)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -35,13 +36,29 @@ def _size(args) -> None:
     from tallysar.spec import load_spec
 
     out = Path(args.out or f"build/sizing/{load_spec(args.spec)['name']}.json")
-    record = size(args.spec, runs=out.parent / "runs", parasitics=args.parasitics)
+    record = size(args.spec, runs=out.parent / "runs", parasitics=args.parasitics, tables=args.tables,
+                  gmid_plan=args.gmid_plan)
     write_record(record, out)
     residue, caps = record["residue"], record["capacitors"]
+    comp, budget = record["comparator"], record["timing"]
     print(f"tallysar size: {out}: N = {residue['N']}, M = {residue['M']}, "
           f"bound {residue['bound']}, brute force {residue['brute_force']}")
     print(f"tallysar size: mismatch {caps['mismatch_pct_sqrt_ff']:.3f} %·sqrt(fF), "
           f"Cu = {caps['cu_ff']:.2f} fF ({caps['cu_set_by']}), Cdec = {caps['cdec_pf']:.1f} pF")
+    unit = comp["unit"]
+    print(f"tallysar size: comparator unit {unit['w_um']:g} x {unit['l_um']:g} um, gm/ID {unit['gm_id']:.2f} /V, "
+          f"inversion {unit['inversion']:.2f}, fT {unit['ft_ghz']:.2f} GHz, sigma(gm) {100 * unit['sigma']:.2f} %")
+    print(f"tallysar size: comparator units {comp['signal']} : {' : '.join(str(n) for n in reversed(comp['counts']))}, "
+          f"C'u at least {comp['can_unit_needed_ff']:.2f} fF (bench {comp['can_unit_ff']:.2f} fF)")
+    figures = comp["share_figures"]
+    print("tallysar size: ripple gain error shares " + ", ".join(
+        f"{key[:-4]} {figures[key]:.3f} of {comp['shares'][key]:g} %" for key in figures)
+        + (f"; over their share: {', '.join(comp['shares_unmet'])}" if comp["shares_unmet"] else ""))
+    noise = comp["noise"]
+    print(f"tallysar size: comparator noise {noise['worst']['sigma_lsb']:.3f} LSB at {noise['worst']['corner']} "
+          f"(target {noise['target_lsb']:g} LSB)")
+    print(f"tallysar size: timing at {budget['corner']}: DAC settling {budget['settling_ns']:.3f} ns a step, "
+          f"margin {budget['margin_ns']:.3f} ns")
 
 
 def _gmid(args) -> None:
@@ -91,8 +108,8 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tallysar")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    comp = commands.add_parser("comp", help="write the sar10_comp schematic and layout")
-    comp.add_argument("--params", default=COMP_PARAMS)
+    comp = commands.add_parser("comp", help="write the sar10_comp schematic and layout from the sizing record")
+    comp.add_argument("--record", default=SIZING, help=f"sizing record (default {SIZING})")
     comp.add_argument("--schematic", help="path of the SPICE schematic to write")
     comp.add_argument("--gds", help="path of the GDS layout to write")
     comp.set_defaults(run=_comp)
@@ -101,6 +118,8 @@ def main(argv: list[str] | None = None) -> int:
     sizer.add_argument("spec", help="specification, for example specs/sar10.toml")
     sizer.add_argument("--out", help="sizing record to write (default build/sizing/NAME.json)")
     sizer.add_argument("--parasitics", help="first parasitic values (default design/NAME/parasitics.toml)")
+    sizer.add_argument("--tables", default=GMID_TABLES, help=f"gm/ID tables (default {GMID_TABLES})")
+    sizer.add_argument("--gmid-plan", default=GMID_PLAN, help=f"sweep plan of the tables (default {GMID_PLAN})")
     sizer.set_defaults(run=_size)
 
     tables = commands.add_parser("gmid", help="sweep the gm/ID tables in ngspice")

@@ -58,7 +58,7 @@ class Device:
 # Parameters
 # ------------------------------------------------------------------
 SECTIONS = {
-    "input":   {"unit_w": float, "unit_l": float, "signal": int, "ripple": list},
+    "input":   {"unit_w": float, "unit_l": float, "unit_fingers": int, "signal": int, "ripple": list},
     "tail":    {"w": float, "l": float, "fingers": int},
     "latch_n": {"w": float, "l": float, "fingers": int},
     "latch_p": {"w": float, "l": float, "fingers": int},
@@ -236,3 +236,22 @@ def schematic(params: dict) -> str:
                      f"{model_name(kit, d.kind)} w={_um(d.w)} l={_um(d.l)}")
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------
+# Parameters from the sizing record
+# ------------------------------------------------------------------
+def record_params(path: str | Path) -> dict:
+    """The comparator's parameters in a sizing record, checked."""
+    import json
+
+    try:
+        record = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not valid JSON ({error})") from None
+    params = record.get("comparator", {}).get("cell") if isinstance(record, dict) else None
+    if not isinstance(params, dict):
+        raise ParameterError(f"{path}: no comparator.cell section")
+    return check_params(params)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from tallysar.benches.comparator import DesignError, read_design
 from tallysar.conversion import SarModel
+from tallysar.sizing import comparator, gmid, strongarm, unit_mismatch
 from tallysar.sizing.search import SizingError
 from tallysar.sizing.capacitors import capacitor_record, read_parasitics
 from tallysar.sizing.residue import residue_record
@@ -36,16 +37,46 @@ def check_bench_unit(parasitics: str | Path, cu_ff: float) -> None:
                           f"{cu_ff:g} fF by more than {100 * UNIT_TOLERANCE:g} %")
 
 
+def default_design(spec_path: str | Path, name: str) -> Path:
+    """design/NAME/comparator.toml beside the specification's folder."""
+    return Path(spec_path).resolve().parents[1] / "design" / name / "comparator.toml"
+
+
+def comparator_sizing(spec: dict, model: SarModel, design: Path, parasitics: Path, tables_path: str | Path,
+                      gmid_plan: str | Path, runs: Path) -> dict:
+    """The comparator and timing sections, from the tables and the built comparator."""
+    tables = gmid.load_tables(tables_path)
+    corners = list(gmid.read_plan(gmid_plan).corners)
+    lsb_v = (spec["references"]["vrefp_v"] - spec["references"]["vrefn_v"]) / model.total_cu
+
+    def bias_run(folder):
+        _, measured = comparator.load_measured(comparator.read_design(design)["measured"])
+        return strongarm.integration_bias(measured["cell"], folder, "tt")
+
+    def noise_run(params, built_bias, folder):
+        bias = strongarm.integration_bias(params, folder / "op", "tt")
+        noise = strongarm.worst_corner_noise(tables, params, bias, corners, lsb_v=lsb_v)
+        noise["target_lsb"] = spec["comparator"]["noise_target_lsb"]
+        noise["bias"] = bias
+        return noise
+
+    return comparator.comparator_record(spec, corners, design, parasitics, tables, bias_run,
+                                        unit_mismatch.unit_gm_spread, noise_run, runs / "comparator", model)
+
+
 def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
-         parasitics: str | Path | None = None) -> dict:
+         parasitics: str | Path | None = None, tables: str | Path = "build/gmid",
+         gmid_plan: str | Path = "design/sar10/gmid.toml", design: str | Path | None = None) -> dict:
     """Every sizing step that is built, as one record."""
     spec = load_spec(spec_path)
     parasitics = parasitics or default_parasitics(spec_path, spec["name"])
+    design = design or default_design(spec_path, spec["name"])
     cp_fraction = read_parasitics(parasitics)
     residue = residue_record(main_bits(spec), spec["ripple"]["attenuation"])
     model = SarModel(residue["N"], residue["M"])
     capacitors = capacitor_record(spec, model, Path(runs), cp_fraction)
     check_bench_unit(parasitics, capacitors["cu_ff"])
+    sections = comparator_sizing(spec, model, Path(design), Path(parasitics), tables, gmid_plan, Path(runs))
     return {
         "generator":  f"tallysar size {spec_path}",
         "note":       "generated file, rebuilt by make and never edited by hand",
@@ -53,6 +84,7 @@ def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
         "kit":        spec["kit"],
         "residue":    residue,
         "capacitors": capacitors,
+        **sections,
     }
 
 

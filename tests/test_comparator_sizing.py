@@ -1,0 +1,269 @@
+# ------------------------------------------------------------------
+# test_comparator_sizing.py    unit search, counts and gain-error shares
+# ------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from tallysar.sizing import comparator as sizing
+from tallysar.sizing import measured as measured_file
+from tallysar.sizing import pairs
+from tallysar.sizing.search import SizingError
+
+ROOT   = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "sar10" / "comparator.toml"
+TARGETS = pairs.weights(528, 0.1, [16, 32, 64, 128, 256])
+RANDOM = {"samples": 40, "sets": 200, "seed": 1, "percentile": 90}
+
+
+def measured(**changes):
+    values = dict(signal=33, counts=(1, 2, 4, 8, 16), can_unit_ff=9.42,
+                  transfer=(0.3923, 0.3926, 0.3910, 0.3972, 0.4056),
+                  pair_gain=(0.02235, 0.04912, 0.10319, 0.2018, 0.39502),
+                  cm_step_mv={"tt": (20.2, 10.5, 5.2, 2.7, 1.3), "ss_cold": (15.1, 7.7, 3.8, 1.9, 1.0),
+                              "ff_hot": (27.6, 14.5, 7.2, 3.8, 1.9)},
+                  unit_cgg_ff=1.64)
+    values.update(changes)
+    return pairs.Measured(**values)
+
+
+def candidate(l, sigma, cgg, ft):
+    return {"l_um": l, "sigma": sigma, "cgg_ff": cgg, "ft_ghz": ft}
+
+
+# ------------------------------------------------------------------
+# Unit search
+# ------------------------------------------------------------------
+def test_unit_of_least_figure_wins_in_both_orders():
+    short = candidate(0.3, 0.052, 1.64, 5.0)       # 0.00443
+    long = candidate(1.0, 0.0172, 5.38, 2.0)       # 0.00159
+    assert sizing.choose_unit([short, long], 1.0) is long
+    assert sizing.choose_unit([long, short], 1.0) is long
+
+
+def test_unit_just_under_the_least_ft_is_passed_over():
+    short = candidate(0.3, 0.052, 1.64, 5.0)
+    long = candidate(1.0, 0.0172, 5.38, 0.999)
+    assert sizing.choose_unit([short, long], 1.0) is short
+    assert sizing.choose_unit([short, candidate(1.0, 0.0172, 5.38, 1.0)], 1.0)["l_um"] == 1.0
+
+
+def test_no_unit_fast_enough_fails():
+    with pytest.raises(SizingError, match="no candidate reaches fT 10 GHz"):
+        sizing.choose_unit([candidate(0.3, 0.05, 1.6, 5.0)], 10.0)
+
+
+def test_inversion_coefficient_of_a_hand_case():
+    # gm/ID at half its peak: x = 0.5, IC = ((2/0.5 - 1)^2 - 1)/4 = 2
+    assert sizing.inversion(10.0, 20.0) == pytest.approx(2.0)
+    assert sizing.inversion(20.0, 20.0) == pytest.approx(0.0)
+    with pytest.raises(SizingError, match="above its peak"):
+        sizing.inversion(21.0, 20.0)
+
+
+# ------------------------------------------------------------------
+# Plate model
+# ------------------------------------------------------------------
+def test_plate_fit_returns_the_measured_gains():
+    m = measured()
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, m.can_unit_ff)
+    for i, n in enumerate(m.counts):
+        assert plate.transfer(i, n) == pytest.approx(m.transfer[i], rel=1e-9)
+        gain = plate.path_gain(i, n, m.signal)
+        assert gain == pytest.approx(m.transfer[i] * m.pair_gain[i], rel=1e-9)
+
+
+def test_metal_factor_moves_the_transfer_by_its_hand_value():
+    m = measured()
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, m.can_unit_ff)
+    metal, extra = plate.metal(4), plate.extra(4, 16)
+    for factor in (0.775, 1.225):
+        hand = factor * (metal + extra) / (factor * metal + extra)
+        assert plate.transfer(4, 16, factor) / plate.transfer(4, 16) == pytest.approx(hand, rel=1e-12)
+
+
+def test_shift_is_zero_without_gates():
+    plate = pairs.PlateModel(9.42, 0.1, (0.0,) * 5, 1e-9, (0.2,) * 5, (0.1,) * 5)
+    shift = pairs.corner_shift(plate, 33, [1, 2, 4, 8, 16], TARGETS, 1.225)
+    assert shift["figure_pct"] == pytest.approx(0, abs=1e-5)
+
+
+def test_measured_with_a_missing_pair_fails():
+    with pytest.raises(SizingError, match="transfer holds 4 values"):
+        measured(transfer=(0.39, 0.39, 0.39, 0.40))
+
+
+def test_measured_with_a_garbled_gain_fails():
+    with pytest.raises(SizingError, match="pair_gain must hold positive numbers"):
+        measured(pair_gain=(0.02, 0.05, float("nan"), 0.2, 0.4))
+
+
+# ------------------------------------------------------------------
+# Counts and rounding
+# ------------------------------------------------------------------
+def test_exact_count_meets_its_target():
+    m = measured()
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, 4 * m.can_unit_ff)
+    for i, target in enumerate(TARGETS):
+        count = pairs.exact_count(plate, i, 40, target)
+        assert plate.path_gain(i, count, 40) == pytest.approx(target, rel=1e-7)
+
+
+def test_saturating_gain_is_refused():
+    m = measured()
+    plate = pairs.fit_plate(m, 0.1, 50 * m.unit_cgg_ff, m.can_unit_ff)
+    with pytest.raises(SizingError, match="pair 4"):
+        pairs.exact_count(plate, 4, 200, TARGETS[4])
+
+
+def rounding_case():
+    m = measured()
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, 4 * m.can_unit_ff)
+    point = pairs.design_point(plate, 40, 4, TARGETS, 0.02, RANDOM)
+    return plate, point
+
+
+def test_rounding_just_inside_its_share_is_taken():
+    plate, point = rounding_case()
+    shares = {"random_pct": 100.0, "rounding_pct": point.rounding_pct * 1.0001}
+    found, _ = pairs.search({4: plate}, range(40, 41), TARGETS, 0.02, RANDOM, shares, 0.9)
+    assert found.signal == 40 and found.counts == point.counts
+
+
+def test_rounding_just_outside_its_share_is_refused():
+    plate, point = rounding_case()
+    shares = {"random_pct": 100.0, "rounding_pct": point.rounding_pct * 0.9999}
+    with pytest.raises(SizingError, match="no C'u multiple"):
+        pairs.search({4: plate}, range(40, 41), TARGETS, 0.02, RANDOM, shares, 0.9)
+
+
+def test_rounding_residue_by_hand():
+    plate, point = rounding_case()
+    by_hand = 100 * sum(abs(plate.path_gain(i, n, 40) / t - 1) * t
+                        for i, (n, t) in enumerate(zip(point.counts, TARGETS)))
+    assert point.rounding_pct == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_least_multiple_is_found_in_both_orders():
+    m = measured()
+    plates = {k: pairs.fit_plate(m, 0.1, m.unit_cgg_ff, k * m.can_unit_ff) for k in (2, 6)}
+    shares = {"random_pct": 100.0, "rounding_pct": 100.0}
+    forward, _ = pairs.search(plates, range(8, 9), TARGETS, 0.02, RANDOM, shares, 0.9)
+    backward, _ = pairs.search(dict(reversed(list(plates.items()))), range(8, 9), TARGETS, 0.02, RANDOM,
+                               shares, 0.9)
+    assert forward.can_multiple == backward.can_multiple == 2
+
+
+# ------------------------------------------------------------------
+# Random share
+# ------------------------------------------------------------------
+def test_random_share_of_one_pair_is_the_folded_normal():
+    # Only pair 4 weighs, the signal pair is huge: the figure is 100·|e4|,
+    # whose median over one sample is 0.6745 sigma.
+    targets = [0, 0, 0, 0, 1.0]
+    share = pairs.random_share(0.02, 10**9, [1, 1, 1, 1, 2], targets, samples=1, sets=20000, seed=3,
+                               percentile=50)
+    assert share["median_pct"] == pytest.approx(100 * 0.01 * 0.6745, rel=0.03)
+
+
+def test_random_share_repeats_with_its_seed():
+    first = pairs.random_share(0.05, 40, [2, 4, 8, 16, 32], TARGETS, **RANDOM)
+    second = pairs.random_share(0.05, 40, [2, 4, 8, 16, 32], TARGETS, **RANDOM)
+    assert first == second
+
+
+@pytest.mark.parametrize("sigma", [0.0, -0.01, float("nan")])
+def test_random_share_refuses_a_bad_sigma(sigma):
+    with pytest.raises(SizingError, match="unit sigma"):
+        pairs.random_share(sigma, 40, [2, 4, 8, 16, 32], TARGETS, **RANDOM)
+
+
+# ------------------------------------------------------------------
+# Common-mode step
+# ------------------------------------------------------------------
+def test_common_mode_step_by_hand():
+    steps = {"tt": [10.0, 0, 0, 0, 0], "ss_cold": [8.0, 0, 0, 0, 0]}
+    gains = {"tt": 10.0, "ss_cold": 20.0}
+    out = pairs.cm_step_shift(steps, gains, [1.0] * 5, TARGETS)
+    expected = math.exp(-20 * 0.008 + 10 * 0.010) - 1
+    assert out["ss_cold"]["errors_pct"][0] == pytest.approx(100 * expected)
+    assert out["tt"]["figure_pct"] == pytest.approx(0)
+
+
+def test_common_mode_step_without_a_sensitivity_fails():
+    with pytest.raises(SizingError, match="no gain sensitivity at ff_hot"):
+        pairs.cm_step_shift({"tt": [1] * 5, "ff_hot": [1] * 5}, {"tt": 10.0}, [1.0] * 5, TARGETS)
+
+
+def test_worst_corner_in_both_orders():
+    low, high = {"corner": "a", "figure_pct": 1.0}, {"corner": "b", "figure_pct": 2.0}
+    assert pairs.worst_corner([low, high], "x") is high
+    assert pairs.worst_corner([high, low], "x") is high
+
+
+# ------------------------------------------------------------------
+# Core and design file
+# ------------------------------------------------------------------
+def test_core_scales_with_the_units_and_keeps_an_even_tail():
+    design = sizing.read_design(DESIGN)
+    core = sizing.scaled_core(design["core"], 2 * design["core"]["measured_units"] + 10)
+    assert core["tail"]["fingers"] % 2 == 0 and core["tail"]["fingers"] >= 17
+    assert core["latch_n"]["fingers"] == 5
+
+
+def test_shares_fill_the_row():
+    design = sizing.read_design(DESIGN)
+    sizing.check_shares(design["shares"], 2.5)
+    with pytest.raises(SizingError, match="2.5 % in all, the row is 2.4 %"):
+        sizing.check_shares(design["shares"], 2.4)
+
+
+@pytest.mark.parametrize("section,key", [("shares", "random_pct"), ("unit", "ft_min_ghz"),
+                                         ("search", "fraction_max"), ("delay", "lsb_ns")])
+def test_missing_design_value_is_named(tmp_path, section, key):
+    text = DESIGN.read_text().splitlines()
+    inside = False
+    kept = []
+    for line in text:
+        if line.startswith("["):
+            inside = line.strip() == f"[{section}]"
+        if inside and line.split("=")[0].strip() == key:
+            continue
+        kept.append(line)
+    path = tmp_path / "comparator.toml"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(SizingError, match=f"{section}.{key}: missing"):
+        sizing.read_design(path)
+
+
+def test_delay_over_its_allowance_fails():
+    allowance = {"lsb_ns": 1.6, "near_ns": 2.6, "reset_ns": 0.5}
+    built = {"decision": {"ss_cold": {"delay_lsb_ns": 1.6001, "delay_10uv_ns": 2.0}}}
+    with pytest.raises(SizingError, match="delay_lsb_ns 1.600 ns at ss_cold is over"):
+        sizing.check_delays(allowance, built)
+    built["decision"]["ss_cold"]["delay_lsb_ns"] = 1.6
+    assert sizing.check_delays(allowance, built)["delay_lsb_ns"] == 1.6
+
+
+# ------------------------------------------------------------------
+# Measured figures
+# ------------------------------------------------------------------
+def test_garbled_bench_line_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("transfer0 = 0.39\npair_gain0 = 0.0x2\n")
+    with pytest.raises(SizingError, match="pair_gain0 = '0.0x2' is not a number"):
+        measured_file.read_figures(log)
+
+
+def test_missing_bench_figure_is_named(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("transfer0 = 0.39\n")
+    with pytest.raises(SizingError, match="no figure pair_gain0"):
+        measured_file.need(measured_file.read_figures(log), "pair_gain0", log)
+
+
+def test_schematic_counts_of_the_committed_comparator():
+    counts = measured_file.schematic_counts(ROOT / "design" / "sar10" / "sar10_comp.spice")
+    assert counts["signal"] >= 1 and len(counts["counts"]) == 5 and min(counts["counts"]) >= 1

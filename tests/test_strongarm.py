@@ -1,0 +1,254 @@
+# ------------------------------------------------------------------
+# test_strongarm.py    StrongARM integration bias and noise
+# ------------------------------------------------------------------
+import math
+import re
+import types
+
+import pytest
+
+from conftest import COMP_PARAMS, ROOT
+from tallysar.cells import sar10_comp
+from tallysar.errors import KitError
+from tallysar.sizing import strongarm
+from tallysar.sizing.search import SizingError
+
+RUNS = ROOT / "build" / "strongarm" / "tests"
+LSB  = 1.4 / 528
+
+
+@pytest.fixture(scope="module")
+def params():
+    return sar10_comp.load_params(COMP_PARAMS)
+
+
+# ------------------------------------------------------------------
+# Closed form
+# ------------------------------------------------------------------
+def test_closed_form_hand_case():
+    figure = strongarm.noise_lsb(gm_signal=4.0e-3, gm_total=8.0e-3, id_side=0.7e-3, c_drain=25e-15,
+                                 v_end=0.8, temp_c=27.0, gamma=1.5, lsb_v=2.652e-3)
+
+    # kT at 300.15 K is 4.14402e-21 J. Both drain nodes carry 4kT*gamma*gm_total:
+    # S_in = 2 * 4 * 4.14402e-21 * 1.5 * 8.0e-3 / (4.0e-3)^2 = 2.48641e-17 V^2/Hz
+    assert figure.psd_v2_hz == pytest.approx(2.48641e-17, rel=1e-5)
+
+    # T_int = 25 fF * 0.8 V / 0.7 mA = 28.5714 ps
+    assert figure.t_int_s == pytest.approx(2.85714e-11, rel=1e-5)
+
+    # sigma^2 = S_in / (2 * T_int) = 2.48641e-17 / 5.71429e-11 = 4.35122e-7 V^2
+    assert figure.sigma_v == pytest.approx(6.59638e-4, rel=1e-5)
+    assert figure.sigma_lsb == pytest.approx(6.59638e-4 / 2.652e-3, rel=1e-5)
+
+    # the compact form 4kT*gamma*gm_total*id_side / (gm_signal^2 * c_drain * v_end)
+    compact = 4 * 4.14402e-21 * 1.5 * 8.0e-3 * 0.7e-3 / (4.0e-3 ** 2 * 25e-15 * 0.8)
+    assert figure.sigma_v == pytest.approx(math.sqrt(compact), rel=1e-5)
+
+
+def test_ripple_pairs_raise_the_noise():
+    alone = strongarm.noise_lsb(33e-4, 33e-4, 33e-5, 25e-15, 0.8, 27.0, 1.8, LSB)
+    shared = strongarm.noise_lsb(33e-4, 64e-4, 64e-5, 25e-15, 0.8, 27.0, 1.8, LSB)
+    assert shared.sigma_v / alone.sigma_v == pytest.approx(64 / 33, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["gm_signal", "gm_total", "id_side", "c_drain", "v_end", "gamma"])
+def test_closed_form_refuses_a_zero(name):
+    values = dict(gm_signal=4e-3, gm_total=8e-3, id_side=7e-4, c_drain=25e-15, v_end=0.8, gamma=1.5)
+    values[name] = 0.0
+    with pytest.raises(SizingError, match=name):
+        strongarm.noise_lsb(**values, temp_c=27.0, lsb_v=LSB)
+
+
+# ------------------------------------------------------------------
+# Worst corner
+# ------------------------------------------------------------------
+class StubTables:
+    """Rows of one unit that differ by corner in current alone."""
+
+    def __init__(self, current):
+        self.current = current
+
+    def table(self, kind, corner):
+        return types.SimpleNamespace(axis=lambda position: [0.0, 0.1, 0.2, 0.4])
+
+    def lookup(self, kind, corner, l, vds, vsb, vgs=None):
+        return {"w": 1.0, "gm": 1.2e-4, "id": self.current[corner], "cgd": 2.4e-16, "cdb": 3.6e-16,
+                "vth": 0.83}
+
+
+STUB_BIAS = {"corner": "tt", "gamma": 1.8, "tail_v": 0.07, "vdd": 1.8, "temp_c": 27.0, "v_end": 0.89,
+             "unit": {"vgs": 0.82, "vds": 1.73, "vsb": 0.07}, "c_drain": {"dp": 23e-15}}
+CORNERS = {"hot":  {"name": "hot", "temp": 125.0},
+           "tt":   {"name": "tt", "temp": 27.0},
+           "cold": {"name": "cold", "temp": -40.0}}
+
+
+@pytest.mark.parametrize("order", [["hot", "tt", "cold"], ["cold", "tt", "hot"]],
+                         ids=["worst first", "worst last"])
+def test_worst_corner_from_tables(params, order):
+    tables = StubTables({"hot": 1.6e-5, "tt": 1.1e-5, "cold": 0.8e-5})
+    result = strongarm.worst_corner_noise(tables, params, STUB_BIAS, [CORNERS[n] for n in order], lsb_v=LSB)
+    assert [row["corner"] for row in result["corners"]] == order
+    sigmas = sorted(row["sigma_lsb"] for row in result["corners"])
+    assert sigmas[0] < sigmas[1] < sigmas[2], "the corners must differ"
+    assert result["worst"]["corner"] == "hot"
+    assert result["worst"]["sigma_lsb"] == sigmas[-1]
+
+
+@pytest.mark.parametrize("order", [["hot", "tt", "cold"], ["cold", "tt", "hot"]],
+                         ids=["worst first", "worst last"])
+def test_worst_corner_by_op(params, order, monkeypatch, tmp_path):
+    current = {"hot": 1.6e-5, "tt": 1.1e-5, "cold": 0.8e-5}
+
+    def fake_bias(params, folder, corner):
+        units = 64 * current[corner]
+        return {"corner": corner, "temp_c": CORNERS[corner]["temp"], "gamma": 1.8, "tail_v": 0.07,
+                "unit": {"gm": 1.2e-4, "id": current[corner]}, "gm_signal": 33 * 1.2e-4,
+                "side_gm": {"dp": 64 * 1.2e-4}, "i_side": {"dp": units}, "c_drain": {"dp": 23e-15},
+                "v_end": 0.89, "cpu_s": 0.0}
+
+    monkeypatch.setattr(strongarm, "integration_bias", fake_bias)
+    result = strongarm.worst_corner_noise_by_op(params, tmp_path, [CORNERS[n] for n in order], lsb_v=LSB)
+    assert [row["corner"] for row in result["corners"]] == order
+    assert len({row["sigma_lsb"] for row in result["corners"]}) == 3, "the corners must differ"
+    assert result["worst"]["corner"] == "hot"
+
+
+# ------------------------------------------------------------------
+# Reading the .op output
+# ------------------------------------------------------------------
+TYPICAL = {"vgs": 0.82, "vds": 1.72, "vbs": -0.075, "id": 1.13e-5, "gm": 1.2e-4, "gds": 1.6e-6,
+           "gmbs": 2.7e-5, "vdseff": 0.136, "vth": 0.69}
+
+
+def typical(name):
+    if name == "v(tail)":
+        return 0.0745
+    if name in ("i(vdp)", "i(vdn)"):
+        return 7.2e-4
+    if name == "drain_c_ac":
+        return 2.3e-14
+    return TYPICAL.get(re.search(r"\[(\w+)\]", name).group(1), 1e-16)
+
+
+def op_values(params):
+    lines = [f"{name} = {typical(name):e}" for name in strongarm.printed_quantities(params)]
+    lines += [" BSIM4v5 models (Berkeley Short Channel IGFET Model-4)",
+              "      rnoia                  0.94",
+              "      rnoib                  0.26"]
+    return "\n".join(lines) + "\n"
+
+
+def latch_sweep(name):
+    """A threshold rising linearly from 0.82 V at v(dp) = 0.3 V to 0.90 V at 1.8 V."""
+    lines = [f" v-sweep {name}"]
+    for k in range(31):
+        v = 0.3 + 0.05 * k
+        lines.append(f" {v:.10e} {0.82 + 0.08 * (v - 0.3) / 1.5:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def read(params, values, sweep=None):
+    _, latch = strongarm.probe_devices(sar10_comp.devices(params))
+    sweep = latch_sweep(strongarm.quantity(latch, "sky130", "vth")) if sweep is None else sweep
+    corner = {"name": "tt", "vdd": 1.8, "temp": 27.0}
+    return strongarm.read_bias(params, corner, values, sweep, "sweep.txt")
+
+
+def test_complete_op_output_reads(params):
+    bias = read(params, op_values(params))
+    assert bias["tail_v"] == 0.0745
+    assert bias["unit"]["vsb"] == 0.075
+    assert bias["side_gm"]["dp"] == pytest.approx(64 * 1.2e-4)
+    assert bias["group_gm"]["rip4"]["dn"] == pytest.approx(16 * 1.2e-4)
+
+    # 64 unit drains, 2 latch nfet sources and 1 reset pfet drain, 3 capacitances each
+    assert bias["c_drain"]["dp"] == pytest.approx(67 * 3 * 1e-16)
+
+    # 1.8 - v = 0.82 + 0.08 * (v - 0.3) / 1.5 gives v = 0.945570, a fall of 0.854430 V
+    assert bias["v_end"] == pytest.approx(0.854430, abs=1e-6)
+
+
+def drop(text, name):
+    return "".join(line + "\n" for line in text.splitlines() if not line.startswith(f"{name} ="))
+
+
+def garble(text, name, value):
+    return "".join((f"{name} = {value}" if line.startswith(f"{name} =") else line) + "\n"
+                   for line in text.splitlines())
+
+
+UNIT_GM   = "@m.xsigp_0.msky130_fd_pr__nfet_01v8[gm]"
+RIPPLE_C  = "@m.xrip3n_2.msky130_fd_pr__nfet_01v8[cgdo]"
+RESET_C   = "@m.xrstdn_0.msky130_fd_pr__pfet_01v8[capbd]"
+
+
+@pytest.mark.parametrize("name", [UNIT_GM, RIPPLE_C, RESET_C, "v(tail)", "i(vdn)", "drain_c_ac"])
+def test_missing_quantity_fails(params, name):
+    with pytest.raises(SizingError, match=re.escape(name) + " missing"):
+        read(params, drop(op_values(params), name))
+
+
+@pytest.mark.parametrize("name, value", [(UNIT_GM, "1.2e-0x"), (RIPPLE_C, "nan"), ("v(tail)", "inf"),
+                                         (RESET_C, "-")])
+def test_garbled_quantity_fails(params, name, value):
+    with pytest.raises(SizingError, match=re.escape(name)):
+        read(params, garble(op_values(params), name, value))
+
+
+def test_missing_noise_parameter_fails(params):
+    text = "".join(line + "\n" for line in op_values(params).splitlines() if "rnoib" not in line)
+    with pytest.raises(SizingError, match="rnoib"):
+        read(params, text)
+
+
+def test_garbled_sweep_fails(params):
+    _, latch = strongarm.probe_devices(sar10_comp.devices(params))
+    sweep = latch_sweep(strongarm.quantity(latch, "sky130", "vth")).replace("8.2", "8.x", 1)
+    with pytest.raises(SizingError, match="sweep.txt"):
+        read(params, op_values(params), sweep)
+
+
+def test_sweep_without_turn_on_fails(params):
+    _, latch = strongarm.probe_devices(sar10_comp.devices(params))
+    name = strongarm.quantity(latch, "sky130", "vth")
+    sweep = f" v-sweep {name}\n" + "".join(f" {0.3 + 0.1 * k:.4e} 2.0\n" for k in range(16))
+    with pytest.raises(SizingError, match="threshold"):
+        read(params, op_values(params), sweep)
+
+
+def test_wrong_kit_fails_before_any_run(params):
+    with pytest.raises(KitError, match="nokit"):
+        strongarm.integration_bias(dict(params, kit="nokit"), RUNS / "nokit", "tt")
+
+
+# ------------------------------------------------------------------
+# .op and .noise of the committed schematic at tt
+# ------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def tt_bias(params):
+    committed = (ROOT / "design" / "sar10" / "sar10_comp.spice").read_text()
+    assert sar10_comp.schematic(params) == committed, "the parameters must give the committed schematic"
+    return strongarm.integration_bias(params, RUNS / "op_tt", "tt")
+
+
+def test_integration_bias_at_tt(tt_bias):
+    unit = tt_bias["unit"]
+    assert 0 < tt_bias["tail_v"] < 0.2, "tail in deep triode"
+
+    # The model reports the voltages inside its source and drain
+    # resistances, which take a few millivolts.
+    assert unit["vds"] + tt_bias["tail_v"] == pytest.approx(1.8, abs=5e-3)
+    assert unit["vgs"] + tt_bias["tail_v"] == pytest.approx(0.9, abs=5e-3)
+    assert tt_bias["i_side"]["dp"] == pytest.approx(64 * unit["id"], rel=0.01)
+    assert tt_bias["group_gm"]["rip4"]["dp"] / tt_bias["gm_signal"] == pytest.approx(16 / 33, rel=1e-3)
+    assert tt_bias["c_drain"]["dp"] == pytest.approx(tt_bias["c_drain_ac"], rel=0.02), \
+        "summed terminal capacitances against the AC run"
+    assert tt_bias["c_drain"]["dp"] == pytest.approx(tt_bias["c_drain"]["dn"], rel=1e-6)
+
+
+def test_noise_run_agrees_with_the_closed_form(params, tt_bias):
+    check = strongarm.noise_check(params, RUNS / "noise_tt", "tt", bias=tt_bias)
+    assert check["gain_a_v"] == pytest.approx(tt_bias["gm_signal"], rel=0.03), "v(out)/v_in is gm_signal"
+    assert check["ratio"] == pytest.approx(1.0, rel=0.30), \
+        f"closed form {check['psd_closed']:.4g} V^2/Hz against .noise {check['psd_noise']:.4g} V^2/Hz"
