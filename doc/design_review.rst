@@ -462,8 +462,9 @@ listed below.
      - Built
      - None needed for the SAR, whose linearity does not depend on a common offset. The pair
        centroids are held at the array's centre.
-     - Centroid tests of tests/test_layout.py (each side within one pitch of its half's centre,
-       both sides of every pair within one pitch of the array's centre)
+     - Centroid tests of tests/test_layout.py and tests/test_placer.py (each side within one
+       pitch of its half's centre, both sides of every pair within one pitch of the array's
+       centre)
    * - M3
      - The resistance network of the "rc" extraction is not an exact mirror image, and the
        "rc" netlist trips at +0.211 mV at tt against +0.004 mV for "c".

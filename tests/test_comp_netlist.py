@@ -140,7 +140,7 @@ def test_unknown_key_is_named(comp_params):
 # ------------------------------------------------------------------
 def test_command_refuses_a_garbled_file(tmp_path, capsys):
     bad = tmp_path / "bad.toml"
-    bad.write_text(COMP_PARAMS.read_text().replace("unit_w      = 1.0", "unit_w = [1"))
+    bad.write_text(COMP_PARAMS.read_text().replace("unit_w       = 1.0", "unit_w = [1"))
     out = tmp_path / "out.spice"
     assert main(["comp", "--params", str(bad), "--schematic", str(out)]) == 2
     assert "not valid TOML" in capsys.readouterr().err

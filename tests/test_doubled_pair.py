@@ -64,8 +64,10 @@ def test_repeated_units_double_only_their_pair(pair, comp_params, tmp_path, monk
     for i in range(sar10_comp.PAIRS):
         assert new[i] == (2 * old[i] if i == pair else old[i]), f"pair {i}"
 
-    # separate instances, no multiplier
-    assert len({d.name for d in devs}) == len(devs) == len(before) + 2 * comp_params["input"]["ripple"][pair]
+    # separate instances, no multiplier; the array's dummies follow its grid
+    units = [d for d in devs if d.group != "dummy"]
+    assert len({d.name for d in devs}) == len(devs)
+    assert len(units) == len([d for d in before if d.group != "dummy"]) + 2 * comp_params["input"]["ripple"][pair]
     assert not re.search(r"\bm\s*=", changed.schematic(comp_params), re.IGNORECASE)
 
     # committed generator untouched
@@ -78,7 +80,10 @@ def test_repeated_units_double_only_their_pair(pair, comp_params, tmp_path, monk
 # ------------------------------------------------------------------
 @pytest.fixture
 def patched(tmp_path, monkeypatch):
-    """Both generators with the fault patch applied, the layout drawing the patched cell."""
+    """Both generators with the fault patch applied, the layout drawing the patched cell.
+
+    The patch changes the cell alone, and the layout places the units it holds.
+    """
     tool = shutil.which("patch")
     assert tool, "patch is not installed"
     for source in (CELL_SOURCE, LAYOUT_SOURCE):

@@ -75,7 +75,7 @@ def test_identical_parameters_give_identical_polygons(comp_params):
 
 
 def test_each_side_is_common_centroid_about_its_half(comp_params):
-    half_centre = comp_layout.SLOTS / 2
+    half_centre = cell.input_array(comp_params).slots / 2
     for net, (x, y) in comp_layout.centroids(comp_params).items():
         side = -1 if net in cell.P_HALF else 1
         assert abs(x - side * half_centre) <= 1 and abs(y) <= 1, net
@@ -88,8 +88,8 @@ def test_both_sides_of_every_pair_centre_on_the_array(comp_params):
         assert abs(xp + xn) / 2 <= 1 and abs(yp + yn) / 2 <= 1, p_net
 
 
-def test_ripple_units_sit_between_signal_units():
-    for row in comp_layout.half_map():
+def test_ripple_units_sit_between_signal_units(comp_params):
+    for row in cell.input_array(comp_params).rows:
         for s, group in enumerate(row):
             if group != "sig":
                 neighbours = [row[k] for k in (s - 1, s + 1) if 0 <= k < len(row)]
@@ -168,7 +168,15 @@ def test_layout_refuses_a_missing_parameter(comp_params):
         comp_layout.layout(comp_params)
 
 
-def test_layout_refuses_other_unit_counts(comp_params):
-    comp_params["input"]["signal"] = 32
-    with pytest.raises(ParameterError, match="input.signal"):
+@pytest.mark.parametrize("value", [0, -33])
+def test_layout_refuses_a_count_below_one(comp_params, value):
+    comp_params["input"]["signal"] = value
+    with pytest.raises(ParameterError, match=r"input\.signal"):
         comp_layout.layout(comp_params)
+
+
+def test_layout_takes_other_unit_counts(comp_params):
+    comp_params["input"]["signal"] = 32
+    comp_params["input"]["ripple"] = [1, 2, 4, 8, 17]
+    drawn = comp_layout.draw(comp_params)
+    assert comp_layout.asymmetry(drawn) == []

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 from __future__ import annotations
 
-from collections import Counter, defaultdict
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,12 +11,16 @@ import klayout.db as db
 
 from tallysar.cells import sar10_comp as cell
 from tallysar.errors import ParameterError
+from tallysar.layout import placer
 from tallysar.layout import primitives as pr
 from tallysar.layout.primitives import Canvas
 from tallysar.layout import tech
+from tallysar.layout.router import Nets, Router
 from tallysar.layout.tech import nm
 
-SUPPLIES = ("vdd", "vss")
+NETS = Nets(cell.mirror, frozenset(cell.AXIS), frozenset(cell.P_HALF),
+            frozenset(cell.PORTS + cell.PROBED), apart=frozenset(("lp", "ln")))
+SUPPLIES = NETS.supplies
 
 # ------------------------------------------------------------------
 # Spacings (nm)
@@ -27,75 +31,40 @@ ROW_GAP     = 400                 # outermost shapes of neighbouring rows
 RING_GAP    = 400                 # ring to the outermost drawn shape
 RING_CLEAR  = 400                 # ring to the crossing window
 LINK_CLEAR  = 1000                # outermost link to the window edge
-TRACK_GAP   = 200                 # ends of two met2 tracks sharing a line
+TAP_MARGIN  = 1000                # inside the kit's latch-up reach
 SD_TRACK0   = pr.STRIP_TOP - pr.VIA_END
 GATE_TRACK0 = pr.HEAD_LICON + pr.LICON // 2
 
 # ------------------------------------------------------------------
-# Input array map
+# Input array
 # ------------------------------------------------------------------
-# One half of the input array, rows from the bottom and slots from the
-# outer edge to the axis. The P half (drains on dp) is drawn left of
-# the axis and the N half is its mirror image. Each group is placed
-# point-symmetric about the centre of its half, so the centroids of
-# both sides of every pair coincide; ripple units sit between signal
-# units. Rows 4 to 7 are the half turn of rows 0 to 3, except that the
-# single rip0 unit faces an odd signal unit.
-ROWS, SLOTS = 8, 8
-LOWER = [
-    "S4S3S4S3",
-    "4S2S4S3S",
-    "S3S4S2S4",
-    "4S1S0S4S",
-]
-GROUPS = {"S": "sig", "0": "rip0", "1": "rip1", "2": "rip2", "3": "rip3", "4": "rip4"}
-EXPECTED = {"sig": 33, "rip0": 1, "rip1": 2, "rip2": 4, "rip3": 8, "rip4": 16}
-GROUP_ORDER = ["sig", "rip4", "rip3", "rip2", "rip1", "rip0"]
+# The placer fills the P half (drains on dp, left of the axis), slots
+# from the outer edge to the axis, and the N half is its mirror image.
+# Array gate nets take their tracks and trunk columns in this order.
+GROUP_ORDER = ["sig"] + [f"rip{i}" for i in reversed(range(cell.PAIRS))]
 
 
-def half_map() -> list[list[str]]:
-    """Group of every slot of the P half, rows from the bottom."""
-    grid = [[GROUPS[c] for c in row] for row in LOWER] + [[""] * SLOTS for _ in range(ROWS // 2)]
-    for r in range(ROWS // 2):
-        for s in range(SLOTS):
-            group = grid[r][s]
-            grid[ROWS - 1 - r][SLOTS - 1 - s] = "sig" if group == "rip0" else group
-    counts = Counter(group for row in grid for group in row)
-    if dict(counts) != EXPECTED:
-        raise AssertionError(f"array map: unit counts {dict(counts)}")
-    return grid
-
-
-def gate_net(group: str, side: str) -> str:
-    """Gate net of a unit; side P drains to dp, side N to dn."""
-    if group == "sig":
-        return "dacp" if side == "P" else "dacn"
-    return f"can_{'n' if side == 'P' else 'p'}{group[3:]}"
-
-
-def check_counts(params: dict) -> None:
-    """The array map is drawn for one set of unit counts."""
-    signal, ripple = params["input"]["signal"], params["input"]["ripple"]
-    if signal != EXPECTED["sig"]:
-        raise ParameterError(f"input.signal: the common-centroid map holds {EXPECTED['sig']} units per side, got {signal}")
-    wanted = [EXPECTED[f"rip{i}"] for i in range(cell.PAIRS)]
-    if list(ripple) != wanted:
-        raise ParameterError(f"input.ripple: the common-centroid map holds {wanted} units per side, got {ripple}")
+def array_gates(devices) -> dict[str, str]:
+    """Gate net of each group's units in the P half."""
+    gates = {placer.DUMMY: "vss"}
+    for device in devices:
+        if device.source == "tail" and device.drain == "dp":
+            gates.setdefault(device.group, device.gate)
+    return gates
 
 
 def centroids(params: dict) -> dict[str, tuple[float, float]]:
     """Centroid of each gate net's units in (slot pitches, rows) from the array centre."""
-    check_counts(params)
-    sums = defaultdict(lambda: [0.0, 0.0, 0])
-    for r, row in enumerate(half_map()):
-        for s, group in enumerate(row):
-            x = s - SLOTS + 0.5
-            for net, xx in ((gate_net(group, "P"), x), (gate_net(group, "N"), -x)):
-                entry = sums[net]
-                entry[0] += xx
-                entry[1] += r - (ROWS - 1) / 2
-                entry[2] += 1
-    return {net: (x / n, y / n) for net, (x, y, n) in sums.items()}
+    array = cell.input_array(params)
+    gates = array_gates(cell.devices(params))
+    found = {}
+    for group, (x, y) in placer.centroids(array.rows).items():
+        if group == placer.DUMMY:
+            continue
+        x -= array.slots / 2
+        found[gates[group]] = (x, y)
+        found[cell.mirror(gates[group])] = (-x, y)
+    return found
 
 
 # ------------------------------------------------------------------
@@ -212,7 +181,6 @@ def place_columns(nmos: Row, pmos: Row, columns: list[tuple[list[Island], list[I
 def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
     """(NMOS rows, PMOS rows), each from the bottom."""
     devices = {device.name: device for device in cell.devices(params)}
-    check_counts(params)
 
     def pick(*names):
         return [devices[name] for name in names]
@@ -224,29 +192,19 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
     tail = Row("nfet", [], chain(pick(*[f"tail_{k}" for k in range(fingers["tail"])]))[0])
     place_row(tail)
 
-    # input array, one diffusion a row with the tail in the middle; the
-    # P half takes the units that drain to dp, with their own gate nets
-    units = defaultdict(list)
-    for device in devices.values():
-        if device.group in EXPECTED and device.drain == "dp" and device.source == "tail":
-            units[device.group].append(device.gate)
-    for group, count in EXPECTED.items():
-        if len(units[group]) != count:
-            raise ParameterError(f"input: {len(units[group])} units of {group} drain to dp, the map holds {count}")
-    taken = Counter()
+    # Input array, one diffusion a row with the tail on the axis. The P
+    # half takes the units that drain to dp, with their own gate nets,
+    # and an off dummy at its outer end on a diffusion of its own to vss.
+    gates = array_gates(devices.values())
     array = []
-    for groups in half_map():
-        gates = []
-        for group in groups:
-            gates.append(units[group][taken[group]])
-            taken[group] += 1
-        sds = ["tail" if k % 2 == 0 else "dp" for k in range(SLOTS + 1)]
-        left = Island("nfet", unit_w, unit_l, gates, sds)
+    for groups in cell.input_array(params).rows:
+        half_gates = ["vss"] + [gates[group] for group in groups]
+        sds = ["vss"] + ["tail" if k % 2 == 0 else "dp" for k in range(len(groups) + 1)]
         if sds[-1] != "tail":
             raise AssertionError("array row must end on the tail at the axis")
-        whole = Island("nfet", unit_w, unit_l, gates + [cell.mirror(n) for n in reversed(gates)],
+        whole = Island("nfet", unit_w, unit_l, half_gates + [cell.mirror(n) for n in reversed(half_gates)],
                        sds + [cell.mirror(n) for n in reversed(sds)][1:])
-        present = [units[group][0] for group in GROUP_ORDER if group in groups]
+        present = [gates[group] for group in GROUP_ORDER if group in groups]
         row = Row("nfet", [], whole, sd_first=["tail", "dp"], gate_first=present)
         place_row(row)
         array.append(row)
@@ -288,198 +246,15 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
 
 
 # ------------------------------------------------------------------
-# Pieces
+# Trunks
 # ------------------------------------------------------------------
-# A piece is the part of a net in one half, or a net of the axis. The
-# cross-coupled nets (lp and ln, sp and sn, q and qb) have a piece in
-# each half, and the two pieces meet in the crossing channel.
-def piece(net: str, x: int) -> tuple[str, str]:
-    if net in cell.AXIS:
-        return net, "A"
-    return net, "L" if x < 0 else "R"
-
-
-def image(key: tuple[str, str]) -> tuple[str, str]:
-    net, side = key
-    return cell.mirror(net), {"L": "R", "R": "L", "A": "A"}[side]
-
-
-def own_side(net: str) -> str:
-    if net in cell.AXIS:
-        return "A"
-    return "L" if net in cell.P_HALF else "R"
-
-
-@dataclass
-class Trunk:
-    key: tuple[str, str]
-    x: int
-    low: float             # channel indices
-    high: float
-    y0: int = 0
-    y1: int = 0
-
-
-def _channel(index, part):
-    return 2 * index + (0 if part == "sd" else 1)
-
-
-# ------------------------------------------------------------------
-# Routing
-# ------------------------------------------------------------------
-class Router:
-    """Tracks, trunks and crossing links, chosen in the left half and mirrored."""
-
-    def __init__(self, rows: list[Row], band: float):
-        self.rows = rows
-        self.band = band
-        self.terminals = {}                       # (row, part): [(key, x)]
-        for index, row in enumerate(rows):
-            sds, gates = [], []
-            for island in row.islands:
-                xs, xg = island.terminals()
-                sds += [(piece(n, x), x) for n, x in zip(island.sds, xs)]
-                gates += [(piece(n, x), x) for n, x in zip(island.gates, xg)]
-            self.terminals[(index, "sd")] = sds
-            self.terminals[(index, "gate")] = gates
-
-        self.channels = defaultdict(set)
-        self.xs = defaultdict(list)
-        for (index, part), items in self.terminals.items():
-            for key, x in items:
-                self.channels[key].add(_channel(index, part))
-                self.xs[key].append(x)
-        sides = defaultdict(set)
-        for net, side in self.channels:
-            sides[net].add(side)
-        self.linked = sorted(net for net in sides if {"L", "R"} <= sides[net])
-        for net in self.linked:
-            if cell.mirror(net) in self.linked:
-                continue
-            raise AssertionError(f"{net} crosses the axis without its mirror image")
-
-        counts = Counter(key for items in self.terminals.values() for key, _ in items)
-        self.routed = {key for key in self.channels
-                       if key[0] in SUPPLIES or counts[key] > 1 or key[0] in cell.PORTS
-                       or key[0] in cell.PROBED or key[0] in self.linked}
-        self.trunks: list[Trunk] = []
-
-    # trunks
-    def span(self, key):
-        low, high = min(self.channels[key]), max(self.channels[key])
-        if key[0] in self.linked:
-            low, high = min(low, self.band), max(high, self.band)
-        return low, high
-
-    def free(self, x, low, high, apart=()):
-        """No trunk within a pitch, and none of the nets in apart within two."""
-        return all(abs(x - t.x) >= pr.TRUNK_PITCH * (2 if t.key[0] in apart else 1)
-                   or high + 1 < t.low or t.high + 1 < low for t in self.trunks)
-
-    def add(self, key, x):
-        low, high = self.span(key)
-        if not self.free(x, low, high):
-            raise AssertionError(f"trunk of {key[0]} collides")
-        self.trunks.append(Trunk(key, x, low, high))
-        if x != 0:
-            mirrored = image(key)
-            self.trunks.append(Trunk(mirrored, -x, *self.span(mirrored)))
-
-    def place_trunks(self, fixed: dict[str, int]) -> None:
-        """Trunks on columns a trunk pitch apart; the P half takes negative columns."""
-        wanted = [key for key in self.routed if key[0] not in SUPPLIES and key[1] != "R"
-                  and (len(self.channels[key]) > 1 or key[0] in cell.PORTS or key[0] in cell.PROBED
-                       or key[0] in self.linked)]
-        for key in sorted(k for k in wanted if k[0] in fixed and k[1] == own_side(k[0])):
-            self.add(key, fixed[key[0]] * pr.TRUNK_PITCH)
-
-        # the cross-coupled nets first, so that they take the columns nearest their terminals
-        rest = [k for k in wanted if not (k[0] in fixed and k[1] == own_side(k[0]))]
-        for key in sorted(rest, key=lambda k: (k[0] not in self.linked, 0 not in self.xs[k], k)):
-            low, high = self.span(key)
-            start = round(sum(self.xs[key]) / len(self.xs[key]) / pr.TRUNK_PITCH)
-            lowest = 0 if key[1] == "A" else -1
-
-            # a free column between the latch nodes keeps their coupling low
-            apart = ("lp", "ln") if key[0] in ("lp", "ln") else ()
-            for column in _columns(min(start, lowest)):
-                x = column * pr.TRUNK_PITCH
-                if column <= lowest and self.free(x, low, high, apart) and self.free(-x, low, high, apart):
-                    self.add(key, x)
-                    break
-            else:
-                raise AssertionError(f"no room for a trunk of {key[0]}")
-
-    # tracks
-    def pack_tracks(self) -> None:
-        """Track of every piece in each channel; the right half takes the mirror image."""
-        self.spans = {}
-        trunk_x = defaultdict(list)
-        for trunk in self.trunks:
-            trunk_x[trunk.key].append(trunk.x)
-        for index, row in enumerate(self.rows):
-            for part in ("sd", "gate"):
-                nets = defaultdict(list)
-                for key, x in self.terminals[(index, part)]:
-                    if key in self.routed:
-                        nets[key].append(x)
-                intervals = {}
-                for key, points in nets.items():
-                    ends = [x - pr.VIA_END for x in points] + [x + pr.VIA_END for x in points]
-                    ends += [x - pr.VIA2_END for x in trunk_x[key]] + [x + pr.VIA2_END for x in trunk_x[key]]
-                    intervals[key] = (min(ends), max(ends))
-                first = row.sd_first if part == "sd" else row.gate_first
-                tracks = _pack({k: v for k, v in intervals.items() if k[1] != "R"},
-                               [(n, own_side(n)) for n in first])
-                for key in intervals:
-                    if key[1] == "R":
-                        tracks[key] = tracks[image(key)]
-                if part == "sd":
-                    row.sd_tracks = tracks
-                else:
-                    row.gate_tracks = tracks
-                self.spans[(index, part)] = intervals
-                for key, (low, high) in intervals.items():
-                    if key[1] == "L" and -2 * high < nm("m2_space"):
-                        raise AssertionError(f"track of {key[0]} reaches the axis")
-
-
-def _columns(start: int):
-    yield start
-    for k in range(1, 200):
-        yield start - k
-        yield start + k
-
-
-def _pack(items: dict, first: list) -> dict:
-    """Track of each piece; supplies take whole tracks, pieces in first come first."""
-    tracks: dict = {}
-    ends: list[int] = []
-    head = [key for key in first if key in items]
-    rest = sorted((k for k in items if k not in head), key=lambda k: (k[0] not in SUPPLIES, items[k][0], k))
-    for key in head:
-        tracks[key] = len(ends)
-        ends.append(items[key][1] if key[0] not in SUPPLIES else 10**12)
-    for key in rest:
-        low, high = items[key]
-        for k, end in enumerate(ends):
-            if key[0] not in SUPPLIES and key not in head and low > end + TRACK_GAP:
-                ends[k] = high
-                tracks[key] = k
-                break
-        else:
-            tracks[key] = len(ends)
-            ends.append(high if key[0] not in SUPPLIES else 10**12)
-    return tracks
-
-
-def _fixed_trunks(rows: list[Row]) -> dict[str, int]:
+def _fixed_trunks(array: list[Row], gates: dict[str, str]) -> dict[str, int]:
     """Trunk columns of the array's nets in the P half, and of the tail."""
-    array = rows[1:1 + ROWS]
     edge = min(row.islands[0].x0 for row in array)
     first = -(-(2 * RING_GAP - edge) // pr.TRUNK_PITCH)
-    fixed = {gate_net(group, "P"): -(first + k) for k, group in enumerate(GROUP_ORDER)}
-    fixed["clkc"] = -(first + len(GROUP_ORDER))
+    nets = [gates[group] for group in GROUP_ORDER if group in gates]
+    fixed = {net: -(first + k) for k, net in enumerate(nets)}
+    fixed["clkc"] = -(first + len(nets))
     fixed["tail"] = 0
     fixed["dp"] = round(edge / 2 / pr.TRUNK_PITCH)
     return fixed
@@ -501,8 +276,9 @@ def draw(params: dict) -> Drawn:
     nmos, pmos = floor_plan(params)
     rows = nmos + pmos
     band = 2 * len(nmos) - 0.5
-    router = Router(rows, band)
-    router.place_trunks(_fixed_trunks(rows))
+    router = Router(rows, band, NETS)
+    array = nmos[1:-2]                     # between the tail and the latch
+    router.place_trunks(_fixed_trunks(array, array_gates(cell.devices(params))))
     router.pack_tracks()
 
     # vertical placement
@@ -519,9 +295,33 @@ def draw(params: dict) -> Drawn:
         return height
 
     ring = pr.TAP_WIDTH
+
+    # horizontal extent
+    xs = [t.x - pr.TRUNK_M3 for t in router.trunks] + [t.x + pr.TRUNK_M3 for t in router.trunks]
+    for row in rows:
+        for island in row.islands:
+            xs += [island.x0 - pr.IMPLANT, island.x0 + island.size + pr.IMPLANT]
+    for intervals in router.spans.values():
+        for key, (low, high) in intervals.items():
+            if key[0] not in SUPPLIES:
+                xs += [low, high]
+    right = max(max(xs), -min(xs)) + RING_GAP + ring
+    left = -right
+
+    # A substrate tap strip goes in below any nmos row whose diffusion
+    # would lie beyond the latch-up reach of the taps below it, once the
+    # ring's sides are out of reach of the axis.
+    reach = nm("latchup_distance") - TAP_MARGIN
+    strips = []
     p_bottom = 0
-    y = p_bottom + ring + RING_GAP
+    tapped = p_bottom + ring
+    y = tapped + RING_GAP
     for row in nmos:
+        if right - ring > reach and y + down(row) - tapped > reach:
+            strip = y - ROW_GAP + RING_GAP
+            strips.append(strip)
+            tapped = strip + ring
+            y = tapped + RING_GAP
         row.top = y + down(row)
         y = row.top + up(row) + ROW_GAP
     p_top = y - ROW_GAP + RING_GAP + ring
@@ -567,18 +367,6 @@ def draw(params: dict) -> Drawn:
         if trunk.y0 < window[1] and trunk.y1 > window[0] and not (trunk.y0 <= window[0] and trunk.y1 >= window[1]):
             raise AssertionError(f"trunk of {trunk.key[0]} ends inside the crossing window")
 
-    # horizontal extent
-    xs = [t.x - pr.TRUNK_M3 for t in router.trunks] + [t.x + pr.TRUNK_M3 for t in router.trunks]
-    for row in rows:
-        for island in row.islands:
-            xs += [island.x0 - pr.IMPLANT, island.x0 + island.size + pr.IMPLANT]
-    for intervals in router.spans.values():
-        for key, (low, high) in intervals.items():
-            if key[0] not in SUPPLIES:
-                xs += [low, high]
-    right = max(max(xs), -min(xs)) + RING_GAP + ring
-    left = -right
-
     canvas = Canvas(cell.CELL)
 
     # devices
@@ -586,8 +374,10 @@ def draw(params: dict) -> Drawn:
         for island in row.islands:
             pr.mos(canvas, island.kind, island.w, island.l, island.gates, island.sds, island.x0, row.top)
 
-    # rings and well
+    # rings, strips and well
     pr.guard_ring(canvas, "ptap", left, p_bottom, right, p_top)
+    for strip in strips:
+        pr.tap_strip(canvas, "ptap", left, strip, right, strip + ring, keep_out=ring + pr.MCON_GAP + pr.TAP_END)
     pr.guard_ring(canvas, "ntap", left, n_bottom, right, n_top)
     well = nm("nwell_ntap_enclosure")
     canvas.box("nwell", left - well, n_bottom - well, right + well, n_top + well)
@@ -638,7 +428,8 @@ def draw(params: dict) -> Drawn:
             pin = db.Box(-1000, top - ring, 1000, top)
             canvas.label("met1", net, 0, top - ring // 2, pin)
             continue
-        keys = [(net, own_side(net))] + [(net, side) for side in "LRA" if side != own_side(net)]
+        own = NETS.own_side(net)
+        keys = [(net, own)] + [(net, side) for side in "LRA" if side != own]
         key = next((k for k in keys if any(t.key == k for t in router.trunks)), None)
         chosen = max((t for t in router.trunks if t.key == key), key=lambda t: (t.y1, -abs(t.x), -t.x), default=None)
         if chosen is None:
