@@ -12,9 +12,11 @@ sar10_comp decision bench
 * ------------------------------------------------------------------
 .param   tedge  = 0.5n
 .param   tread  = 5n
+.param   treset = 7n
 
 .csparam tedge  = {tedge}
 .csparam tread  = {tread}
+.csparam treset = {treset}
 .csparam lsb    = 2.652m
 .csparam span   = 32m
 .csparam steps  = 15
@@ -187,6 +189,16 @@ foreach size lsb 1m 100u 10u
   end
   set pairs = ( sig )
 end
+
+* ------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------
+* One cycle at +1 LSB through the clock's falling edge: the time from
+* clkc falling to ready falling, which the timing budget spends.
+alter vsig dc = lsb
+tran $&tstep $&treset
+meas tran reset trig v(clkc) val=$&vhalf fall=1 targ v(ready) val=$&vhalf fall=1
+print reset
 .endc
 
 .end

@@ -49,7 +49,9 @@ def _size(args) -> None:
     print(f"tallysar size: comparator unit {unit['w_um']:g} x {unit['l_um']:g} um, gm/ID {unit['gm_id']:.2f} /V, "
           f"inversion {unit['inversion']:.2f}, fT {unit['ft_ghz']:.2f} GHz, sigma(gm) {100 * unit['sigma']:.2f} %")
     print(f"tallysar size: comparator units {comp['signal']} : {' : '.join(str(n) for n in reversed(comp['counts']))}, "
-          f"C'u at least {comp['can_unit_needed_ff']:.2f} fF (bench {comp['can_unit_ff']:.2f} fF)")
+          f"C'u at least {comp['can_unit_needed_ff']:.2f} fF (bench {comp['can_unit_ff']:.2f} fF); "
+          + ("the measured gains are this comparator's" if comp["measured"]["is_this_cell"]
+             else "the measured gains are of another comparator, so these counts are a prediction"))
     figures = comp["share_figures"]
     print("tallysar size: ripple gain error shares " + ", ".join(
         f"{key[:-4]} {figures[key]:.3f} of {comp['shares'][key]:g} %" for key in figures)

@@ -135,7 +135,7 @@ def device_models(kit: str, process: str, models: list[str]) -> list[str]:
 # Magic extracts plain metal at its nominal value at every corner, so
 # benches scale metal by the factor that the kit's r+c files give its
 # nearest metal-finger device at the corner's cap setting.
-SETTINGS = {"": "typical", "nominal": "typical", "typical": "typical", "high": "high", "low": "low"}
+SETTINGS = {"": "typical", "nominal": "typical", "typ": "typical", "typical": "typical", "high": "high", "low": "low"}
 
 
 def _setting(value, what: str) -> str:

@@ -7,13 +7,15 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-COMP_PARAMS = ROOT / "design" / "sar10" / "sar10_comp.toml"
+COMP_DESIGN = ROOT / "design" / "sar10" / "comparator.toml"
 
 
 @pytest.fixture
-def comp_params():
-    with open(COMP_PARAMS, "rb") as handle:
-        return tomllib.load(handle)
+def comp_params(sized):
+    """The comparator's generator parameters in the sizing record, a copy a test."""
+    import copy
+
+    return copy.deepcopy(sized[0]["comparator"]["cell"])
 
 
 @pytest.fixture(scope="session")

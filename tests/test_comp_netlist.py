@@ -2,12 +2,13 @@
 # test_comp_netlist.py    sar10_comp netlist generator
 # ------------------------------------------------------------------
 import copy
+import json
 import re
 from collections import Counter
 
 import pytest
 
-from conftest import COMP_PARAMS, ROOT
+from conftest import ROOT
 from tallysar.__main__ import main
 from tallysar.cells import sar10_comp
 from tallysar.errors import KitError, ParameterError
@@ -138,23 +139,34 @@ def test_unknown_key_is_named(comp_params):
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
-def test_command_refuses_a_garbled_file(tmp_path, capsys):
-    bad = tmp_path / "bad.toml"
-    bad.write_text(COMP_PARAMS.read_text().replace("unit_w       = 1.0", "unit_w = [1"))
+def test_command_refuses_a_garbled_record(tmp_path, capsys):
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"comparator": {"cell": ')
     out = tmp_path / "out.spice"
-    assert main(["comp", "--params", str(bad), "--schematic", str(out)]) == 2
-    assert "not valid TOML" in capsys.readouterr().err
+    assert main(["comp", "--record", str(bad), "--schematic", str(out)]) == 2
+    assert "not valid JSON" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_refuses_a_record_without_the_comparator(tmp_path, capsys):
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps({"residue": {}}))
+    out = tmp_path / "out.spice"
+    assert main(["comp", "--record", str(bad), "--schematic", str(out)]) == 2
+    assert "no comparator.cell section" in capsys.readouterr().err
     assert not out.exists()
 
 
 def test_command_refuses_a_missing_file(tmp_path, capsys):
     out = tmp_path / "out.spice"
-    assert main(["comp", "--params", str(tmp_path / "none.toml"), "--schematic", str(out)]) == 2
+    assert main(["comp", "--record", str(tmp_path / "none.json"), "--schematic", str(out)]) == 2
     assert "cannot read" in capsys.readouterr().err
     assert not out.exists()
 
 
-def test_command_writes_the_schematic(tmp_path):
+def test_command_writes_the_schematic(tmp_path, comp_params):
+    record = tmp_path / "sar10.json"
+    record.write_text(json.dumps({"comparator": {"cell": comp_params}}))
     out = tmp_path / "out.spice"
-    assert main(["comp", "--params", str(COMP_PARAMS), "--schematic", str(out)]) == 0
-    assert out.read_text().startswith("* ---")
+    assert main(["comp", "--record", str(record), "--schematic", str(out)]) == 0
+    assert out.read_text() == sar10_comp.schematic(comp_params)

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import COMP_PARAMS, ROOT
+from conftest import ROOT
 from tallysar.benches import comparator
 from tallysar.cells import sar10_comp
 from tallysar.spicerun import run_ngspice
@@ -24,9 +24,8 @@ def kit_header(folder):
     return path
 
 
-def input_stage_gm(folder, header, signal_cm):
+def input_stage_gm(folder, header, signal_cm, params):
     """gm of every input unit at the start of integration: clkc high, drains at vdd."""
-    params = sar10_comp.load_params(COMP_PARAMS)
     units = [d for d in sar10_comp.devices(params) if d.source == "tail" or d.group == "tail"]
     lines = ["sar10_comp input stage at the start of integration", f".include {header}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vdp dp 0 {vdd}", "Vdn dn 0 {vdd}", "Vclk clkc 0 {vdd}",
@@ -52,12 +51,12 @@ def input_stage_gm(folder, header, signal_cm):
 # The top plates float, so their common mode sags as the signal pair's
 # channels form, and the .op takes the signal gates at the level that
 # the bench prints at the start of integration.
-def test_pair4_gain_matches_the_summed_unit_gm(tmp_path):
+def test_pair4_gain_matches_the_summed_unit_gm(tmp_path, comp_params):
     header = kit_header(tmp_path)
     figures, _ = comparator.run(tmp_path / "bench", header, SCHEMATIC, ideal_gates=True)
     assert figures["transfer4"] == pytest.approx(1, abs=1e-4), "ideal gates: Ti is 1"
 
-    groups = input_stage_gm(tmp_path / "op", header, figures["top_cm_early"])
+    groups = input_stage_gm(tmp_path / "op", header, figures["top_cm_early"], comp_params)
     assert set(groups) == {"sig", "rip0", "rip1", "rip2", "rip3", "rip4"}
     by_hand = groups["rip4"] / groups["sig"]
     bench = figures["pair_gain4"]

@@ -240,11 +240,17 @@ def test_missing_design_value_is_named(tmp_path, section, key):
 
 def test_delay_over_its_allowance_fails():
     allowance = {"lsb_ns": 1.6, "near_ns": 2.6, "reset_ns": 0.5}
-    built = {"decision": {"ss_cold": {"delay_lsb_ns": 1.6001, "delay_10uv_ns": 2.0}}}
+    built = {"decision": {"ss_cold": {"delay_lsb_ns": 1.6001, "delay_10uv_ns": 2.0, "reset_ns": 0.3}}}
     with pytest.raises(SizingError, match="delay_lsb_ns 1.600 ns at ss_cold is over"):
         sizing.check_delays(allowance, built)
     built["decision"]["ss_cold"]["delay_lsb_ns"] = 1.6
     assert sizing.check_delays(allowance, built)["delay_lsb_ns"] == 1.6
+    built["decision"]["ss_cold"]["reset_ns"] = 0.5001
+    with pytest.raises(SizingError, match="reset_ns 0.500 ns at ss_cold is over"):
+        sizing.check_delays(allowance, built)
+    del built["decision"]["ss_cold"]["reset_ns"]
+    with pytest.raises(SizingError, match="no decision figure reset_ns"):
+        sizing.check_delays(allowance, built)
 
 
 # ------------------------------------------------------------------
@@ -267,3 +273,14 @@ def test_missing_bench_figure_is_named(tmp_path):
 def test_schematic_counts_of_the_committed_comparator():
     counts = measured_file.schematic_counts(ROOT / "design" / "sar10" / "sar10_comp.spice")
     assert counts["signal"] >= 1 and len(counts["counts"]) == 5 and min(counts["counts"]) >= 1
+
+
+def test_delay_rows_hold_the_budget_allowance():
+    import tomllib
+
+    with open(ROOT / "signoff" / "sar10.design.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    allowance = sizing.read_design(DESIGN)["delay"]
+    assert rows["comparator_delay"]["max"] == allowance["lsb_ns"]
+    assert rows["comparator_near_delay"]["max"] == allowance["near_ns"]
+    assert rows["comparator_reset"]["max"] == allowance["reset_ns"]

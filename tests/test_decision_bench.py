@@ -26,6 +26,7 @@ STANDIN_DEFAULTS = {
     "trip": 154 * GRID, "t0": 0.2, "tau": 0.05, "sig": 1.0,
     **{f"g{i}": 2 ** i / 33 for i in range(5)},
     "band": 0.0, "deaf": 0.0, "skew": 0.0, "swing": 1.0, "faint": 0.0, "ready": 1, "idle": 0,
+    "reset": 0.3,
 }
 
 
@@ -74,6 +75,12 @@ def test_offset_just_past_the_limit_is_reported(tmp_path, trip):
     assert figures["offset_mv"] == pytest.approx(1e3 * trip, abs=1e-3)
     assert abs(figures["offset_mv"]) > 1.0
     assert figures["pairs_right"] == 6
+
+
+@pytest.mark.parametrize("reset", [0.3, 0.62])
+def test_reset_time_is_the_stand_in_s(tmp_path, reset):
+    figures, _ = figures_of(tmp_path, reset=reset)
+    assert figures["reset_ns"] == pytest.approx(reset, abs=0.03)
 
 
 def test_final_bracket_is_within_two_microvolts(tmp_path):
@@ -176,7 +183,7 @@ def test_search_run_without_a_clean_decision_fails(tmp_path, fault, message):
 # ------------------------------------------------------------------
 def raw_values(t0=0.2e-9, tau=50e-12, trip=-6.6e-3, **changes):
     """Raw values of a run with right decisions and delays on a line."""
-    raw = {"supply": 1.8, "trip_low_v": trip - 0.9e-6, "trip_high_v": trip + 0.9e-6}
+    raw = {"supply": 1.8, "trip_low_v": trip - 0.9e-6, "trip_high_v": trip + 0.9e-6, "reset": 0.3e-9}
     for name in decision.CYCLES:
         pair, rest = name.split("_")
         high = decision.expected_high(pair, rest[0]) if rest.endswith("lsb") else rest[0] == "p"
@@ -254,13 +261,15 @@ def test_one_wrong_decision_names_its_pair(changes, pair):
     ({"delay_sig_n100u": -1e-10},                    "sig_n100u: delay"),
     ({"trip_high_v": -6.6e-3 + 1.2e-6},              "not within 2 uV"),
     ({"trip_high_v": -6.6e-3 - 1.2e-6},              "not within 2 uV"),
+    ({"reset": 0.0},                                 "reset time 0 s is outside"),
+    ({"reset": 5.001e-9},                            "reset time 5.001e-09 s is outside"),
 ])
 def test_value_out_of_range_fails(changes, message):
     with pytest.raises(BenchError, match=message):
         decision.figures(decision.read_raw(log_text(raw_values(**changes))))
 
 
-@pytest.mark.parametrize("name", ["supply", "trip_low_v", "outn_rip3_nlsb", "delay_sig_p10u"])
+@pytest.mark.parametrize("name", ["supply", "trip_low_v", "outn_rip3_nlsb", "delay_sig_p10u", "reset"])
 def test_missing_raw_value_fails(name):
     raw = raw_values()
     del raw[name]

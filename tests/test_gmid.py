@@ -10,7 +10,7 @@ import tomllib
 import numpy
 import pytest
 
-from conftest import COMP_PARAMS, ROOT
+from conftest import COMP_DESIGN, ROOT
 from tallysar.__main__ import main
 from tallysar.errors import KitError, TallysarError
 from tallysar.sizing import gmid, gmid_checks, gmid_sweep
@@ -52,8 +52,8 @@ def test_committed_plan_reads(at_root):
 
 
 def test_plan_width_is_the_drawn_input_unit(at_root):
-    with open(COMP_PARAMS, "rb") as handle:
-        unit = tomllib.load(handle)["input"]["unit_w"]
+    with open(COMP_DESIGN, "rb") as handle:
+        unit = tomllib.load(handle)["unit"]["width_um"]
     assert gmid.read_plan(PLAN).width_um == unit, "plan: width of the comparator input unit"
 
 

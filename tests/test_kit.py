@@ -64,7 +64,7 @@ def test_unknown_kit_is_refused():
 # ------------------------------------------------------------------
 # Corner factor of the metal-finger device
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("cap,res,factor", [("nominal", None, 1.0), ("", "nominal", 1.0),
+@pytest.mark.parametrize("cap,res,factor", [("nominal", None, 1.0), ("", "nominal", 1.0), ("typ", "typ", 1.0),
                                             ("low", "low", 0.775), ("high", "high", 1.225),
                                             ("low", "high", 0.775), ("high", "low", 1.225)])
 def test_finger_factor_is_read_from_the_kit(cap, res, factor):

@@ -5,21 +5,23 @@ import math
 import re
 import types
 
+import numpy
 import pytest
 
-from conftest import COMP_PARAMS, ROOT
+from conftest import ROOT
 from tallysar.cells import sar10_comp
 from tallysar.errors import KitError
 from tallysar.sizing import strongarm
 from tallysar.sizing.search import SizingError
 
-RUNS = ROOT / "build" / "strongarm" / "tests"
-LSB  = 1.4 / 528
+RUNS    = ROOT / "build" / "strongarm" / "tests"
+PRESENT = ROOT / "design" / "sar10" / "sar10_comp.toml"
+LSB     = 1.4 / 528
 
 
 @pytest.fixture(scope="module")
 def params():
-    return sar10_comp.load_params(COMP_PARAMS)
+    return sar10_comp.load_params(PRESENT)
 
 
 # ------------------------------------------------------------------
@@ -112,6 +114,159 @@ def test_worst_corner_by_op(params, order, monkeypatch, tmp_path):
     assert [row["corner"] for row in result["corners"]] == order
     assert len({row["sigma_lsb"] for row in result["corners"]}) == 3, "the corners must differ"
     assert result["worst"]["corner"] == "hot"
+
+
+# ------------------------------------------------------------------
+# Trajectory closed form
+# ------------------------------------------------------------------
+def test_constant_gm_gives_the_static_form():
+    static = strongarm.noise_lsb(gm_signal=4.0e-3, gm_total=8.0e-3, id_side=0.7e-3, c_drain=25e-15,
+                                 v_end=0.8, temp_c=27.0, gamma=1.5, lsb_v=LSB)
+
+    # The samples do not fall on the window's ends, which are interpolated.
+    time = numpy.linspace(0.0, 200e-12, 173)
+    start = 13.3e-12
+    figure = strongarm.trajectory_noise(time, numpy.full_like(time, 4.0e-3), numpy.full_like(time, 8.0e-3),
+                                        start, start + static.t_int_s, 27.0, 1.5, LSB)
+    assert figure.t_int_s == pytest.approx(static.t_int_s, rel=1e-12)
+    assert figure.sigma_v == pytest.approx(static.sigma_v, rel=1e-12)
+    assert figure.sigma_lsb == pytest.approx(static.sigma_lsb, rel=1e-12)
+
+
+def test_ramped_gm_hand_case():
+    time = numpy.linspace(0.0, 100e-12, 11)
+    gm = 4.0e-3 * time / 100e-12
+    figure = strongarm.trajectory_noise(time, gm, 2 * gm, 0.0, 100e-12, 27.0, 1.5, LSB)
+
+    # integral of gm_signal = 4.0e-3 * 100 ps / 2 = 2.0e-13, of gm_total 4.0e-13
+    assert figure.signal_integral == pytest.approx(2.0e-13, rel=1e-12)
+    assert figure.total_integral == pytest.approx(4.0e-13, rel=1e-12)
+
+    # sigma^2 = 4 * 4.14402e-21 * 1.5 * 4.0e-13 / (2.0e-13)^2 = 2.48641e-7 V^2
+    assert figure.sigma_v == pytest.approx(math.sqrt(2.48641e-7), rel=1e-5)
+
+
+def test_trajectory_window_outside_the_samples_fails():
+    time = numpy.linspace(0.0, 100e-12, 11)
+    gm = numpy.full_like(time, 1e-3)
+    with pytest.raises(SizingError, match="window"):
+        strongarm.trajectory_noise(time, gm, gm, 10e-12, 120e-12, 27.0, 1.5, LSB)
+
+
+def test_integration_end_interpolates_the_fall():
+    time = numpy.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+    fall = numpy.array([0.0, -0.2, 0.4, 0.8, 1.2])
+    assert strongarm.integration_end(time, fall, 0.6, 0.0) == pytest.approx(25e-12, rel=1e-12)
+
+
+def test_integration_end_not_reached_fails():
+    time = numpy.linspace(0.0, 100e-12, 11)
+    with pytest.raises(SizingError, match="short of v_end"):
+        strongarm.integration_end(time, numpy.linspace(0.0, 0.5, 11), 0.8, 0.0)
+
+
+# ------------------------------------------------------------------
+# Transient deck and its output
+# ------------------------------------------------------------------
+def test_load_is_repeated_instances(params):
+    deck = strongarm.transient_deck(params, strongarm.find_corner("tt"), load=3)
+    loads = [line for line in deck.splitlines() if line.startswith("Xload")]
+    assert len(loads) == 6
+    assert sum(line.split()[2] == "dp" for line in loads) == 3
+    assert sum(line.split()[2] == "dn" for line in loads) == 3
+    assert not any(re.search(r"\bm\s*=", line) for line in loads)
+
+
+@pytest.mark.parametrize("load", [-1, 2.0, 0.0, True])
+def test_load_refuses_a_bad_count(params, load):
+    with pytest.raises(SizingError, match="load"):
+        strongarm.transient_deck(params, strongarm.find_corner("tt"), load=load)
+
+
+def trajectory_text(params, rows=40):
+    """A transient output whose gm rises over the first steps."""
+    names = strongarm.trajectory_vectors(params)
+    lines = [" time " + " ".join(names)]
+    for k in range(rows):
+        values = {"v(clkc)": 1.8, "v(dp)": 1.8 - 0.03 * k, "v(dn)": 1.8 - 0.03 * k, "v(tail)": 0.07}
+        fields = [values.get(name, 1.2e-4 * min(k, 10) / 10) for name in names]
+        lines.append(f" {k * 1e-12:.10e} " + " ".join(f"{value:.10e}" for value in fields))
+    return "\n".join(lines) + "\n"
+
+
+def test_complete_trajectory_reads(params):
+    samples = strongarm.read_trajectory(params, trajectory_text(params), "trajectory.txt")
+    assert len(samples["time"]) == 40
+    assert sorted(samples["gm"]) == ["rip0", "rip1", "rip2", "rip3", "rip4", "sig"]
+    assert samples["dp"][-1] == pytest.approx(1.8 - 0.03 * 39)
+
+
+SIGNAL_GM = "@m.xsigp_0.msky130_fd_pr__nfet_01v8[gm]"
+RIPPLE_GM = "@m.xrip3n_0.msky130_fd_pr__nfet_01v8[gm]"
+
+
+def drop_column(text, name):
+    lines = text.splitlines()
+    position = lines[0].split().index(name)
+    return "".join(" ".join(f for i, f in enumerate(line.split()) if i != position) + "\n" for line in lines)
+
+
+def garble_cell(text, name, row, value):
+    lines = text.splitlines()
+    position = lines[0].split().index(name)
+    fields = lines[row].split()
+    fields[position] = value
+    lines[row] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name", [SIGNAL_GM, RIPPLE_GM, "v(dp)", "v(tail)"])
+def test_missing_trajectory_vector_fails(params, name):
+    with pytest.raises(SizingError, match=re.escape(name)):
+        strongarm.read_trajectory(params, drop_column(trajectory_text(params), name), "trajectory.txt")
+
+
+@pytest.mark.parametrize("name, value", [(SIGNAL_GM, "1.2e-0x"), (RIPPLE_GM, "nan"), ("v(dn)", "inf"),
+                                         ("v(clkc)", "-")])
+def test_garbled_trajectory_vector_fails(params, name, value):
+    with pytest.raises(SizingError, match=re.escape(name)):
+        strongarm.read_trajectory(params, garble_cell(trajectory_text(params), name, 7, value), "trajectory.txt")
+
+
+def test_gm_fixed_over_time_fails(params):
+    """A gm read once after the run, which wrdata repeats on every row."""
+    text = trajectory_text(params)
+    lines = text.splitlines()
+    position = lines[0].split().index(SIGNAL_GM)
+    rows = [line.split() for line in lines[1:]]
+    for fields in rows:
+        fields[position] = "1.2000000000e-04"
+    text = "\n".join([lines[0]] + [" ".join(fields) for fields in rows]) + "\n"
+    with pytest.raises(SizingError, match=re.escape(SIGNAL_GM) + " does not vary"):
+        strongarm.read_trajectory(params, text, "trajectory.txt")
+
+
+@pytest.mark.parametrize("order", [["hot", "tt", "cold"], ["cold", "tt", "hot"]],
+                         ids=["worst first", "worst last"])
+def test_worst_corner_by_transient(params, order, monkeypatch, tmp_path):
+    window = {"hot": 60e-12, "tt": 90e-12, "cold": 120e-12}
+
+    def fake_trajectory(params, folder, corner, load, step, stop):
+        time = numpy.linspace(0.0, 300e-12, 301)
+        gm = numpy.full_like(time, 4.0e-3)
+        bias = {"corner": corner, "temp_c": CORNERS[corner]["temp"], "gamma": 1.8, "gm_signal": 4.0e-3,
+                "side_gm": {"dp": 7.7e-3}, "i_side": {"dp": 7.2e-4}, "c_drain": {"dp": 23e-15},
+                "v_end": 0.89}
+        return {"time": time, "gm_signal": gm, "gm_total": 1.94 * gm, "t_start": 20e-12,
+                "t_end": 20e-12 + window[corner], "temp_c": CORNERS[corner]["temp"], "gamma": 1.8,
+                "v_end": 0.89, "gm_signal_mean": 4.0e-3, "gm_total_mean": 7.7e-3, "bias": bias, "cpu_s": 0.0}
+
+    monkeypatch.setattr(strongarm, "integration_trajectory", fake_trajectory)
+    result = strongarm.worst_corner_noise_by_transient(params, tmp_path, [CORNERS[n] for n in order], lsb_v=LSB)
+    assert [row["corner"] for row in result["corners"]] == order
+    assert len({row["sigma_lsb"] for row in result["corners"]}) == 3, "the corners must differ"
+    assert result["worst"]["corner"] == "hot"
+    assert result["worst"]["t_int_s"] == pytest.approx(60e-12)
 
 
 # ------------------------------------------------------------------
@@ -252,3 +407,14 @@ def test_noise_run_agrees_with_the_closed_form(params, tt_bias):
     assert check["gain_a_v"] == pytest.approx(tt_bias["gm_signal"], rel=0.03), "v(out)/v_in is gm_signal"
     assert check["ratio"] == pytest.approx(1.0, rel=0.30), \
         f"closed form {check['psd_closed']:.4g} V^2/Hz against .noise {check['psd_noise']:.4g} V^2/Hz"
+
+
+# ------------------------------------------------------------------
+# Transient of the committed comparator at tt
+# ------------------------------------------------------------------
+def test_trajectory_at_tt(params):
+    trajectory = strongarm.integration_trajectory(params, RUNS / "tran_tt", "tt", stop=0.4e-9)
+    figure = strongarm.trajectory_figure(trajectory, LSB)
+    assert math.isfinite(figure.sigma_v) and figure.sigma_v > 0
+    assert 20e-12 < figure.t_int_s < 2e-9
+    assert trajectory["gm_total_mean"] > trajectory["gm_signal_mean"] > 0

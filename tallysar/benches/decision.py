@@ -46,7 +46,7 @@ SENSE_CYCLES = [cycle(pair, side, "lsb") for pair in PAIRS for side in SIDES]
 DELAY_CYCLES = [cycle("sig", side, size) for size in SIZES for side in SIDES]
 CYCLES       = list(dict.fromkeys(SENSE_CYCLES + DELAY_CYCLES))
 
-RAW_NAMES = (["supply", "trip_low_v", "trip_high_v"]
+RAW_NAMES = (["supply", "trip_low_v", "trip_high_v", "reset"]
              + [f"{level}_{name}" for name in CYCLES for level in ("outp", "outn")]
              + [f"delay_{name}" for name in DELAY_CYCLES])
 
@@ -196,8 +196,12 @@ def figures(raw: dict[str, float]) -> dict[str, float]:
     out["tau_ps"]          = 1e12 * fit.tau
     out["t0_ns"]           = 1e9 * fit.t0
     out["delay_lsb_ns"]    = 1e9 * max(measured["p", "lsb"], measured["n", "lsb"])
+    out["delay_10uv_ns"]   = 1e9 * max(measured["p", "10u"], measured["n", "10u"])
     out["delay_1uv_ns"]    = 1e9 * fit.delay(ONE_UV)
     out["fit_residual_ps"] = 1e12 * fit.residual
+    if not 0 < raw["reset"] < 5e-9:
+        raise BenchError(f"reset time {raw['reset']:g} s is outside 0 to 5 ns")
+    out["reset_ns"]        = 1e9 * raw["reset"]
     return out
 
 

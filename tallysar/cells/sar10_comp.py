@@ -65,6 +65,7 @@ SECTIONS = {
     "latch_n": {"w": float, "l": float, "fingers": int},
     "latch_p": {"w": float, "l": float, "fingers": int},
     "reset":   {"w": float, "l": float, "fingers": int},
+    "load":    {"w": float, "l": float, "fingers": int},
     "logic":   {"l": float, "wn": float, "wp": float},
     "buffer":  {"l": float, "wn": float, "wp": float},
     "ready":   {"l": float, "wn": float, "wp": float},
@@ -181,6 +182,12 @@ def devices(params: dict) -> list[Device]:
     t = p["tail"]
     for k in range(t["fingers"]):
         add(f"tail_{k}", "nfet", t["w"], t["l"], "tail", "clkc", "vss", "tail")
+
+    # drain-node load, nfet capacitors that lengthen the integration
+    c = p["load"]
+    for k in range(c["fingers"]):
+        add(f"loadp_{k}", "nfet", c["w"], c["l"], "vss", "dp", "vss", "load")
+        add(f"loadn_{k}", "nfet", c["w"], c["l"], "vss", "dn", "vss", "load")
 
     # cross-coupled latch
     n, q = p["latch_n"], p["latch_p"]

@@ -85,6 +85,10 @@ def read_design(path: str | Path) -> dict:
         out["core"][part] = {"w": _value(table, "w", f"{where}: core.{part}", float, 0.42, 100.0, "um"),
                              "l": _value(table, "l", f"{where}: core.{part}", float, 0.15, 10.0, "um"),
                              "fingers": _value(table, "fingers", f"{where}: core.{part}", int, 1, 1000)}
+    load = _table(raw, "load", where)
+    out["load"] = {"w": _value(load, "w", f"{where}: load", float, 0.42, 100.0, "um"),
+                   "l": _value(load, "l", f"{where}: load", float, 0.15, 10.0, "um"),
+                   "fingers_max": _value(load, "fingers_max", f"{where}: load", int, 1, 10000)}
     for part in ("logic", "buffer", "ready"):
         table = _table(raw, part, where)
         out[part] = {key: _value(table, key, f"{where}: {part}", float, 0.15 if key == "l" else 0.42, 100.0, "um")
@@ -265,13 +269,14 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
                            spec["converter"]["conversion_ns"])
 
     systematic = [100 * e for e in point.residue]
+    current = same_cell(measured_file.get("cell"), params)
     budget_pct = {"random_pct": point.random["share_pct"], "rounding_pct": point.rounding_pct,
                   "corner_pct": worst_metal["figure_pct"], "cm_step_pct": worst_step["figure_pct"]}
     unmet = [key for key, value in budget_pct.items() if value > shares[key]]
     return {
         "comparator": {
             "design":           str(design_path),
-            "measured":         {"file": design["measured"], "run": measured.run,
+            "measured":         {"file": design["measured"], "run": measured.run, "is_this_cell": current,
                                  "signal": measured.signal, "counts": list(measured.counts),
                                  "can_unit_ff": measured.can_unit_ff, "unit_cgg_ff": built_cgg},
             "bias":             bias,
@@ -343,20 +348,36 @@ def check_delays(allowance: dict, measured_file: dict) -> dict:
         built = measured_file["decision"]["ss_cold"]
     except KeyError:
         raise SizingError("measured comparator: no decision figures at ss_cold") from None
-    for key, limit in (("delay_lsb_ns", allowance["lsb_ns"]), ("delay_10uv_ns", allowance["near_ns"])):
+    for key, limit in (("delay_lsb_ns", allowance["lsb_ns"]), ("delay_10uv_ns", allowance["near_ns"]),
+                       ("reset_ns", allowance["reset_ns"])):
+        if key not in built:
+            raise SizingError(f"measured comparator: no decision figure {key} at ss_cold")
         if built[key] > limit:
             raise SizingError(f"comparator delay: {key} {built[key]:.3f} ns at ss_cold is over the "
                               f"{limit:g} ns allowance")
     return dict(built)
 
 
-def cell_params(design: dict, unit: dict, point: pairs.Point, core: dict) -> dict:
+def same_cell(built, params: dict) -> bool:
+    """Whether the measured comparator is the one these parameters generate."""
+    from tallysar.cells import sar10_comp
+
+    if not isinstance(built, dict):
+        return False
+    try:
+        return sar10_comp.schematic(built) == sar10_comp.schematic(params)
+    except TallysarError:
+        return False
+
+
+def cell_params(design: dict, unit: dict, point: pairs.Point, core: dict, load_fingers: int = 1) -> dict:
     """Parameters of the sar10_comp generator."""
     return {
         "kit":     design["kit"],
         "input":   {"unit_w": unit["w_um"], "unit_l": unit["l_um"], "unit_fingers": unit["fingers"],
                     "signal": point.signal, "ripple": list(point.counts)},
         **{part: dict(core[part]) for part in ("tail", "latch_n", "latch_p", "reset")},
+        "load":    {"w": design["load"]["w"], "l": design["load"]["l"], "fingers": load_fingers},
         "logic":   dict(design["logic"]),
         "buffer":  dict(design["buffer"]),
         "ready":   dict(design["ready"]),

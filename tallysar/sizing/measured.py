@@ -122,6 +122,7 @@ def collect(signoff: Path, schematic: Path, parasitics: Path, params: Path) -> d
             "delay_10uv_ns": max(need(values, "delay_p10u_ns", log), need(values, "delay_n10u_ns", log)),
             "tau_ps":        need(values, "tau_ps", log),
             "t0_ns":         need(values, "t0_ns", log),
+            "reset_ns":      need(values, "reset_ns", log),
         }
     return out
 

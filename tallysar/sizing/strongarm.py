@@ -49,6 +49,15 @@ SHOWMOD       = re.compile(r"^\s*(\w+)\s+(\S+)\s*$", re.M)
 FLICKER       = re.compile(r"^\s*onoise\.(\S+)\.1overf\s*=\s*(\S+)\s*$", re.M)
 DENSITIES     = ("onoise_spectrum", "inoise_spectrum")
 
+# integration transient
+TRAJECTORY_FILE = "trajectory.txt"
+EDGE_DELAY_S    = 20e-12
+EDGE_RISE_S     = 50e-12
+TRAN_STEP_S     = 1e-12
+TRAN_STOP_S     = 1e-9
+LOAD_W          = 1.0
+LOAD_L          = 1.0
+
 
 # ------------------------------------------------------------------
 # Corners and the LSB
@@ -541,6 +550,297 @@ def worst_corner_noise_by_op(params: dict, folder: str | Path, corners: list[dic
                      "psd_v2_hz": figure.psd_v2_hz, "sigma_v": figure.sigma_v,
                      "sigma_lsb": figure.sigma_lsb, "cpu_s": bias["cpu_s"]})
     return {"worst": worst_of(rows), "corners": rows, "lsb_v": lsb_v}
+
+
+# ------------------------------------------------------------------
+# Integration trajectory
+# ------------------------------------------------------------------
+def trajectory_units(devices: list[sar10_comp.Device]) -> dict[str, tuple[sar10_comp.Device, int]]:
+    """For each input group, its first unit on dp and the count of its units on dp.
+
+    Every unit of a group shares the gate level, the tail and the drain,
+    so one device stands for the group.
+    """
+    out = {}
+    for d in input_units(devices):
+        if d.drain == "dp":
+            first, count = out.get(d.group, (d, 0))
+            out[d.group] = (first, count + 1)
+    if "sig" not in out:
+        raise SizingError("sar10_comp: no signal unit on dp")
+    return out
+
+
+def trajectory_vectors(params: dict) -> list[str]:
+    """Every vector that the transient writes, after its time scale."""
+    kit = params["kit"]
+    units = trajectory_units(sar10_comp.devices(params))
+    return ["v(clkc)", "v(dp)", "v(dn)", "v(tail)"] + [quantity(d, kit, "gm") for d, _ in units.values()]
+
+
+def load_lines(load: int, kit: str) -> list[str]:
+    """LOAD nfet capacitors on each drain node, gate on the node and the rest on vss."""
+    if isinstance(load, bool) or not isinstance(load, int) or load < 0:
+        raise SizingError(f"load: expected a whole number of fingers, got {load!r}")
+    lines = []
+    for side in SIDES:
+        lines += [f"Xload{side}_{k} vss {side} vss vss {model_name(kit, 'nfet')} w={LOAD_W:g} l={LOAD_L:g}"
+                  for k in range(load)]
+    return lines
+
+
+def transient_deck(params: dict, corner: dict, load: int = 0, step: float = TRAN_STEP_S,
+                   stop: float = TRAN_STOP_S) -> str:
+    """The whole comparator from reset through the first clkc edge.
+
+    The operating point at time zero has clkc low, so the comparator's
+    own reset pfets hold dp, dn, lp and ln at vdd. clkc then rises in
+    EDGE_RISE_S from EDGE_DELAY_S. Every input gate sits at vcm.
+    """
+    kit = params["kit"]
+    devices = sar10_comp.devices(params)
+    library = kit_library(kit)
+    vdd, vcm = corner["vdd"], corner["vcm"]
+    edge_end = EDGE_DELAY_S + EDGE_RISE_S
+    if not (0 < step < stop and edge_end < stop):
+        raise SizingError(f"transient: step {step:g} s and stop {stop:g} s do not span the clkc edge")
+    vectors = trajectory_vectors(params)
+
+    lines = [f"sar10_comp integration trajectory, tran at {corner['name']}",
+             *kit_header(library, corner),
+             "",
+             "* supplies and clock",
+             f"Vdd    vdd    0     {vdd:g}",
+             "Vss    vss    0     0",
+             f"Vclk   clkc   0     pwl(0 0 {EDGE_DELAY_S:g} 0 {edge_end:g} {vdd:g})",
+             "",
+             "* inputs",
+             f"Vdacp  dacp   0     {vcm:g}",
+             f"Vdacn  dacn   0     {vcm:g}"]
+    lines += ripple_sources(vcm)
+    lines += [""]
+    lines += device_lines(devices, kit)
+    loads = load_lines(load, kit)
+    if loads:
+        lines += ["* load"] + loads
+
+    # The @ vectors are named in a save before tran. Without it ngspice
+    # reads a device quantity once, after the run, and wrdata repeats
+    # that one value on every row.
+    lines += ["", ".control", "set num_threads=1",
+              "save " + " ".join(vectors),
+              f"tran {step:g} {stop:g} 0 {step:g}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=10",
+              f"wrdata {TRAJECTORY_FILE} " + " ".join(vectors),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_trajectory(params: dict, text: str, source: str) -> dict:
+    """Time, node voltages and the gm of one dp unit of each group, from the transient."""
+    kit = params["kit"]
+    units = trajectory_units(sar10_comp.devices(params))
+    names = trajectory_vectors(params)
+    time, columns = read_columns(text, source, names)
+    if len(time) < 3 or not (numpy.diff(time) > 0).all():
+        raise SizingError(f"{source}: the time scale does not rise in three or more steps")
+    gm = {}
+    for group, (d, _) in units.items():
+        name = quantity(d, kit, "gm")
+        values = columns[name]
+        if (values < 0).any():
+            raise SizingError(f"{source}: {name} is negative")
+        if not numpy.ptp(values) > 0:
+            raise SizingError(f"{source}: {name} does not vary over time")
+        gm[group] = values
+    return {"time": time, "clkc": columns["v(clkc)"], "dp": columns["v(dp)"], "dn": columns["v(dn)"],
+            "tail": columns["v(tail)"], "gm": gm}
+
+
+def window_integral(time: numpy.ndarray, values: numpy.ndarray, start: float, end: float) -> float:
+    """Trapezoidal integral of a sampled waveform over [start, end]."""
+    if not time[0] <= start < end <= time[-1]:
+        raise SizingError(f"integral: window {start:g} to {end:g} s outside the samples "
+                          f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    samples = numpy.interp(points, time, values)
+    return float(numpy.trapezoid(samples, points))
+
+
+def integration_end(time: numpy.ndarray, fall: numpy.ndarray, v_end: float, start: float) -> float:
+    """First time after START at which FALL reaches v_end, by linear interpolation."""
+    after = numpy.nonzero(time >= start)[0]
+    above = after[fall[after] >= v_end]
+    if len(above) == 0:
+        raise SizingError(f"transient: the drains fall by {numpy.max(fall):.3f} V, "
+                          f"short of v_end = {v_end:.3f} V, by {time[-1]:g} s")
+    k = above[0]
+    if k == after[0]:
+        raise SizingError(f"transient: the drains have fallen by v_end already at {time[k]:g} s")
+    t = (v_end - fall[k - 1]) / (fall[k] - fall[k - 1])
+    return float(time[k - 1] + t * (time[k] - time[k - 1]))
+
+
+@dataclass(frozen=True)
+class TrajectoryFigure:
+    t_int_s:          float
+    signal_integral:  float     # integral of gm_signal dt, in F
+    total_integral:   float     # integral of gm_total dt, in F
+    sigma_v:          float
+    sigma_lsb:        float
+
+
+def trajectory_noise(time, gm_signal, gm_total, start: float, end: float, temp_c: float, gamma: float,
+                     lsb_v: float) -> TrajectoryFigure:
+    """Input-referred noise of an integration whose gm varies over time.
+
+    gm_signal(t) is the summed gm of the signal units on one drain node
+    and gm_total(t) that of every unit on it, sampled at TIME. The
+    integration runs over [start, end].
+
+    Noise charge. Each unit is a white drain-current source of
+    single-sided PSD 4kT*gamma*gm(t), whose autocorrelation is
+    2kT*gamma*gm(t)*delta(tau), half the single-sided PSD. The charge
+    that one drain node collects, the integral of its units' noise
+    current over the window, therefore has the variance
+
+        Q_n^2 = 2kT*gamma * integral(gm_total dt).
+
+    The two nodes are independent, so the difference of their charges
+    has the variance 2*Q_n^2. Noise returned through the tail reaches
+    both nodes alike and drops out of the difference.
+
+    Signal charge. The differential input v_in places +v_in/2 and
+    -v_in/2 on the two halves of the signal pair, so the drain currents
+    differ by gm_signal(t)*v_in and the charges by
+
+        Q_s = v_in * integral(gm_signal dt).
+
+    Both charges sit on the same drain capacitance, which drops out.
+    Setting Q_s^2 equal to the variance of the difference gives
+
+        sigma_in^2 = 2*Q_n^2 / (integral(gm_signal dt))^2
+                   = 4kT*gamma * integral(gm_total dt) / (integral(gm_signal dt))^2.
+
+    With gm constant over a window T = c_drain*v_end/id_side this is
+    4kT*gamma*gm_total / (gm_signal^2 * T), the static noise_lsb.
+    """
+    time = numpy.asarray(time, dtype=float)
+    gm_signal = numpy.asarray(gm_signal, dtype=float)
+    gm_total = numpy.asarray(gm_total, dtype=float)
+    if not (time.shape == gm_signal.shape == gm_total.shape and time.ndim == 1):
+        raise SizingError("noise: time, gm_signal and gm_total must be arrays of one length")
+    for name, value in (("gamma", gamma), ("lsb_v", lsb_v)):
+        if not (math.isfinite(value) and value > 0):
+            raise SizingError(f"noise: {name} = {value!r} must be positive")
+    kelvin = temp_c + KELVIN
+    if not kelvin > 0:
+        raise SizingError(f"noise: temperature {temp_c!r} C is below absolute zero")
+
+    signal_integral = window_integral(time, gm_signal, start, end)
+    total_integral = window_integral(time, gm_total, start, end)
+    for name, value in (("integral of gm_signal", signal_integral), ("integral of gm_total", total_integral)):
+        if not (math.isfinite(value) and value > 0):
+            raise SizingError(f"noise: {name} = {value!r} must be positive")
+    variance = 4 * BOLTZMANN * kelvin * gamma * total_integral / signal_integral ** 2
+    sigma = math.sqrt(variance)
+    return TrajectoryFigure(end - start, signal_integral, total_integral, sigma, sigma / lsb_v)
+
+
+def integration_trajectory(params: dict, folder: str | Path, corner: str = "tt", bias: dict | None = None,
+                           load: int = 0, step: float = TRAN_STEP_S, stop: float = TRAN_STOP_S) -> dict:
+    """One transient of the whole comparator through integration, with its gm integrals.
+
+    The .op of integration_bias (run in FOLDER/op unless BIAS is given)
+    supplies gamma and v_end. The transient runs in FOLDER/tran with a
+    largest time step of STEP, and the integrals take every time point
+    that ngspice returns. LOAD adds that many nfet capacitors to each
+    drain node.
+
+    Integration starts where clkc starts to rise and ends where the
+    common mode of dp and dn has fallen from vdd by v_end, the fall at
+    which the latch nfets reach their threshold and regeneration takes
+    over. Note that the clkc edge first lifts dp and dn above vdd (by
+    0.3 V in the unloaded comparator, 0.1 V with a large load), which
+    the drain currents must discharge as well. The units carry almost
+    no gm until the reset pfets have released, so the exact start within
+    the edge hardly matters.
+
+    Returned, with the transient's CPU seconds:
+      time            sample times
+      gm_signal       summed gm of the signal units on dp
+      gm_total        summed gm of every unit on dp
+      dp, dn, tail    node voltages
+      t_start, t_end  the integration window, and t_int its length
+      gm_signal_mean  gm_signal averaged over the window
+      gm_total_mean   gm_total averaged over the window
+      tail_end        tail voltage at t_end
+      gamma, v_end    from the .op
+    """
+    folder = Path(folder)
+    params = sar10_comp.check_params(params)
+    settings = find_corner(corner, params["kit"])
+    if bias is None:
+        bias = integration_bias(params, folder / "op", corner)
+    if bias["corner"] != corner:
+        raise SizingError(f"transient: the bias is of corner {bias['corner']}, the run of {corner}")
+    run = run_ngspice(transient_deck(params, settings, load, step, stop), folder / "tran", "tran",
+                      [TRAJECTORY_FILE])
+    source = folder / "tran" / TRAJECTORY_FILE
+    samples = read_trajectory(params, source.read_text(), str(source))
+
+    # side sums
+    units = trajectory_units(sar10_comp.devices(params))
+    time = samples["time"]
+    gm_signal = units["sig"][1] * samples["gm"]["sig"]
+    gm_total = sum(count * samples["gm"][group] for group, (_, count) in units.items())
+
+    fall = settings["vdd"] - (samples["dp"] + samples["dn"]) / 2
+    start = EDGE_DELAY_S
+    end = integration_end(time, fall, bias["v_end"], start)
+    t_int = end - start
+    return {"corner": corner, "load": load, "step_s": step, "time": time, "gm_signal": gm_signal,
+            "gm_total": gm_total, "dp": samples["dp"], "dn": samples["dn"], "tail": samples["tail"],
+            "t_start": start, "t_end": end, "t_int": t_int,
+            "gm_signal_mean": window_integral(time, gm_signal, start, end) / t_int,
+            "gm_total_mean": window_integral(time, gm_total, start, end) / t_int,
+            "tail_end": float(numpy.interp(end, time, samples["tail"])),
+            "gamma": bias["gamma"], "v_end": bias["v_end"], "temp_c": bias["temp_c"], "bias": bias,
+            "cpu_s": run.cpu_s}
+
+
+def trajectory_figure(trajectory: dict, lsb_v: float) -> TrajectoryFigure:
+    return trajectory_noise(trajectory["time"], trajectory["gm_signal"], trajectory["gm_total"],
+                            trajectory["t_start"], trajectory["t_end"], trajectory["temp_c"],
+                            trajectory["gamma"], lsb_v)
+
+
+def worst_corner_noise_by_transient(params: dict, folder: str | Path, corners: list[dict],
+                                    lsb_v: float | None = None, load: int = 0,
+                                    step: float = TRAN_STEP_S, stop: float = TRAN_STOP_S) -> dict:
+    """The corner of the greatest trajectory noise, from a transient at each corner.
+
+    Each corner also carries the static closed form at its own .op, for
+    comparison.
+    """
+    folder = Path(folder)
+    lsb_v = spec_lsb() if lsb_v is None else lsb_v
+    rows = []
+    for corner in corners:
+        trajectory = integration_trajectory(params, folder / corner["name"], corner["name"],
+                                            load=load, step=step, stop=stop)
+        figure = trajectory_figure(trajectory, lsb_v)
+        static = bias_noise(trajectory["bias"], lsb_v)
+        rows.append({"corner": corner["name"], "gamma": trajectory["gamma"], "v_end": trajectory["v_end"],
+                     "t_int_s": figure.t_int_s, "sigma_v": figure.sigma_v, "sigma_lsb": figure.sigma_lsb,
+                     "gm_signal_mean": trajectory["gm_signal_mean"],
+                     "gm_total_mean": trajectory["gm_total_mean"],
+                     "static_t_int_s": static.t_int_s, "static_sigma_lsb": static.sigma_lsb,
+                     "cpu_s": trajectory["cpu_s"]})
+    return {"worst": worst_of(rows), "corners": rows, "lsb_v": lsb_v, "load": load}
 
 
 # ------------------------------------------------------------------

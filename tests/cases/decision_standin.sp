@@ -7,8 +7,9 @@
 * deaf input (V) at which ready stays low, an extra delay (ns) of high
 * decisions when positive or of low ones when negative, the output
 * swing as a fraction of vdd, a faint input (V) at which that swing
-* halves, ready on or off, and ready held high. An input of exactly
-* 0 V also halves the swing, as in a symmetric comparator.
+* halves, ready on or off, ready held high, and the reset time (ns)
+* from clkc falling to ready falling. An input of exactly 0 V also
+* halves the swing, as in a symmetric comparator.
 .subckt sar10_comp dacp dacn can_p0 can_p1 can_p2 can_p3 can_p4 can_n0 can_n1 can_n2 can_n3 can_n4
 + clkc outp outn ready vdd vss
 
@@ -27,6 +28,12 @@ Bramp vss   ramp i = v(clkc)/v(vdd)
 Cramp ramp  vss  1n
 Rramp ramp  vss  1e12
 
+* time since clkc fell, 1 V per ns, cleared while clkc is high
+Bfall vss   fall i = 1 - v(clkc)/v(vdd) - 100*v(fall)*v(clkc)/v(vdd)
+Cfall fall  vss  1n
+Rfall fall  vss  1e12
+Bkeep keep  vss  v = min(max(({standin_reset} - v(fall))/0.02 + 0.5, 0), 1)
+
 * ready delay in ns, and the fraction of the output swing
 Bwait wait  vss  v = {standin_t0} + {standin_tau}*ln(1/max(abs(v(in)), 1e-12))
 +                  + max({standin_skew}, 0)*v(high) + max(-{standin_skew}, 0)*(1 - v(high))
@@ -38,5 +45,5 @@ Bamp  amp   vss  v = {standin_swing}*(abs(abs(v(in)) - {standin_faint}) >= 0.05*
 * outputs
 Bp    outp  vss  v = v(amp)*v(vdd)*v(frac)*v(high)
 Bn    outn  vss  v = v(amp)*v(vdd)*v(frac)*(1 - v(high))
-Br    ready vss  v = v(vdd)*max(v(frac)*v(on), {standin_idle})
+Br    ready vss  v = v(vdd)*max(v(frac)*v(on)*v(keep), {standin_idle})
 .ends
