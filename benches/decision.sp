@@ -12,7 +12,7 @@ sar10_comp decision bench
 * ------------------------------------------------------------------
 .param   tedge  = 0.5n
 .param   tread  = 5n
-.param   treset = 7n
+.param   treset = 10n
 
 .csparam tedge  = {tedge}
 .csparam tread  = {tread}

@@ -754,3 +754,82 @@ below.
        keep the can nets away from clkc, and its extracted couplings are to be checked with it.
      - tests/test_doubled_pair.py (predicted change of gi for each pair), listed as
        sar10:faults:doubled_ripple_pair, step 4 (generated layout)
+
+12. Review of the comparator sizing
+===================================
+
+The comparator sizing (step 4) was read against the findings X1 to X5 of the review of the
+sizing steps and the unit capacitor, and the design it produced was read for failures that the
+new sizes could bring. Each finding was checked with the sizing record and the sign-off runs of
+reports/comparator-sizing.md. The sizing changes the architecture in two places, a larger C'u
+and a drain-node load, so both are entered here. The findings are listed below.
+
+.. list-table:: Review of the comparator sizing
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - X1
+     - When the precharge switches of a cancellation cell open, their channel charge stays on
+       the floating bottom plates, and the plate driven back to its reference returns it
+       through the top plate with a sign that follows the MSB decision (28.5 mV apart on a
+       9.42 fF cell), about 3 LSB over five cells at midscale.
+     - high
+     - Not built
+     - Both bottom plates of a cell are driven after d5, the matching one from the main
+       reference and its twin from its replenish reference. The twin then loads can_p[i],
+       which the comparator sizing counts in Ti.
+     - Step 7 (cancellation DAC), conversion bench at the B8 and B7 transitions (step 13)
+   * - X2
+     - Cancellation switches scaled by node capacitance fall under the 0.42 um minimum for
+       cells 0 to 3, and drawn at the minimum they settle too fast, so the attenuation falls
+       to 4.5 to 7.8 at bond-wire rings of 240 to 530 MHz.
+     - high
+     - Not built
+     - The cancellation switches match the time constant of their main path with stacks of
+       minimum devices or a larger C'u. The larger C'u of C1 helps here.
+     - Step 5 of the switch sizing (the transfers that the cells must match), step 7
+   * - X3
+     - Whole counts on 33 signal units leave 4.1 % of rounding against the 2.5 % row.
+     - high
+     - Built
+     - The signal count is a search variable, and every ripple count follows from the gain
+       bench's measured path gains, so that the rounding stays inside its share of 0.40 %.
+       The record gives each pair's remaining error.
+     - tests/test_comparator_sizing.py (rounding just inside and just outside its share),
+       ripple_gain_error in every sign-off run
+   * - X4
+     - Magic extracts plain metal at its nominal value at every corner, while the kit scales
+       its nearest metal-finger device by 0.775 and 1.225. Ti moves with the metal, and the
+       gates that load each plate do not.
+     - high
+     - Partly built
+     - The gain bench reads the factor from the kit's r+c files at the corner's cap setting
+       and scales the metal of its floating nodes. The sizer budgets the shift, which the
+       shares cannot hold with the gates that the random share needs (C3).
+     - tests/test_kit.py (factor at tt, cap low, cap high and nokit), ripple_gain_error_corners,
+       listed as sar10:spec:ripple_gain_error_corners
+   * - X5
+     - The top-plate switch of each cancellation plate leaves a common-mode step that moves
+       the ripple pairs' gain by d ln gm/dVG.
+     - medium
+     - Built
+     - The sizer adds the step that the gain bench measures at each CI corner, scaled to the
+       new plate, times the table's sensitivity at that corner, less the step at tt to which
+       the counts are fitted. The bench sets the plates with a minimum bootstrapped nfet, the
+       first value of that switch.
+     - tests/test_comparator_sizing.py (hand case), the record's cm_step section
+   * - M1
+     - The mirrored layout carries lp and ln on long crossing wires, which slowed the latch
+       (τ 165.8 ps at ss_cold).
+     - medium
+     - Built
+     - The latch, tail and reset are scaled with the input array, and the timing budget
+       allows the comparator 1.90 ns at 1 LSB, 2.80 ns at 10 uV and 2.50 ns of reset at
+       ss_cold, which own rows hold at every CI corner.
+     - comparator_delay, comparator_near_delay and comparator_reset in every sign-off run

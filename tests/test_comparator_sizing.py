@@ -284,3 +284,41 @@ def test_delay_rows_hold_the_budget_allowance():
     assert rows["comparator_delay"]["max"] == allowance["lsb_ns"]
     assert rows["comparator_near_delay"]["max"] == allowance["near_ns"]
     assert rows["comparator_reset"]["max"] == allowance["reset_ns"]
+
+
+# ------------------------------------------------------------------
+# Drain-node load
+# ------------------------------------------------------------------
+def inverse_square(c0, per_finger):
+    """A noise that falls as 1/sqrt(c0 + k·per_finger), as the closed form does."""
+    return lambda k: 1 / math.sqrt(c0 + k * per_finger)
+
+
+@pytest.mark.parametrize("target", [0.2, 0.25, 0.31])
+def test_least_load_is_the_first_count_at_the_target(target):
+    noise = inverse_square(8.0, 0.37)
+    found, tried = sizing.least_load(noise, target, 1, 200)
+    assert noise(found) <= target < noise(found - 1) or found == 1
+    assert len(tried) <= 8
+
+
+def test_load_just_past_the_target_takes_one_more_finger():
+    noise = inverse_square(8.0, 0.37)
+    found, _ = sizing.least_load(noise, 0.2, 1, 200)
+    exact = noise(found)
+    assert sizing.least_load(noise, exact, 1, 200)[0] == found
+    assert sizing.least_load(noise, exact * (1 - 1e-9), 1, 200)[0] == found + 1
+
+
+def test_load_that_cannot_reach_the_target_fails():
+    with pytest.raises(SizingError, match="200 fingers still leave"):
+        sizing.least_load(inverse_square(8.0, 0.001), 0.2, 1, 200)
+
+
+def test_no_load_needed_takes_one_finger():
+    assert sizing.least_load(inverse_square(100.0, 1.0), 0.2, 1, 200)[0] == 1
+
+
+def test_clock_load_by_hand():
+    core = {"tail": {"w": 2.0, "l": 0.15, "fingers": 20}, "reset": {"w": 1.0, "l": 0.15, "fingers": 3}}
+    assert sizing.clock_load_pf(core, {"tail": 1.5, "reset": 2.0}) == pytest.approx((40 * 1.5 + 12 * 2.0) / 1e3)

@@ -15,13 +15,13 @@ from tallysar.sizing import strongarm
 from tallysar.sizing.search import SizingError
 
 RUNS    = ROOT / "build" / "strongarm" / "tests"
-PRESENT = ROOT / "design" / "sar10" / "sar10_comp.toml"
 LSB     = 1.4 / 528
 
 
 @pytest.fixture(scope="module")
-def params():
-    return sar10_comp.load_params(PRESENT)
+def params(sized):
+    """The sized comparator of the record, which gives the committed schematic."""
+    return sar10_comp.check_params(sized[0]["comparator"]["cell"])
 
 
 # ------------------------------------------------------------------
@@ -387,7 +387,7 @@ def tt_bias(params):
     return strongarm.integration_bias(params, RUNS / "op_tt", "tt")
 
 
-def test_integration_bias_at_tt(tt_bias):
+def test_integration_bias_at_tt(params, tt_bias):
     unit = tt_bias["unit"]
     assert 0 < tt_bias["tail_v"] < 0.2, "tail in deep triode"
 
@@ -395,8 +395,10 @@ def test_integration_bias_at_tt(tt_bias):
     # resistances, which take a few millivolts.
     assert unit["vds"] + tt_bias["tail_v"] == pytest.approx(1.8, abs=5e-3)
     assert unit["vgs"] + tt_bias["tail_v"] == pytest.approx(0.9, abs=5e-3)
-    assert tt_bias["i_side"]["dp"] == pytest.approx(64 * unit["id"], rel=0.01)
-    assert tt_bias["group_gm"]["rip4"]["dp"] / tt_bias["gm_signal"] == pytest.approx(16 / 33, rel=1e-3)
+    units = (params["input"]["signal"] + sum(params["input"]["ripple"])) * params["input"]["unit_fingers"]
+    assert tt_bias["i_side"]["dp"] == pytest.approx(units * unit["id"], rel=0.01)
+    ratio = params["input"]["ripple"][4] / params["input"]["signal"]
+    assert tt_bias["group_gm"]["rip4"]["dp"] / tt_bias["gm_signal"] == pytest.approx(ratio, rel=1e-3)
     assert tt_bias["c_drain"]["dp"] == pytest.approx(tt_bias["c_drain_ac"], rel=0.02), \
         "summed terminal capacitances against the AC run"
     assert tt_bias["c_drain"]["dp"] == pytest.approx(tt_bias["c_drain"]["dn"], rel=1e-6)

@@ -75,10 +75,15 @@ MIN_W = 0.42
 MIN_L = 0.15
 
 
+# a comparator may be drawn without its drain-node load
+MAY_BE_NONE = ("load.fingers",)
+
+
 def _number(value, kind, key):
     if kind is int:
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise ParameterError(f"{key}: expected a whole number of at least 1, got {value!r}")
+        least = 0 if key in MAY_BE_NONE else 1
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise ParameterError(f"{key}: expected a whole number of at least {least}, got {value!r}")
         return value
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"{key}: expected a number in um, got {value!r}")

@@ -187,11 +187,63 @@ def scaled_core(core: dict, units: int) -> dict:
     return out
 
 
-def clock_load_pf(core: dict, cgg_per_um_ff: float) -> float:
+def clock_gate_ff(tables, core: dict, vdd: float) -> dict:
+    """Gate capacitance a um of the tail nfet and the reset pfets, switched on, at tt."""
+    out = {}
+    for part, kind in (("tail", "nfet"), ("reset", "pfet")):
+        row = tables.lookup(kind, "tt", core[part]["l"], 0.1, 0.0, vgs=vdd)
+        out[part] = 1e15 * row["cgg"] / row["w"]
+    return out
+
+
+def clock_load_pf(core: dict, per_um_ff: dict) -> float:
     """Gate load of clkc: the tail and the four reset groups."""
-    tail = core["tail"]["w"] * core["tail"]["fingers"]
-    reset = 4 * core["reset"]["w"] * core["reset"]["fingers"]
-    return (tail + reset) * cgg_per_um_ff / 1e3
+    tail = core["tail"]["w"] * core["tail"]["fingers"] * per_um_ff["tail"]
+    reset = 4 * core["reset"]["w"] * core["reset"]["fingers"] * per_um_ff["reset"]
+    return (tail + reset) / 1e3
+
+
+def with_clock_load(plan, load_pf: float):
+    """The plan with clkc's driver loaded by at least the comparator's gates."""
+    stages = list(plan.clock_path)
+    last = stages[-1]
+    stages[-1] = replace(last, load_pf=max(last.load_pf, load_pf))
+    return replace(plan, clock_path=tuple(stages))
+
+
+# ------------------------------------------------------------------
+# Drain-node load
+# ------------------------------------------------------------------
+def least_load(noise, target: float, first: int, last: int) -> tuple[int, list[dict]]:
+    """Least whole count in FIRST..LAST whose NOISE(count) is at most TARGET.
+
+    NOISE falls as the load grows. Each guess is a secant step on
+    1/noise², which the load raises nearly in proportion, inside the
+    bracket that the runs so far have left.
+    """
+    tried = {}
+
+    def value(count):
+        if count not in tried:
+            tried[count] = noise(count)
+        return tried[count]
+
+    if value(first) <= target:
+        return first, [{"fingers": k, "noise": v} for k, v in tried.items()]
+    if value(last) > target:
+        raise SizingError(f"drain load: {last} fingers still leave {tried[last]:.4g} against {target:g}")
+    low, high = first, last
+    while high - low > 1:
+        slope = (value(high) ** -2 - value(low) ** -2) / (high - low)
+        guess = low + math.ceil((target ** -2 - value(low) ** -2) / slope) if slope > 0 else (low + high) // 2
+        guess = min(max(guess, low + 1), high - 1)
+        if value(guess) <= target:
+            high = guess
+            if value(guess - 1) > target:
+                low = guess - 1
+        else:
+            low = guess
+    return high, [{"fingers": k, "noise": v} for k, v in sorted(tried.items())]
 
 
 # ------------------------------------------------------------------
@@ -260,9 +312,12 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
     units = point.total_units * design["unit"]["fingers"]
     core = scaled_core(design["core"], units)
     params = cell_params(design, unit, point, core)
-    noise = noise_run(params, bias, folder / "noise")
+    noise = noise_run(params, bias, folder / "noise", design["load"]["fingers_max"])
+    params["load"]["fingers"] = noise["load_fingers"]
     delays = check_delays(design["delay"], measured_file)
     plan = timing.read_plan(design["timing"])
+    clock_pf = clock_load_pf(core, clock_gate_ff(tables, core, spec_corner(corners_list, "tt")["vdd"]))
+    plan = with_clock_load(plan, clock_pf)
     budget = timing.budget(plan, {"delay_1lsb_ns": design["delay"]["lsb_ns"],
                                   "delay_10uv_ns": design["delay"]["near_ns"],
                                   "reset_ns": design["delay"]["reset_ns"]},
@@ -302,6 +357,7 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
             "gain_sensitivity_per_v": gains,
             "search_tried":     len(tried),
             "core":             core,
+            "clock_load_pf":    clock_pf,
             "noise":            noise,
             "delays_measured":  delays,
             "cell":             params,

@@ -22,6 +22,9 @@ def default_parasitics(spec_path: str | Path, name: str) -> Path:
     return Path(spec_path).resolve().parents[1] / "design" / name / "parasitics.toml"
 
 
+# integration window of the noise transients, long enough for the largest load
+TRAJECTORY_STOP_S = 3e-9
+
 # the gain bench's main unit may lag the sized Cu by its print rounding
 UNIT_TOLERANCE = 0.005
 
@@ -53,12 +56,28 @@ def comparator_sizing(spec: dict, model: SarModel, design: Path, parasitics: Pat
         _, measured = comparator.load_measured(comparator.read_design(design)["measured"])
         return strongarm.integration_bias(measured["cell"], folder, "tt")
 
-    def noise_run(params, built_bias, folder):
+    def noise_run(params, built_bias, folder, fingers_max):
+        """Worst corner by the static form from the tables, load by the trajectory form there."""
         bias = strongarm.integration_bias(params, folder / "op", "tt")
-        noise = strongarm.worst_corner_noise(tables, params, bias, corners, lsb_v=lsb_v)
-        noise["target_lsb"] = spec["comparator"]["noise_target_lsb"]
-        noise["bias"] = bias
-        return noise
+        static = strongarm.worst_corner_noise(tables, params, bias, corners, lsb_v=lsb_v)
+        worst = static["worst"]["corner"]
+        target = spec["comparator"]["noise_target_lsb"]
+        corner_bias = strongarm.integration_bias(params, folder / f"op_{worst}", worst)
+        runs = []
+
+        def noise(fingers):
+            loaded = dict(params, load=dict(params["load"], fingers=fingers))
+            path = strongarm.integration_trajectory(loaded, folder / f"load{fingers}", worst, bias=corner_bias,
+                                                    stop=TRAJECTORY_STOP_S)
+            figure = strongarm.trajectory_figure(path, lsb_v)
+            runs.append({"fingers": fingers, "t_int_ps": 1e12 * figure.t_int_s, "noise_lsb": figure.sigma_lsb,
+                         "cpu_s": path["cpu_s"]})
+            return figure.sigma_lsb
+
+        fingers, _ = comparator.least_load(noise, target, 1, fingers_max)
+        return {"target_lsb": target, "static_by_corner": static["corners"],
+                "worst": {"corner": worst, "sigma_lsb": next(r["noise_lsb"] for r in runs if r["fingers"] == fingers)},
+                "load_fingers": fingers, "load_runs": runs, "bias": bias}
 
     return comparator.comparator_record(spec, corners, design, parasitics, tables, bias_run,
                                         unit_mismatch.unit_gm_spread, noise_run, runs / "comparator", model)
