@@ -130,7 +130,7 @@ def test_built_gds_is_mirror_symmetric(counted, tmp_path):
 
 def test_every_array_row_ends_in_an_off_dummy(counted):
     nmos, _ = comp_layout.floor_plan(counted)
-    array = nmos[1:-2]
+    array = [row for row in nmos if row.name == "array"]
     assert len(array) == len(cell.input_array(counted).rows)
     for row in array:
         island = row.axis

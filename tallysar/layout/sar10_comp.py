@@ -109,6 +109,7 @@ class Row:
     top: int = 0
     sd_tracks: dict = field(default_factory=dict)      # piece: track index
     gate_tracks: dict = field(default_factory=dict)
+    name: str = ""                                     # tail, array, load, latch, logic or reset
 
 
 def chain(devices: list) -> list[Island]:
@@ -149,6 +150,12 @@ def place_row(row: Row) -> None:
     row.islands = row.left + ([row.axis] if row.axis else []) + [i.image() for i in reversed(row.left)]
 
 
+def share(total: int, limit: int) -> list[int]:
+    """Fingers of each of the fewest rows of at most limit that hold total, larger rows first."""
+    rows = -(-total // limit)
+    return [total // rows + (k < total % rows) for k in range(rows)]
+
+
 def place_columns(nmos: Row, pmos: Row, columns: list[tuple[list[Island], list[Island]]],
                   axis: tuple[Island, Island]) -> None:
     """Logic columns of the left half, the axis column on the axis, and mirror."""
@@ -185,11 +192,11 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
     def pick(*names):
         return [devices[name] for name in names]
 
-    fingers = {section: params[section]["fingers"] for section in ("tail", "latch_n", "latch_p", "reset")}
+    fingers = {section: params[section]["fingers"] for section in ("tail", "latch_n", "latch_p", "reset", "load")}
     unit_w, unit_l = params["input"]["unit_w"], params["input"]["unit_l"]
 
     # tail
-    tail = Row("nfet", [], chain(pick(*[f"tail_{k}" for k in range(fingers["tail"])]))[0])
+    tail = Row("nfet", [], chain(pick(*[f"tail_{k}" for k in range(fingers["tail"])]))[0], name="tail")
     place_row(tail)
 
     # Input array, one diffusion a row with the tail on the axis. The P
@@ -205,12 +212,12 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
         whole = Island("nfet", unit_w, unit_l, half_gates + [cell.mirror(n) for n in reversed(half_gates)],
                        sds + [cell.mirror(n) for n in reversed(sds)][1:])
         present = [gates[group] for group in GROUP_ORDER if group in groups]
-        row = Row("nfet", [], whole, sd_first=["tail", "dp"], gate_first=present)
+        row = Row("nfet", [], whole, sd_first=["tail", "dp"], gate_first=present, name="array")
         place_row(row)
         array.append(row)
 
     # latch nfets
-    latch = Row("nfet", chain(pick(*[f"latnp_{k}" for k in range(fingers["latch_n"])])))
+    latch = Row("nfet", chain(pick(*[f"latnp_{k}" for k in range(fingers["latch_n"])])), name="latch")
     place_row(latch)
 
     # output logic in columns, the ready gates on the axis
@@ -227,16 +234,31 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
                half_inverter("bufr1"), inverter("invlp")]
     norr_n = chain(pick("norr_na", "norr_nb"))[0]
     norr_p = chain(pick("norr_pa0", "norr_pb0", "norr_pb1", "norr_pa1"))[0]
-    logic_n, logic_p = Row("nfet", []), Row("pfet", [])
+    logic_n, logic_p = Row("nfet", [], name="logic"), Row("pfet", [], name="logic")
     place_columns(logic_n, logic_p, columns, (norr_n, norr_p))
 
     # reset and latch pfets
     reset = Row("pfet", chain(pick(*[f"rstdp_{k}" for k in range(fingers["reset"])],
                                    *[f"rstlp_{k}" for k in range(fingers["reset"])],
-                                   *[f"latpp_{k}" for k in range(fingers["latch_p"])])))
+                                   *[f"latpp_{k}" for k in range(fingers["latch_p"])])), name="reset")
     place_row(reset)
 
-    nmos, pmos = [tail, *array, latch, logic_n], [logic_p, reset]
+    # Drain-node load between the array and the latch, one diffusion of
+    # vss a row with every gate on dp. The rows are no wider than the
+    # widest other row, so that the load adds height and not width.
+    half = max(-island.x0 for row in [tail, *array, latch, logic_n, logic_p, reset] for island in row.islands)
+    width, length = pr.um_to_nm(params["load"]["w"], "load.w"), pr.um_to_nm(params["load"]["l"], "load.l")
+    limit = 1
+    while pr.mos_size(width, length, limit + 1)[0] <= half - ISLAND_GAP // 2:
+        limit += 1
+    load, first = [], 0
+    for count in share(fingers["load"], limit):
+        row = Row("nfet", chain(pick(*[f"loadp_{k}" for k in range(first, first + count)])), name="load")
+        place_row(row)
+        load.append(row)
+        first += count
+
+    nmos, pmos = [tail, *array, *load, latch, logic_n], [logic_p, reset]
     drawn = Counter(f for row in nmos + pmos for island in row.islands for f in island.fingers())
     wanted = Counter((d.kind, d.w, d.l, d.gate, frozenset((d.drain, d.source))) for d in devices.values())
     if drawn != wanted:
@@ -277,7 +299,7 @@ def draw(params: dict) -> Drawn:
     rows = nmos + pmos
     band = 2 * len(nmos) - 0.5
     router = Router(rows, band, NETS)
-    array = nmos[1:-2]                     # between the tail and the latch
+    array = [row for row in nmos if row.name == "array"]
     router.place_trunks(_fixed_trunks(array, array_gates(cell.devices(params))))
     router.pack_tracks()
 
