@@ -15,7 +15,7 @@ sar10_comp gain bench
 .param   tbefore = 0.65n
 .csparam tfar    = {tfar}
 .csparam tbefore = {tbefore}
-.csparam tstop   = 1.6n
+.csparam tstop   = 2.4n
 .csparam supply  = {vdd}
 
 * ------------------------------------------------------------------

@@ -447,13 +447,14 @@ listed below.
        ss_cold, and the delay at 1 LSB from 0.70 to 1.01 ns at tt, of which the ready path
        from sp takes 0.56 ns.
      - medium
-     - Not built
+     - Built
      - None in the repair. Crossing bands next to each latch row were tried. They brought lp
        to 12.5 fF but left τ at 45.5 ps and moved the trip point to −0.19 mV, so they were
-       dropped. The latch and ready path are sized again when the sizer regenerates the
-       comparator.
-     - The decision bench prints τ and the delays at every CI corner. Step 4 (comparator
-       sizing), step 13 (decision_time)
+       dropped. The comparator sizing scales the latch, tail and reset with the input array
+       and gives the comparator a delay allowance in the conversion timing budget (1.90 ns at
+       1 LSB, 2.80 ns at 10 uV and 2.50 ns of reset at ss_cold), which own rows hold.
+     - comparator_delay, comparator_near_delay and comparator_reset in every sign-off run,
+       step 13 (decision_time)
    * - M2
      - The sides of a pair no longer interleave across the axis, so a process gradient across
        the axis becomes an offset of the comparator. The ratios of the pair gains are not
@@ -762,7 +763,8 @@ The comparator sizing (step 4) was read against the findings X1 to X5 of the rev
 sizing steps and the unit capacitor, and the design it produced was read for failures that the
 new sizes could bring. Each finding was checked with the sizing record and the sign-off runs of
 reports/comparator-sizing.md. The sizing changes the architecture in two places, a larger C'u
-and a drain-node load, so both are entered here. The findings are listed below.
+and a drain-node load, so both are entered here. The latch finding M1 of section 8 is updated
+in its own row. The findings are listed below.
 
 .. list-table:: Review of the comparator sizing
    :header-rows: 1
@@ -792,7 +794,7 @@ and a drain-node load, so both are entered here. The findings are listed below.
      - high
      - Not built
      - The cancellation switches match the time constant of their main path with stacks of
-       minimum devices or a larger C'u. The larger C'u of C1 helps here.
+       minimum devices or a larger C'u. The larger C'u of N1 helps here.
      - Step 5 of the switch sizing (the transfers that the cells must match), step 7
    * - X3
      - Whole counts on 33 signal units leave 4.1 % of rounding against the 2.5 % row.
@@ -811,7 +813,7 @@ and a drain-node load, so both are entered here. The findings are listed below.
      - Partly built
      - The gain bench reads the factor from the kit's r+c files at the corner's cap setting
        and scales the metal of its floating nodes. The sizer budgets the shift, which the
-       shares cannot hold with the gates that the random share needs (C3).
+       shares cannot hold with the gates that the random share needs (N3).
      - tests/test_kit.py (factor at tt, cap low, cap high and nokit), ripple_gain_error_corners,
        listed as sar10:spec:ripple_gain_error_corners
    * - X5
@@ -824,12 +826,108 @@ and a drain-node load, so both are entered here. The findings are listed below.
        the counts are fitted. The bench sets the plates with a minimum bootstrapped nfet, the
        first value of that switch.
      - tests/test_comparator_sizing.py (hand case), the record's cm_step section
-   * - M1
-     - The mirrored layout carries lp and ln on long crossing wires, which slowed the latch
-       (τ 165.8 ps at ss_cold).
+   * - N1
+     - A ripple pair's path gain cannot exceed C'i over the signal pair's gate capacitance,
+       and the random share needs large gates. With C'u = Cu (9.42 fF) no signal count from 8
+       to 200 kept the random and rounding shares, because pair 4's gain saturated below its
+       target.
+     - high
+     - Built
+     - The sizer searches the least whole multiple of Cu for C'u (5 Cu at the second sizing)
+       and fails when design/sar10/parasitics.toml holds less. The first value is 6 Cu
+       (56.52 fF), which makes the cancellation DAC about 124 × 56.52 fF = 7.0 pF against
+       9.95 pF for the main DAC.
+     - tests/test_comparator_sizing.py (least multiple in both orders), the sizer's guard,
+       step 7 (C'u sized with X2 and X5)
+   * - N2
+     - The unit's gm spread depends strongly on the tail voltage (a 1.0 × 0.3 um unit at
+       vgs 0.9 V: 3.5 % at vsb 0 V, 8.1 % at 0.1 V, 16.8 % at 0.2 V), so a spread at an
+       assumed bias can be wrong by a factor of two.
      - medium
      - Built
-     - The latch, tail and reset are scaled with the input array, and the timing budget
-       allows the comparator 1.90 ns at 1 LSB, 2.80 ns at 10 uV and 2.50 ns of reset at
-       ss_cold, which own rows hold at every CI corner.
-     - comparator_delay, comparator_near_delay and comparator_reset in every sign-off run
+     - The spread is a fixed-seed kit Monte Carlo of 400 units at the bias of an .op of the
+       built comparator at the start of integration. At the first comparator's bias it
+       predicted the 40-sample ratio spreads 5 to 24 % low (pair 4 −5 %).
+     - tests/test_unit_mismatch.py, the comparison in reports/comparator-sizing.md
+   * - N3
+     - The metal corner factor moves Ti while the gates do not, and the gates that the random
+       share needs make 15 to 18 % of each plate. Counts fitted at tt then leave about 3.4 %
+       at ss_cold and ff_hot, against a share of 0.35 %. No C'u up to 40 Cu (377 fF) keeps the
+       share at the third sizing.
+     - high
+     - Not built
+     - None within this step. The cancellation DAC step must weigh a far larger C'u, or a
+       plate load that follows the metal, against area, power and the time-constant match.
+       The shortfall is stated in the record and the own corner row stays open.
+     - ripple_gain_error_corners in every sign-off run, listed as
+       sar10:spec:ripple_gain_error_corners, step 7
+   * - N4
+     - A static closed form of the integration noise takes T_int = C_d·V_end/I at the start
+       of integration (28 ps for the first comparator), about a quarter of the simulated
+       integration, and over-estimates the noise by 1.3 to 1.9 times.
+     - medium
+     - Built
+     - The noise is the closed form 4kT·γ·∫gm_total/(∫gm_sig)² over a transient of the
+       schematic, with γ from the kit's model. The static form, from the tables at all nine
+       corners, picks the worst corner (sf_hot), and the drain load is sized there by the
+       transient form to the 0.20 LSB target. A .noise run agrees with the closed form's
+       density within 2.1 %.
+     - tests/test_strongarm.py, tests/test_comparator_sizing.py (least load), the noise bench
+       of step 10
+   * - N5
+     - The clkc edge lifts dp and dn above vdd (by 0.8 to 1.25 V for the large unit in the
+       schematic) before they fall, because the kit's models take 40 % of the forming
+       channels' charge from the drains. Part of the integration time that the noise sizing
+       counts is the discharge of that kick.
+     - medium
+     - Partly built
+     - The kit's models are used as they are. Started where the common mode is back at vdd,
+       the sized load would leave 0.24 LSB instead of 0.20 LSB. The noise bench of step 10
+       measures the noise on the extracted comparator.
+     - Step 10 (noise bench), listed under sar10:spec:comparator_noise
+   * - N6
+     - The comparator's reset (clkc falling to ready falling) takes 1.9 ns at ss_cold, where
+       the first timing budget assumed 0.5 ns.
+     - low
+     - Built
+     - The reset runs beside the logic and the DAC settling, whose sum is 4.6 ns, so the
+       budget allows 2.50 ns and the decision bench measures it at every corner.
+     - comparator_reset in every sign-off run
+   * - N7
+     - The signal pair's gates (48 or more units of 5.9 fF) load each main top plate with some
+       0.3 pF, most of the 0.50 pF that Cp's first value of 10 % allows for gates, sampling
+       switch, routing and shield.
+     - medium
+     - Not built
+     - Cp is derived again from the extracted sar10_dac, and the pair counts follow (R4).
+     - Step 6 (sar10_dac), step 12 (linearity bench)
+   * - N8
+     - Bench runs outside sign-off draw other mismatch samples than sign-off's, which runs
+       ngspice with ngbehavior=hsa: tt sample 11 read 1.71 % without it and 2.34 % with it,
+       from the same header and netlist. Corner runs agree.
+     - low
+     - Built
+     - A probe of a sample is run with the same .spiceinit (set ngbehavior=hsa) as sign-off.
+     - reports/comparator-sizing.md
+   * - N9
+     - The random share rests on the kit's spread of a lone unit. Over the 40 samples of the
+       third sizing the pair gains spread by 0.77, 0.60, 0.50, 0.47 and 0.42 % (pairs 0 to 4),
+       where the unit spread predicts 0.63, 0.42, 0.32, 0.25 and 0.21 % for the ratio to the
+       signal pair, so the large pairs spread about twice as much as the model says.
+     - medium
+     - Not built
+     - None yet. The 40 samples judge the locked row (2.09 % at worst), so no row rests on the
+       model. The cause (latch and tail mismatch acting through the offset trims, or the
+       wiring) is to be found before the share is used to size a unit again.
+     - The comparison in reports/comparator-sizing.md, ripple_gain_error in every sign-off run
+   * - N10
+     - The one-time trip-point check on the sized comparator at tt reads pair 4 +0.76 % above
+       its trip-point gain, outside the check's 0.5 %, while pair 0 lies +0.12 % from it
+       (limit 2 %). Pair 4's share moves the row's figure by about 0.34 %.
+     - medium
+     - Not built
+     - None yet. The difference stays inside the 5 % of the cross-check table of the
+       architecture, and the tt row leaves 1.1 % of margin. It is the bench's read bias of P2,
+       grown with the larger comparator.
+     - python3 -m tallysar.benches.comparator_trip on the extracted third sizing,
+       reports/comparator-sizing.md

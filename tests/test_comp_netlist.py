@@ -30,12 +30,13 @@ def test_no_instance_multiplier(comp_params):
 # ------------------------------------------------------------------
 # Input pairs
 # ------------------------------------------------------------------
-def test_unit_counts_follow_the_ratio(comp_params):
+def test_unit_counts_follow_the_record(comp_params):
     devs = sar10_comp.devices(comp_params)
+    fingers = comp_params["input"]["unit_fingers"]
     gates = Counter(d.gate for d in devs if d.source == "tail")
-    assert gates["dacp"] == gates["dacn"] == 33
-    for i, count in enumerate([1, 2, 4, 8, 16]):
-        assert gates[f"can_p{i}"] == gates[f"can_n{i}"] == count
+    assert gates["dacp"] == gates["dacn"] == comp_params["input"]["signal"] * fingers
+    for i, count in enumerate(comp_params["input"]["ripple"]):
+        assert gates[f"can_p{i}"] == gates[f"can_n{i}"] == count * fingers
 
 
 def test_ripple_pairs_have_inverted_sense(comp_params):

@@ -60,7 +60,8 @@ def test_repeated_units_double_only_their_pair(pair, comp_params, tmp_path, monk
 
     # gains against the committed generator
     old, new = gains(before), gains(devs)
-    assert old == [Fraction(n, 33) for n in (1, 2, 4, 8, 16)]
+    signal = comp_params["input"]["signal"]
+    assert old == [Fraction(n, signal) for n in comp_params["input"]["ripple"]]
     for i in range(sar10_comp.PAIRS):
         assert new[i] == (2 * old[i] if i == pair else old[i]), f"pair {i}"
 
@@ -103,9 +104,11 @@ def patched(tmp_path, monkeypatch):
 def test_patch_doubles_pair_0(patched, comp_params):
     cell, _ = patched
     gates = Counter(d.gate for d in cell.devices(comp_params) if d.source == "tail")
-    assert gates["dacp"] == gates["dacn"] == 33
-    for i, count in enumerate([2, 2, 4, 8, 16]):
-        assert gates[f"can_p{i}"] == gates[f"can_n{i}"] == count, f"pair {i}"
+    fingers = comp_params["input"]["unit_fingers"]
+    assert gates["dacp"] == gates["dacn"] == comp_params["input"]["signal"] * fingers
+    for i, count in enumerate(comp_params["input"]["ripple"]):
+        doubled = 2 * count if i == 0 else count
+        assert gates[f"can_p{i}"] == gates[f"can_n{i}"] == doubled * fingers, f"pair {i}"
     assert gains(cell.devices(comp_params))[0] == 2 * gains(sar10_comp.devices(comp_params))[0]
 
 
@@ -113,7 +116,8 @@ def test_patched_layout_draws_the_extra_units_symmetrically(patched, comp_params
     cell, layout = patched
     nmos, pmos = layout.floor_plan(comp_params)
     drawn = Counter(gate for row in nmos + pmos for island in row.islands for gate in island.gates)
-    assert drawn["can_p0"] == drawn["can_n0"] == 2
+    doubled = 2 * comp_params["input"]["ripple"][0] * comp_params["input"]["unit_fingers"]
+    assert drawn["can_p0"] == drawn["can_n0"] == doubled
     assert layout.asymmetry(layout.draw(comp_params)) == []
 
 

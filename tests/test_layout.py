@@ -218,11 +218,18 @@ def test_load_rows_add_no_width(comp_params):
     assert widths[0] == widths[1]
 
 
-@pytest.mark.parametrize("value", [0, -47])
-def test_layout_refuses_a_load_below_one_finger(comp_params, value):
+@pytest.mark.parametrize("value", [-1, -47, 2.0])
+def test_layout_refuses_a_negative_or_garbled_load(comp_params, value):
     comp_params["load"]["fingers"] = value
     with pytest.raises(ParameterError, match=r"load\.fingers"):
         comp_layout.layout(comp_params)
+
+
+def test_layout_without_a_load_draws_no_load_rows(comp_params):
+    comp_params["load"]["fingers"] = 0
+    nmos, _ = comp_layout.floor_plan(comp_params)
+    assert all(row.name != "load" for row in nmos)
+    assert comp_layout.asymmetry(comp_layout.draw(comp_params)) == []
 
 
 def test_layout_takes_other_unit_counts(comp_params):

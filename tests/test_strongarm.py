@@ -168,14 +168,14 @@ def test_integration_end_not_reached_fails():
 # ------------------------------------------------------------------
 # Transient deck and its output
 # ------------------------------------------------------------------
-@pytest.mark.xfail(reason="the parameter file's own load finger a side is in the deck too, "
-                          "so it holds 8 Xload lines, not 6")
 def test_load_is_repeated_instances(params):
+    # the cell's own load fingers are instances of the schematic as well
+    own = params["load"]["fingers"]
     deck = strongarm.transient_deck(params, strongarm.find_corner("tt"), load=3)
     loads = [line for line in deck.splitlines() if line.startswith("Xload")]
-    assert len(loads) == 6
-    assert sum(line.split()[2] == "dp" for line in loads) == 3
-    assert sum(line.split()[2] == "dn" for line in loads) == 3
+    assert len(loads) == 2 * (own + 3)
+    assert sum(line.split()[2] == "dp" for line in loads) == own + 3
+    assert sum(line.split()[2] == "dn" for line in loads) == own + 3
     assert not any(re.search(r"\bm\s*=", line) for line in loads)
 
 
@@ -316,11 +316,16 @@ def test_complete_op_output_reads(params):
     bias = read(params, op_values(params))
     assert bias["tail_v"] == 0.0745
     assert bias["unit"]["vsb"] == 0.075
-    assert bias["side_gm"]["dp"] == pytest.approx(64 * 1.2e-4)
-    assert bias["group_gm"]["rip4"]["dn"] == pytest.approx(16 * 1.2e-4)
+    inputs = params["input"]
+    units = (inputs["signal"] + sum(inputs["ripple"])) * inputs["unit_fingers"]
+    assert bias["side_gm"]["dp"] == pytest.approx(units * 1.2e-4)
+    assert bias["group_gm"]["rip4"]["dn"] == pytest.approx(inputs["ripple"][4] * inputs["unit_fingers"] * 1.2e-4)
 
-    # 64 unit drains, 2 latch nfet sources and 1 reset pfet drain, 3 capacitances each
-    assert bias["c_drain"]["dp"] == pytest.approx(67 * 3 * 1e-16)
+    # unit drains, dummies on dp, latch nfet sources, reset pfet drains and
+    # load gates, 3 capacitances each
+    dummies = sum(1 for d in sar10_comp.devices(params) if d.group == "dummy" and "dp" in (d.drain, d.source))
+    terminals = units + dummies + params["latch_n"]["fingers"] + params["reset"]["fingers"] + params["load"]["fingers"]
+    assert bias["c_drain"]["dp"] == pytest.approx(terminals * 3 * 1e-16)
 
     # 1.8 - v = 0.82 + 0.08 * (v - 0.3) / 1.5 gives v = 0.945570, a fall of 0.854430 V
     assert bias["v_end"] == pytest.approx(0.854430, abs=1e-6)

@@ -29,7 +29,7 @@ KIT    = "sky130"
 # ------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------
-STEP        = 0.1e-3      # signal step on the far plates (V)
+STEP        = 0.05e-3     # signal step on the far plates (V)
 PROBE_EARLY = 2e-3        # first trim pass, far-plate probe (V)
 PROBE_MID   = 1e-3        # second trim pass, far-plate probe (V)
 EARLY_FALL  = 0.10        # drain common-mode fall of the first pass

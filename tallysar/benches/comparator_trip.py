@@ -18,8 +18,8 @@ from tallysar.spicerun import SpiceError, run_ngspice
 # Settings
 # ------------------------------------------------------------------
 # Far-plate steps that put at least 4 mV on pair 4's gates and 33 mV
-# on pair 0's at a transfer near 0.39, and the tolerance of each pair.
-CASES      = {4: (0.012, 0.005), 0: (0.090, 0.02)}
+# on pair 0's at a transfer near 0.35, and the tolerance of each pair.
+CASES      = {4: (0.012, 0.005), 0: (0.105, 0.02)}
 MIN_GATE   = {4: 4e-3, 0: 33e-3}
 SPAN       = 16e-3       # bisection range of the signal far plate, each side
 STEPS      = 20          # bisection steps after the two range ends

@@ -112,8 +112,10 @@ def fit_plate(measured: Measured, load_fraction: float, unit_cgg_ff: float,
                           f"(slope {slope:.4g} fF a unit)")
     fixed = tuple(max(x - n * float(slope), 0.0) for x, n in zip(extra, measured.counts))
     loss = tuple(1 - e for e in measured.efficiency())
-    if min(loss) <= 0 or max(loss) >= 1:
-        raise SizingError(f"measured gains: floating-gate losses {loss} are outside 0 to 1")
+    # A pair can gain a little over its units' share where couplings raise
+    # its gates during integration, so a loss may be negative.
+    if min(loss) <= -1 or max(loss) >= 1:
+        raise SizingError(f"measured gains: floating-gate losses {loss} are outside -1 to 1")
     fraction = tuple(x / n for x, n in zip(extra, nodes))
     per_unit = float(slope) * unit_cgg_ff / measured.unit_cgg_ff
     return PlateModel(can_unit_ff, load_fraction, fixed, per_unit, loss, fraction)

@@ -14,19 +14,19 @@ The top plates (dacp, dacn) and every cancellation top plate (can_p[i], can_n[i]
 | can_p[i], can_n[i] | 2^i C'u | twin 2^i C'u, and 0.10 of the cell's two capacitors for wiring and shield | C'u = Cu until the cancellation DAC is sized, load first value |
 | Switch of every node | | nfet_01v8 0.42 um × 0.15 um, gate at vcm + vdd until it opens | minimum bootstrapped switch, first value of design review X5 |
 
-The gates of the comparator's own devices and the switch junctions add to each node's load. The twin sits on the quiet replenish reference, so it is a load to ground. Magic extracts plain metal at its nominal value at every corner, so the bench scales every capacitor above by the kit's factor for sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1, which it reads from the header's own parameter (1.0 at tt, 1.225 at ss_cold, 0.775 at ff_hot). Cp is taken as metal, so Gi,target does not move with the corner while Ti does.
+The gates of the comparator's own devices and the switch junctions add to each node's load. The twin sits on the quiet replenish reference, so it is a load to ground. Magic extracts plain metal at its nominal value at every corner, so the bench scales every capacitor above by the kit's factor for sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1, which it reads from the kit's r+c files at the corner's cap and res settings (1.0 at tt, 1.225 at ss_cold, 0.775 at ff_hot; the comparator sizing moved the read from the header's own parameter to the kit's files). Cp is taken as metal, so Gi,target does not move with the corner while Ti does.
 
 ### 1.2 Cycles
 
-Every cycle is one transient from the operating point with the top plates held at vcm. The switches open at 0.2 ns, the far-plate steps rise at 0.4 ns and the clkc edge comes at 0.7 ns. One ngspice run holds the twelve cycles listed below, at a 10 ps step, for 1.6 ns each.
+Every cycle is one transient from the operating point with the top plates held at vcm. The switches open at 0.2 ns, the far-plate steps rise at 0.4 ns and the clkc edge comes at 0.7 ns. One ngspice run holds the twelve cycles listed below, at a 10 ps step, for 2.4 ns each (1.6 ns until the comparator sizing, whose loaded comparator reads later than 1.6 ns at ss_cold).
 
 | Cycles | Purpose |
 |---|---|
 | Zero input and a 2 mV probe, read at the drains' 10 % common-mode fall | First offset trim. The early drain response stays linear over the largest mismatch offsets |
 | Trimmed zero input and a 1 mV probe, read at the latch nodes' 20 % common-mode fall | Second offset trim, which adds the latch's own offset |
 | Trimmed zero input | Read time, zero-input response, top-plate and gate levels |
-| Signal step of 0.25 mV on the far plates, then 0.5 mV | Signal gain per volt of top plate, linearity guard |
-| Each cancellation cell alone, stepped by 0.25 mV/Gi,target | Path gain and transfer of each pair |
+| Signal step of 0.05 mV on the far plates, then 0.1 mV (0.25 mV and 0.5 mV until the comparator sizing, whose comparator compressed the doubled 0.25 mV step to 1.955 and the doubled 0.1 mV step to 1.968 at ss_cold) | Signal gain per volt of top plate, linearity guard |
+| Each cancellation cell alone, stepped by 0.05 mV/Gi,target | Path gain and transfer of each pair |
 
 The response is the differential of the latch nodes, lp − ln, read when their common mode with zero input has fallen by 0.4 of the supply, with the zero-input response subtracted (section 2). The signal gain is that response over the top-plate step before the edge. Gi is a cell's response over its far-plate step and the signal gain, with the sign of a subtracting pair taken as positive, and Ti is the gate step before the edge over the far-plate step. The doubled signal step must give a response ratio of 2.00 ± 0.5 %, or the run fails. The bench prints each Gi, Ti, gi = Gi/Ti, each pair's term |Gi/Gi,target − 1|·Gi,target in percent, their sum ripple_gain_error_pct, the dominant pair, and how far each cancellation top plate sits below the main top plates before the edge.
 

@@ -1,0 +1,147 @@
+# Comparator sizing: sar10_comp from the gm/ID tables and the measured path gains
+
+`tallysar size specs/sar10.toml` sizes sar10_comp and writes the sections "comparator" and "timing" of the sizing record build/sizing/sar10.json, with every intermediate value. The schematic design/sar10/sar10_comp.spice and the layout are generated from the record (`tallysar comp --record`), and the hand-written parameter file is gone. The sizing reads the gm/ID tables (build/gmid), a fixed-seed kit Monte Carlo of the input unit, the first parasitic values of design/sar10/parasitics.toml, its design values in design/sar10/comparator.toml, the timing plan design/sar10/timing.toml, and the gain and decision benches' figures of the comparator as built (design/sar10/comparator_measured.toml, written by `python3 -m tallysar.sizing.measured` from a sign-off run). All runs were made on this machine with signoff 1.6c and ngspice-45. Every figure below names the run that made it.
+
+## 1. Sized comparator
+
+The committed comparator is the third sizing. Its devices are listed below (units a side, every unit one instance).
+
+| Group | Devices | Size (um) |
+|---|---|---|
+| Signal pair | 57 units a side | nfet_01v8 1.0 × 1.0 |
+| Ripple pairs 0 to 4 | 4, 10, 20, 40 and 84 units a side | nfet_01v8 1.0 × 1.0 |
+| Dummies | one off unit at the outer end of every array row, and the spare slots | 1.0 × 1.0, gate on vss |
+| Drain-node load | 24 nfet capacitors on each of dp and dn | 1.0 × 1.0 |
+| Tail | 28 fingers | 2.0 × 0.15 |
+| Latch nfets, latch pfets | 7 fingers each a side | 1.0 × 0.15 |
+| Reset pfets | 4 fingers on each of dp, dn, lp and ln | 1.0 × 0.15 |
+| Output latch, buffers, ready | as before the sizing | |
+
+The cell measures 4868.1 um² (sign-off run of the third sizing) against 1066 um² for the hand-sized comparator. C'u, the cancellation DAC's unit, is 56.52 fF (6 Cu) as a first value for the gain bench, because the sizer finds that the ripple pairs need at least 5 Cu (section 3.3, design review N1).
+
+## 2. Integration bias and input unit
+
+### 2.1 Bias
+
+The unit is chosen at the bias of an .op of the built comparator's schematic at the start of integration at tt: clkc high, every gate at vcm and dp, dn, lp and ln held at vdd. The bias of the second sizing's comparator, from which the third sizing was made, is a tail of 49.6 mV, vgs 0.850 V, vds 1.749 V and vsb 0.050 V. The gm spread of a unit depends strongly on this bias (design review N2), so no stand-in bias is used.
+
+### 2.2 Search over the swept lengths
+
+Each swept length is a candidate of one finger of the tables' width (1.0 um). For each, the tables give gm/ID, fT and Cgg at the bias, and one ngspice run of 400 units with the kit's mismatch models (MC_MM_SWITCH=1, seed 1) gives the relative spread of the unit's gm. The criterion is the least σ²·Cgg among the candidates with fT of at least 1 GHz at tt. A ripple pair's random error falls as σ/√n while its gates load the cancellation plate as n·Cgg, so σ²·Cgg is the plate load that a given random error costs. The inversion coefficient is taken from gm/ID over its weak-inversion peak at the same bias (EKV form). The candidates of the third sizing's run are listed below.
+
+| L (um) | gm/ID (/V) | Inversion | fT (GHz) | Cgg (fF) | σ(gm) (%) | 95 % interval (%) | σ²·Cgg (%²·fF) |
+|---|---|---|---|---|---|---|---|
+| 0.15 | 9.58 | 4.5 | 36.1 | 1.22 | 10.52 | 9.84 to 11.31 | 135.6 |
+| 0.18 | 9.61 | 7.4 | 23.9 | 1.43 | 9.10 | 8.51 to 9.78 | 118.3 |
+| 0.25 | 9.92 | 5.3 | 12.9 | 1.83 | 7.07 | 6.61 to 7.60 | 91.7 |
+| 0.30 | 9.24 | 5.9 | 10.6 | 2.13 | 5.21 | 4.87 to 5.60 | 57.9 |
+| 0.50 | 8.67 | 6.1 | 4.82 | 3.24 | 3.10 | 2.90 to 3.34 | 31.2 |
+| 1.00 | 7.53 | 11.7 | 1.57 | 5.87 | 1.72 | 1.61 to 1.85 | 17.4 |
+
+The 1.0 um × 1.0 um unit wins. σ·√area falls from 4.1 %·um at 0.15 um to 1.7 %·um at 1.0 um, so a unit sized on gate area alone would be wrong. At ss_cold the 1.0 um unit carries about the same current as the 0.3 um unit at this bias (3.0 against 3.1 uA), so it does not slow the integration.
+
+## 3. Ripple gain error
+
+### 3.1 Shares
+
+The row's 2.5 % is split into the shares listed below, and the record gives each figure of the third sizing beside its share.
+
+| Share | Figure | Share (%) | Sized (%) |
+|---|---|---|---|
+| Random | worst of 40 samples at the 90th percentile of 400 fixed-seed draws, from the unit spread | 1.40 | 0.48 |
+| Rounding | whole counts against the exact counts, at tt | 0.40 | 0.23 |
+| Metal corner (X4) | Ti at the kit's factor 1.225 (ss_cold) and 0.775 (ff_hot), counts fitted at tt | 0.35 | 3.58 |
+| Common-mode step (X5) | each plate's step at a CI corner, scaled to the new plate, times d ln gm/dVG of the tables there, less the step at tt | 0.35 | 0.03 |
+
+The metal corner share cannot be held. No C'u up to 40 Cu (377 fF) keeps it inside 0.35 % with the gates that the random share needs (design review N3), so the own corner row stays open.
+
+### 3.2 Counts
+
+Every ripple count follows from gi,target = C[i]/((Ctot + Cp)·Ti) and the measured path gains. The measured plates give Ti and gi of each pair, and the plate model of the sizer takes the load a unit adds as the slope of the plates' measured load over their counts, scaled by the new unit's Cgg, and the floating-gate loss in proportion to the plate's non-metal fraction. The model gives the measured gains back exactly at the measured counts. The signal count is the least from 8 to 200 at which rounding and random keep their shares and no plate's non-metal fraction exceeds 0.30. The third sizing (made from the second sizing's measured gains) is listed below.
+
+| Pair | Exact count | Whole count | Remaining systematic error (%) | Non-metal fraction |
+|---|---|---|---|---|
+| 0 | 4.20 | 4 | −4.49 | 0.224 |
+| 1 | 10.11 | 10 | −0.95 | 0.212 |
+| 2 | 20.00 | 20 | +0.02 | 0.187 |
+| 3 | 40.12 | 40 | −0.22 | 0.151 |
+| 4 | 84.02 | 84 | −0.02 | 0.130 |
+
+### 3.3 C'u
+
+With C'u = Cu no signal count kept the shares, because pair 4's path gain is bounded by C'4 over the signal pair's gate capacitance. The sizer searches the least whole multiple of Cu and fails when parasitics.toml holds less. It found 6 Cu for the first sizing and 5 Cu for the second and third, and the gain bench runs at 6 Cu. The cancellation DAC then holds about 124 × 56.52 fF = 7.0 pF, against 9.95 pF for the main DAC. The cancellation DAC step sizes C'u again with X2 and X5.
+
+## 4. Noise
+
+The closed form counts every unit on the shared drain nodes. Each unit's drain current noise has the single-sided density 4kT·γ·gm, the noise charge on a drain node over the integration is 2kT·γ·∫gm_total dt, and the signal charge is v_in·∫gm_sig dt, so the input-referred variance is 4kT·γ·∫gm_total dt/(∫gm_sig dt)², with one side's sums and γ from the kit's model at the .op (1.8 at tt). With a static gm it becomes 4kT·γ·gm_total·I/(gm_sig²·C_d·V_end), where the integration ends when the drains have fallen by the latch nfets' threshold (V_end, 0.89 V at tt). The static form takes T_int from the .op and is evaluated from the tables at all nine corners. It picks the worst corner, listed below for the third sizing with no drain load.
+
+| Corner | tt | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| Static form (LSB) | 0.338 | 0.227 | 0.521 | 0.414 | 0.292 | 0.309 | 0.547 | 0.216 | 0.398 |
+
+The static T_int is about a quarter of the simulated one (design review N4), so at the worst corner (sf_hot) the load is sized with the same closed form over one transient of the schematic (1 ps step, 3 ns window, from the reset state with a 50 ps clkc edge). The load search is listed below. The least load that meets the 0.20 LSB target is 24 fingers a side, 0.199 LSB with T_int 279 ps.
+
+| Load fingers a side | 1 | 23 | 24 | 25 | 29 | 30 | 200 |
+|---|---|---|---|---|---|---|---|
+| T_int (ps) | 185 | 276 | 279 | 283 | 295 | 299 | 833 |
+| Noise (LSB) | 0.268 | 0.201 | 0.199 | 0.198 | 0.192 | 0.191 | 0.104 |
+
+The closed form's input-referred density agreed with a .noise run of the first comparator's schematic at the integration operating point within 2.1 % (0.979), against the 30 % that the check allows (tests/test_strongarm.py). Halving the transient's step changed the trajectory noise by 0.002 %. The clkc edge lifts the schematic's drains above vdd before they fall (design review N5), and started only where the common mode is back at vdd, the sized load would leave 0.24 LSB. The noise bench of step 10 measures the noise on the extracted comparator, and the row stays open until then.
+
+## 5. Timing budget
+
+The conversion budget is taken at ss_cold with the kit's Liberty file sky130_fd_sc_hd__ss_n40C_1v60 (1.60 V, below ss_cold's 1.71 V). The logic path from ready to the bottom-plate driver input is dfxtp_1 (clock to Q, 0.823 ns), nand2_1 (0.159 ns) and buf_4 (0.375 ns), 1.357 ns in all. The clock path is inv_1 (0.220 ns), and2_1 (0.315 ns) and clkbuf_4 (0.699 ns), loaded by the sized comparator's tail and reset gates (0.106 pF, from the tables). The comparator is allowed 1.90 ns at 1 LSB, 2.80 ns at 10 uV for the two near-balanced decisions of the late-conversion case, and 2.50 ns of reset, and the reset path (3.73 ns with the clock path) must fit beside the logic and the settling. The decisions are listed below.
+
+| Decisions | Input | Comparator (ns) | Logic (ns) | DAC settling (ns) | Ends at (ns) |
+|---|---|---|---|---|---|
+| 1 to 9 | 1 LSB | 1.900 | 1.357 | 3.237 | 6.494 to 58.446 |
+| 10 | 10 uV | 2.800 | 1.357 | 3.237 | 65.840 |
+| 11 | 10 uV | 2.800 | 1.357 | none | 69.997 |
+
+The DAC settling delay is 3.237 ns a step, 0.237 ns over the 3.0 ns minimum of the plan, and it is the input of the switch sizing. A budget that leaves less fails the sizer with the missing nanoseconds (tests/test_timing.py closes and fails it by one step of its 1 ps resolution). The decision bench measures the delays and the reset, and own rows hold the allowances at every CI corner.
+
+## 6. Measured comparators
+
+Each sizing was built, checked (DRC, LVS, extraction) and measured by `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` in the working tree. The gain bench figures are listed below.
+
+| Sizing | Units (signal : 4 : 3 : 2 : 1 : 0) | Unit (um) | C'u | Load | Row at tt (%) | ss_cold (%) | ff_hot (%) | Worst of 40 samples (%) |
+|---|---|---|---|---|---|---|---|---|
+| Hand sizing (CI at 297eb7c) | 33 : 16 : 8 : 4 : 2 : 1 | 1.0 × 0.3 | 1 Cu | none | 54.52 | 54.02 | 55.87 | 55.48 |
+| First | 38 : 65 : 28 : 13 : 7 : 5 | 1.0 × 1.0 | 6 Cu | none | 16.21 | 19.14 | 11.74 | 17.07 |
+| Second | 48 : 67 : 32 : 16 : 8 : 4 | 1.0 × 1.0 | 6 Cu | 27 | 1.66 | 3.42 | 3.36 | 2.34 |
+| Third (committed) | 57 : 84 : 40 : 20 : 10 : 4 | 1.0 × 1.0 | 6 Cu | 24 | 1.36 | 1.66 | 5.74 | 2.09 |
+
+The first sizing extrapolated the first comparator's gains to a new unit and C'u, and every pair came out high (pair 0 by 55 %). The later sizings extrapolate only in the counts. The first sizing's runs used a 0.1 mV signal step and a 1.6 ns cycle, the later ones the 0.05 mV step and the 2.4 ns cycle of the bench now, because the larger comparator compressed the doubled step at ss_cold (1.968 at 0.1 mV) and read later than 1.6 ns there. At tt the two settings gave the same row within 0.002 %.
+
+The locked ripple_gain_error row (40 samples at tt) is met, 2.09 % at worst. The own row at the CI corners is not, because of the metal corner (section 3.1). The decision bench's figures of the third sizing are listed below.
+
+| Corner | Trip point (mV) | Pairs right | Delay at 1 LSB (ns) | Delay at 10 uV (ns) | Reset (ns) |
+|---|---|---|---|---|---|
+| tt | +0.010 | 6 | 1.279 | 1.455 | 1.351 |
+| ss_cold | −0.008 | 6 | 1.676 | 2.178 | 1.773 |
+| ff_hot | +0.010 | 6 | 1.050 | 1.158 | 1.130 |
+
+A sizing on the third comparator's own gains would move to 59 : 89 : 43 : 22 : 11 : 4, so the counts have not settled. The committed measured file is the second sizing's, whose sizing gives the committed comparator, and the record says that its counts are a prediction. The third comparator's figures above are from its own sign-off run.
+
+## 7. Cross-checks
+
+The comparisons below were each run once.
+
+| Figure | Compared with | Result |
+|---|---|---|
+| Random share (unit spread) | pair-gain spread over the 40 samples of the third sizing | 0.63, 0.42, 0.32, 0.25, 0.21 % predicted for pairs 0 to 4 against 0.77, 0.60, 0.50, 0.47, 0.42 % measured, about half for the large pairs (design review N9). At the first comparator's bias the unit spread predicted its 40-sample spreads 5 to 24 % low |
+| Closed-form noise density | .noise of the schematic at tt | within 2.1 % |
+| Gain bench, pair 4 and pair 0 | trip-point bisection at tt, third sizing | pair 4 +0.76 % (check 0.5 %, fails), pair 0 +0.12 % (2 %, passes), gates 4.6 and 37.0 mV (design review N10) |
+| Gain bench, pair 4 with ideal gates | summed unit gm of an .op | 1.647 against 1.569, 5.0 % (limit 2 %), a listed miss of tests/test_comparator_hand.py |
+| Transfers | AC node capacitance | within 1 % (tests/test_comparator_hand.py) |
+| Liberty lookup | hand reading of the table at an exact point and a bilinear hand value | exact (tests/test_timing.py) |
+
+Sign-off runs ngspice with ngbehavior=hsa, and the kit's mismatch draws differ with it. A probe of tt sample 11 outside sign-off read 1.71 % where sign-off read 2.34 %, from the same header and netlist (design review N8), so sample probes take the same setting.
+
+## 8. What the benches cannot see
+
+Magic extracts plain metal at its nominal value, so the gain bench scales the metal of its floating nodes by the kit's factor read from the r+c files, while the comparator's own wiring stays nominal. The cancellation DAC cells are still ideal capacitors at a first C'u, and Cp is a first value that the signal pair's gates (57 × 5.9 fF) already nearly fill (design review N7). The timing budget's logic is a named cell path of the Liberty file, not the RTL of step 13.
+
+## 9. Runs and CI time
+
+Each sizing run takes about 200 CPU s, most of it in the seven transients of the load search (15 to 26 s each) and the six unit spreads (2 to 2.5 s each). A gain bench run of the committed comparator takes 15.7 to 19.3 CPU s (17.1 s mean over the 40 samples), against 3.2 to 3.9 s before. The runs outside CI were the three sizings' sign-off runs (one or two spec runs each), the trip-point check at tt (158 CPU s) and probe runs of the bench step and window (12 runs).
