@@ -119,9 +119,9 @@ def _place(items: tuple, fingers: int, aspect: float, lead: str | None) -> Place
     odd = sorted((g for g in groups if groups[g] % 2), key=lambda g: (groups[g], order.index(g)))
     reserved = nearest[:len(odd) // 2]
 
-    # Full orbits along the lower half, boustrophedon: the lead's orbits
-    # first and evenly, off the leftovers' orbits, and the other groups
-    # evenly over the orbits between them.
+    # Full orbits along the lower half, row by row in alternate directions:
+    # the lead's orbits first and evenly, off the leftovers' orbits, and
+    # the other groups evenly over the orbits between them.
     path = [(r, u if r % 2 == 0 else per_row - 1 - u) for r in range(lower) for u in range(per_row)]
     leads = set()
     if lead is not None:
