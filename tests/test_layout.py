@@ -90,7 +90,7 @@ def test_both_sides_of_every_pair_centre_on_the_array(comp_params):
         assert abs(xp + xn) / 2 <= 1 and abs(yp + yn) / 2 <= 1, p_net
 
 
-@pytest.mark.xfail(reason="the sized record holds 65 units of pair 4 against 38 signal units, "
+@pytest.mark.xfail(reason="listed miss: the sized record holds more units of pair 4 than signal units, "
                           "so some ripple units must be neighbours")
 def test_ripple_units_sit_between_signal_units(comp_params):
     for row in cell.input_array(comp_params).rows:
@@ -114,7 +114,7 @@ def _plus_box(drawn, layer, box):
     return drawn
 
 
-@pytest.mark.xfail(reason="the box falls on a tail source column of the sized 20-finger tail, "
+@pytest.mark.xfail(reason="listed miss: the box falls on a tail source column of the sized tail, "
                           "whose mirror image covers it")
 def test_a_box_without_its_mirror_image_is_found(comp_params):
     drawn = comp_layout.draw(comp_params)
