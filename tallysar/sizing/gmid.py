@@ -16,7 +16,7 @@ from scipy import optimize
 
 from tallysar.kit import device_models, require_kit
 from tallysar.layout.primitives import DIFF_END
-from tallysar.sizing.search import SizingError, greatest, least
+from tallysar.sizing.search import SizingError, finite, greatest, least
 from tallysar.spec import checked_value, load_corners
 from tallysar.tomlfile import read_toml
 
@@ -253,16 +253,6 @@ def sweep_deck(plan: SweepPlan, device: Device, corner: dict, output: str) -> st
     return "\n".join(lines)
 
 
-def _finite(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise SizingError(f"{where}: '{text}' is not finite")
-    return value
-
-
 def read_columns(text: str, source: str, names: list[str],
                  rows: int | None = None) -> tuple[numpy.ndarray, dict]:
     """Scale and named columns of a wrdata file with a header of vector names."""
@@ -283,7 +273,7 @@ def read_columns(text: str, source: str, names: list[str],
             if len(fields) != len(header):
                 raise SizingError(f"{source}:{number}: {len(fields)} fields, expected {len(header)}")
             for name, text in zip(header, fields):
-                _finite(text, f"{source}:{number}: {name}")
+                finite(text, f"{source}:{number}: {name}")
         raise SizingError(f"{source}: unreadable output")
     array = array.reshape(len(lines) - 1, len(header))
     if rows is not None and len(array) != rows:
@@ -386,7 +376,7 @@ def _first_bad_line(path: Path, lines: list[str], first: int) -> None:
                 if not text.strip():
                     raise SizingError(f"{path}:{number}: column {name} is empty")
                 continue
-            _finite(text, f"{path}:{number}: column {name}")
+            finite(text, f"{path}:{number}: column {name}")
 
 
 def _frame(path: Path) -> tuple[pandas.DataFrame, int]:

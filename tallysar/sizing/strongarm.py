@@ -15,7 +15,7 @@ from tallysar.conversion import SAR10
 from tallysar.kit import kit_root, model_name
 from tallysar.sizing.capacitors import lsb_volts
 from tallysar.sizing.gmid import read_columns
-from tallysar.sizing.search import SizingError, greatest
+from tallysar.sizing.search import SizingError, finite, greatest
 from tallysar.spec import checked_value, load_corners, load_spec
 from tallysar.spicerun import run_ngspice
 from tallysar.tomlfile import read_toml
@@ -243,16 +243,6 @@ def deck(params: dict, corner: dict, analysis: str) -> str:
 # ------------------------------------------------------------------
 # Integration bias
 # ------------------------------------------------------------------
-def _finite(text: str, name: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"ngspice: {name} = '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise SizingError(f"ngspice: {name} = '{text}' is not finite")
-    return value
-
-
 def read_printed(text: str, names: list[str]) -> dict[str, float]:
     """The named values that ngspice printed, each present and finite."""
     found = {}
@@ -264,7 +254,7 @@ def read_printed(text: str, names: list[str]) -> dict[str, float]:
     for name in names:
         if name not in found:
             raise SizingError(f"op: {name} missing from the output")
-        out[name] = _finite(found[name], name)
+        out[name] = finite(found[name], f"ngspice: {name}")
     return out
 
 
@@ -274,7 +264,7 @@ def read_noise_params(text: str) -> dict[str, float]:
     for name in NOISE_PARAMS:
         if name not in found:
             raise SizingError(f"op: model parameter {name} missing from the output")
-        out[name] = _finite(found[name], name)
+        out[name] = finite(found[name], f"ngspice: {name}")
     return out
 
 
@@ -853,10 +843,10 @@ def read_noise(text: str, params: dict) -> dict:
     for name in DENSITIES:
         if name not in values:
             raise SizingError(f"noise: {name} missing from the output")
-        out[name] = _finite(values[name], name)
+        out[name] = finite(values[name], f"ngspice: {name}")
         if not out[name] > 0:
             raise SizingError(f"noise: {name} = {out[name]:g} is not positive")
-    flicker = {device: _finite(value, f"{device} flicker") for device, value in FLICKER.findall(text)}
+    flicker = {device: finite(value, f"ngspice: {device} flicker") for device, value in FLICKER.findall(text)}
     kit = params["kit"]
     for d in input_units(sar10_comp.devices(params)):
         if instance_path(d, kit) not in flicker:

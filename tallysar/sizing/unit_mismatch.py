@@ -14,7 +14,7 @@ from scipy import stats
 from tallysar.errors import KitError
 from tallysar.kit import kit_root, model_name, require_kit
 from tallysar.sizing.gmid import diffusion
-from tallysar.sizing.search import SizingError
+from tallysar.sizing.search import SizingError, finite
 from tallysar.spicerun import run_ngspice
 
 # ------------------------------------------------------------------
@@ -116,16 +116,6 @@ def spread_deck(kit: str, w_um: float, l_um: float, fingers: int, vgs: float, vd
 # ------------------------------------------------------------------
 # Output of the sample run
 # ------------------------------------------------------------------
-def _number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise SizingError(f"{where}: '{text}' is not finite")
-    return value
-
-
 def read_instances(text: str, source: str, model: str, instances: list[str]) -> dict:
     """Every instance's gm, id and cgg from the appended wrdata blocks.
 
@@ -151,7 +141,7 @@ def read_instances(text: str, source: str, model: str, instances: list[str]) -> 
                               f"expected {2 * len(QUANTITIES)}")
         for quantity, field in zip(QUANTITIES, fields[1::2]):
             where = f"{source}:{number + 1}: {vector(model, instance, quantity)}"
-            value = _number(field, where)
+            value = finite(field, where)
             if value <= 0:
                 raise SizingError(f"{where}: {value:g} is not positive")
             values[quantity][k] = value
