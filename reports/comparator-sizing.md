@@ -146,6 +146,6 @@ Magic extracts plain metal at its nominal value, so the gain bench scales the me
 
 Each sizing run takes about 200 CPU s in 16 ngspice runs: the .op of the built comparator, six unit spreads (2 to 2.5 s each), the .op of the new comparator at tt and at the worst corner, and seven transients of the load search (15 to 26 s each). CI sizes twice, in `make sizing` and in the tests' sizing fixture. A gain bench run of the committed comparator takes 15.7 to 19.3 CPU s (17.1 s mean over the 40 samples) against 3.2 to 3.9 s before, and CI runs it 43 times and 40 more in the doubled-pair fault. The decision bench adds one cycle through the clock's fall for the reset time.
 
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone took 1957 s at 46127a4 (make check 1952 s: gm/ID tables 131.5 CPU s on 2 workers, tests 376 s with 814 passed and 7 listed misses, spec 460 s, faults 817 s with 3 of 3 caught), ending in SIGNOFF OPEN, and 2137 s at f6401d3, the last commit that touches code or tests (make check 2130 s, spec 538 s, faults 825 s), also SIGNOFF OPEN. Before this step it took 444 to 476 s.
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone took 1957 s at 46127a4 (make check 1952 s: gm/ID tables 131.5 CPU s on 2 workers, tests 376 s with 814 passed and 7 listed misses, spec 460 s, faults 817 s with 3 of 3 caught), ending in SIGNOFF OPEN, and 2137 s at f6401d3, the last commit that touches code or tests (make check 2130 s, spec 538 s, faults 825 s), also SIGNOFF OPEN, and 1821 s at 70fa40f, the last commit that touches code (make check 1816 s, tests 363 s, spec 453 s, faults 695 s), SIGNOFF OPEN. Before this step it took 444 to 476 s.
 
 The runs outside CI were the three sizings' sign-off runs (six spec runs in all, two of them cut short by the bench's linearity guard and a reset window that was too short), the trip-point check at tt (158 CPU s, twice, the first with too small a gate step on pair 0), 12 probe runs of the bench's step and cycle length, and the helper studies of the unit spread (12 runs) and of the noise forms (some 40 runs).
