@@ -750,11 +750,13 @@ below.
        of clkc into can_p0 and can_n0 (0.08 fF before), which raises pair 0's common mode during
        integration, so its path gain grew 2.45 times where ideal gate sources gave 2.00 times.
      - medium
-     - Partly built
-     - The fault stays listed until the counts meet the row. A generated comparator layout must
-       keep the can nets away from clkc, and its extracted couplings are to be checked with it.
-     - tests/test_doubled_pair.py (predicted change of gi for each pair), listed as
-       sar10:faults:doubled_ripple_pair, step 4 (generated layout)
+     - Built
+     - The counts meet the row since the comparator sizing, and the fault is caught. The
+       generated layout puts clkc's trunk next to the array, beside the signal gates, so that
+       no can net runs beside it: can_p0 and can_n0 carry 0.20 fF of clkc in the fourth
+       sizing's extraction (5.04 fF with the trunk beside them in the third).
+     - tests/test_doubled_pair.py (predicted change of gi for each pair), the doubled_ripple_pair
+       fault in every sign-off run, the bench's clock0_ff to clock4_ff figures
 
 12. Review of the comparator sizing
 ===================================
@@ -810,12 +812,14 @@ in its own row. The findings are listed below.
        its nearest metal-finger device by 0.775 and 1.225. Ti moves with the metal, and the
        gates that load each plate do not.
      - high
-     - Partly built
+     - Built
      - The gain bench reads the factor from the kit's r+c files at the corner's cap setting
-       and scales the metal of its floating nodes. The sizer budgets the shift, which the
-       shares cannot hold with the gates that the random share needs (N3).
-     - tests/test_kit.py (factor at tt, cap low, cap high and nokit), ripple_gain_error_corners,
-       listed as sar10:spec:ripple_gain_error_corners
+       and scales every metal capacitance of its floating nodes, the comparator's extracted
+       wiring included (Y3), and takes each target at the same factor (V1). The sizer centres
+       the counts on the corner ratios that the bench measures (Y2).
+     - tests/test_kit.py (factor at tt, cap low, cap high and nokit),
+       tests/test_comparator_bench.py (scaled elements, hand case of one plate at 0.775),
+       ripple_gain_error_corners in every sign-off run
    * - X5
      - The top-plate switch of each cancellation plate leaves a common-mode step that moves
        the ripple pairs' gain by d ln gm/dVG.
@@ -855,12 +859,14 @@ in its own row. The findings are listed below.
        at ss_cold and ff_hot, against a share of 0.35 %. No C'u up to 40 Cu (377 fF) keeps the
        share at the third sizing.
      - high
-     - Not built
-     - None within this step. The cancellation DAC step must weigh a far larger C'u, or a
-       plate load that follows the metal, against area, power and the time-constant match.
-       The shortfall is stated in the record and the own corner row stays open.
-     - ripple_gain_error_corners in every sign-off run, listed as
-       sar10:spec:ripple_gain_error_corners, step 7
+     - Partly built
+     - Most of that plate fraction was the comparator's wiring, which is metal (Y3). With every
+       metal capacitance scaled and the counts centred on the measured corner ratios (Y2), the
+       fourth sizing meets the corner row at 2.03 % (ss_cold). Its centred spread of 1.37 %
+       still exceeds the 0.35 % share, and no C'u up to 40 Cu keeps it there, so the
+       cancellation DAC step must weigh a plate load that follows the metal against area,
+       power and the time-constant match.
+     - ripple_gain_error_corners in every sign-off run, the record's share figures, step 7
    * - N4
      - A static closed form of the integration noise takes T_int = C_d·V_end/I at the start
        of integration (28 ps for the first comparator), about a quarter of the simulated
@@ -931,3 +937,124 @@ in its own row. The findings are listed below.
        grown with the larger comparator.
      - python3 -m tallysar.benches.comparator_trip on the extracted third sizing,
        reports/comparator-sizing.md
+
+13. Review of the metal-corner repair
+=====================================
+
+The shared design review's section 6 read the plan's answer to the comparator sizing's open
+corner row, the run budget by stage and the main DAC in two parts. Its findings Y1 to Y5 are
+entered here. The repair that followed (the gain bench scales every metal capacitance of its
+floating nets and takes its targets at the same factor, the sizer centres the counts on the
+measured corners, and clkc's trunk moves away from the can nets) was read once more for what it
+could break, and gave V1 to V4. Each figure names its run in reports/comparator-gain.md. The
+findings are listed below.
+
+.. list-table:: Review of the metal-corner repair
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - Y1
+     - A gate load on the top-sampled plates is nonlinear. The top plates hold the input (0.22
+       to 1.58 V a side) and return to about 0.9 V, and a 1 × 1 um nfet has 2.5, 7.65 and
+       8.1 fF at 0.2, 0.9 and 1.6 V. A load of 0.60 pF would leave about ±2.2 LSB of INL, and
+       the linearity bench, which reads extracted metal, would not see it.
+     - high
+     - Not built
+     - No gate load is added on dacp and dacn. The linearity bench takes the extracted
+       comparator's input C–V in reset as a nonlinear top-plate charge, and the conversion
+       bench converts codes 64 and 960.
+     - Step 12 (linearity bench), step 13 (conversion bench)
+   * - Y2
+     - The ripple pairs' own gains move with the metal factor, because the floating-gate loss
+       follows the plate capacitance (+1.65 to −5.98 % at 0.775 with only the factor changed
+       at tt process). Counts fitted at tt and a target held at its nominal value cannot
+       follow that.
+     - high
+     - Built
+     - The plate model takes the loss at the factor, and the sizer centres each pair's count
+       between its lowest and highest corner ratio, the ratios measured by the gain bench at
+       the CI corners and carried to the new counts by the model's metal part. The fourth
+       sizing reads 0.75, 2.03 and 1.71 % at tt, ss_cold and ff_hot, and 1.36 % at worst over
+       the 40 samples.
+     - tests/test_comparator_sizing.py (loss at the factor, centring in both orders, predicted
+       ratios), ripple_gain_error and ripple_gain_error_corners in every sign-off run
+   * - Y3
+     - The bench scaled the DAC capacitors that it adds, not the comparator's extracted wiring
+       on the same nets (28.4 of can_p0's 36 fF of "non-metal", 141.8 of can_p4's 294 fF and
+       112.5 of dacp's 216 fF). can_p0 and can_n0 each carried 5.04 fF to clkc.
+     - high
+     - Built
+     - Every capacitor of the extracted cell that touches dacp, dacn or a can net is scaled by
+       the factor, and a line of the cell that is neither a device nor a two-node capacitor
+       fails the run. The non-metal fractions are now 0.048 to 0.067 on the ripple plates and
+       0.018 on the main plate at tt, as the review estimated. clkc's trunk moved (P6).
+     - tests/test_comparator_bench.py (stand-in netlist, unread lines, hand case of one plate
+       at 0.775 and 1.0 within 0.1 %), every gain bench run prints wiring0_ff to wiring4_ff,
+       nonmetal0 to nonmetal4 and clock0_ff to clock4_ff
+   * - Y4
+     - The noise is referred to the gate, not to the input. One LSB moves the top plate by
+       (vrefp − vrefn)·Cu/(Ctot + Cp), 2.318 mV on the 5.69 pF plate, so the sizing's
+       0.199 LSB is about 0.228 LSB at the input.
+     - high
+     - Not built
+     - The noise row and the sizing's target are referred to the input through the plate's
+       attenuation, which the gain bench now measures as main_transfer (0.875 at tt).
+     - Step 10 (noise bench), listed under sar10:spec:comparator_noise
+   * - Y5
+     - The committed comparator simulates at 0.28 s per ns with a 20 ps step, six times the
+       plan's rate, so the benches in their first form and the faults that re-run them break
+       the 60 minutes on two cores.
+     - high
+     - Not built
+     - Every bench and fault has a CPU line in the run budget (architecture, section 5.7), and
+       each step measures its own. The repair of the run budget on two cores (size once a
+       run, the bench step study, the tests on both cores) follows this repair.
+     - The run-budget repair, with the stage times in the README's commands section
+   * - V1
+     - The path-gain target took Cp's first value alone, while the bench's main plate also
+       holds the comparator's own input (112 fF of wiring and the signal gates). Its measured
+       transfer was 0.875 against 1/1.1 = 0.909 at tt, so every target was 3.9 % high, and
+       counts fitted to it over-cancel by 3.9 % while the row reads near 0.
+     - high
+     - Built
+     - Gi,target is C[i]/Ctot times the signal step's top-plate transfer of the same run,
+       which holds the plate at the corner's factor. The sizer takes the comparator's part
+       of the node from the measured transfer, in proportion to the signal units.
+     - tests/test_comparator_bench.py (target follows the plate, first-value targets read
+       3.9 % high on a 0.875 plate, transfer just outside 0.5 and 1 fails),
+       tests/test_comparator_sizing.py (main plate)
+   * - V2
+     - At the crossings of the specification's ranges the corner shifts add instead of
+       cancelling. The fourth sizing reads 8.64 % with ss process and cap low (every pair 10
+       to 13 % low) and 7.36 % with ff process and cap high (6 to 10 % high), against 2.5 %.
+     - high
+     - Not built
+     - None in this repair. The counts are centred on the CI corners, where process and metal
+       shifts partly cancel. The cancellation DAC step must shrink the metal part (a plate
+       load that follows the metal, or a larger C'u), and the crossings are run again there.
+     - One-time crossing runs in reports/comparator-gain.md, listed as
+       plan:case:crossing_ss_cap_low and plan:case:crossing_ff_cap_high, step 7
+   * - V3
+     - At the ss process and cap low crossing the doubled 0.05 mV signal step gave a ratio of
+       1.9898, so the bench fails its own guard there and prints no figure. Steps of 0.025 and
+       0.0125 mV gave 1.9974 and 1.9994 with the same figure within 0.002 %.
+     - medium
+     - Not built
+     - None yet. The step was chosen at the CI corners. The release corners and the crossings
+       need the step shown again before they are signed off.
+     - Step 18 (release sign-off and crossings), listed with plan:case:crossing_ss_cap_low
+   * - V4
+     - With clkc's trunk next to the array, dacp and dacn each carry 7.66 fF of clkc, a
+       common-mode kick of about 2.4 mV on the 5.7 pF main plates at each clkc edge, and the
+       other can nets 0.44 to 0.77 fF from the crossings of their tracks.
+     - low
+     - Built
+     - None needed. The kick is equal on both plates and small against the 57 mV that can_p0
+       took before. The decision bench's trip point includes it (+0.010 mV at tt).
+     - comparator_offset in every sign-off run, the bench's clock figures

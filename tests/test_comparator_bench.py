@@ -14,10 +14,13 @@ DESIGN = ROOT / "design" / "sar10" / "parasitics.toml"
 LIMITS = ROOT / "signoff" / "sar10.limits.toml"
 DECK   = ROOT / "benches" / "comparator.sp"
 
-# Gi,target = C[i]/(Ctot + Cp), by hand from the 528 Cu array
-WEIGHTS = [16 * 2 ** i / (528 * 1.1) for i in range(CELLS)]
+# C[i]/(Ctot + Cp) with the first value of Cp, which sets the far-plate steps
+FIRST = [16 * 2 ** i / (528 * 1.1) for i in range(CELLS)]
 
-# Stand-in run: latch volts per volt of top plate, gate transfers
+# Stand-in run: top-plate transfer, latch volts per volt of top plate,
+# gate transfers. Gi,target is C[i]/Ctot times the top-plate transfer.
+TOP        = 0.9
+WEIGHTS    = [16 * 2 ** i / 528 * TOP for i in range(CELLS)]
 GAIN       = -30.0
 TRANSFERS  = [0.40, 0.41, 0.39, 0.42, 0.38]
 LATCH_ZERO = 3e-3
@@ -39,11 +42,11 @@ def row_limit():
 # ------------------------------------------------------------------
 # Stand-in raw values
 # ------------------------------------------------------------------
-def raw_values(design, gains=None, ratio=2.0, **changes):
+def raw_values(design, gains=None, ratio=2.0, top_transfer=TOP, **changes):
     """Raw values of a run whose ripple pairs have the given path gains."""
-    gains = design.targets() if gains is None else gains
+    gains = list(WEIGHTS) if gains is None else gains
     steps = comparator.ripple_steps(design)
-    top = 0.9 * STEP
+    top = top_transfer * STEP
 
     raw = {"capf_used": 1.0, "supply": 1.8,
            "read_early": 0.45e-9, "zero_early": 4e-5, "gain_early": -4.0, "trim_early": 1e-5,
@@ -75,7 +78,7 @@ def printed(lines):
 
 def with_errors(design, errors):
     """Path gains with the given relative errors by pair index."""
-    return [target * (1 + errors.get(i, 0.0)) for i, target in enumerate(design.targets())]
+    return [target * (1 + errors.get(i, 0.0)) for i, target in enumerate(WEIGHTS)]
 
 
 # ------------------------------------------------------------------
@@ -141,7 +144,7 @@ def test_two_pairs_name_the_larger_term(design, errors, dominant):
 
 @pytest.mark.parametrize("pair", [0, 2, 4])
 def test_wrong_sign_counts_twice_the_pair(design, pair):
-    gains = design.targets()
+    gains = list(WEIGHTS)
     gains[pair] = -gains[pair]
     figures = comparator.figures(raw_values(design, gains), design)
     assert figures[f"path_gain{pair}"] == pytest.approx(-WEIGHTS[pair], rel=1e-9)
@@ -155,7 +158,7 @@ def test_wrong_sign_counts_twice_the_pair(design, pair):
 # On a design at its targets, a doubled pair adds its own weight.
 @pytest.mark.parametrize("pair", range(CELLS))
 def test_doubled_pair_is_caught_at_target(design, pair):
-    gains = design.targets()
+    gains = list(WEIGHTS)
     gains[pair] *= 2
     figure = comparator.figures(raw_values(design, gains), design)["ripple_gain_error_pct"]
     assert figure == pytest.approx(100 * WEIGHTS[pair])
@@ -197,10 +200,150 @@ def test_garbled_response_fails(design, word):
         comparator.report("\n".join(garbled) + "\n", design)
 
 
+# The target is C[i]/Ctot times the main plate's transfer, so a plate
+# that holds more besides the array lowers every target with it.
+@pytest.mark.parametrize("top", [0.85, 0.95])
+def test_target_follows_the_main_plate(design, top):
+    raw = raw_values(design, gains=[w / TOP * top for w in WEIGHTS], top_transfer=top)
+    figures = comparator.figures(raw, design)
+    assert figures["main_transfer"] == pytest.approx(top, rel=1e-12)
+    assert figures["ripple_gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    for i in range(CELLS):
+        assert figures[f"target{i}"] == pytest.approx(16 * 2 ** i / 528 * top, rel=1e-12)
+
+
+def test_targets_of_the_first_cp_miss_a_larger_plate(design):
+    # gains at the first value's targets on a plate at 0.875 read 3.9 % high
+    raw = raw_values(design, gains=list(FIRST), top_transfer=0.875)
+    figures = comparator.figures(raw, design)
+    for i in range(CELLS):
+        assert figures[f"error{i}_pct"] == pytest.approx(100 * (1 / (1.1 * 0.875) - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("top,fails", [(0.5001, False), (0.4999, True), (1.0, False), (1.0001, True)])
+def test_main_transfer_outside_half_to_one_fails(design, top, fails):
+    raw = raw_values(design, top_transfer=top)
+    if fails:
+        with pytest.raises(BenchError, match="signal step moved the top plates"):
+            comparator.figures(raw, design)
+    else:
+        assert comparator.figures(raw, design)["main_transfer"] == pytest.approx(top)
+
+
 def test_gate_without_transfer_fails(design):
     raw = raw_values(design, gate_ripple3=0.0)
     with pytest.raises(BenchError, match="cell 3: gate transfer"):
         comparator.figures(raw, design)
+
+
+# ------------------------------------------------------------------
+# Metal scaling of the extracted wiring
+# ------------------------------------------------------------------
+STANDIN = ROOT / "tests" / "cases" / "comp_wiring_standin.spice"
+
+
+def capacitors(text, cell="sar10_comp"):
+    """name: (nodes, farads) of the capacitors of one subcircuit."""
+    found, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("C"):
+            found[words[0]] = (frozenset(words[1:3]), comparator.spice_number(words[3]))
+    return found
+
+
+@pytest.mark.parametrize("factor", [0.775, 1.225])
+def test_wiring_of_the_floating_nets_is_scaled(factor):
+    text = STANDIN.read_text()
+    wiring = comparator.scaled_netlist(text, factor)
+    assert set(wiring.scaled) == {"Cw0", "Cw1", "Cw2", "Cw3", "Cw4"}
+    before, after = capacitors(text), capacitors(wiring.text)
+    for name, (nodes, value) in before.items():
+        expected = value * factor if name in wiring.scaled else value
+        assert after[name] == (nodes, pytest.approx(expected, rel=1e-8)), name
+    assert capacitors(wiring.text, "standin_gate") == capacitors(text, "standin_gate")
+    assert "Xg0 can_p0 vss standin_gate" in wiring.text.splitlines()
+
+    # nominal totals: a capacitor between two floating nets counts on both
+    assert wiring.nets["can_p0"] == pytest.approx(12e-15 + 4e-15 + 2.5e-15 + 1.5e-15)
+    assert wiring.nets["can_p1"] == pytest.approx(4e-15)
+    assert wiring.nets["dacp"] == wiring.nets["can_n4"] == pytest.approx(47e-15)
+    assert wiring.nets["dacn"] == 0
+    assert wiring.clock["can_p0"] == pytest.approx(2.5e-15)
+    assert sum(wiring.clock.values()) == pytest.approx(2.5e-15)
+
+
+@pytest.mark.parametrize("line,message", [
+    ("Cw9 can_p2 vss 1.2x",           "is not a number"),
+    ("Cw9 can_p2 vss nan",            "is not a number"),
+    ("Cw9 can_p2 vss -1f",            "is not positive"),
+    ("Cw9 can_p2 vss 1f m=2",         "not read"),
+    ("L1 can_p2 vss 1n",              "not read"),
+    ("+ vss",                         "continuation lines"),
+])
+def test_unread_wiring_line_fails(line, message):
+    text = STANDIN.read_text().replace("Cw6 clkc vss 3e-15", line)
+    with pytest.raises(BenchError, match=message):
+        comparator.scaled_netlist(text, 0.775)
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda t: t.replace(".subckt sar10_comp", ".subckt sar10_other"), "no subcircuit sar10_comp"),
+    (lambda t: t.replace(".ends sar10_comp", ""),                     "has no .ends"),
+    (lambda t: "",                                                   "no subcircuit sar10_comp"),
+])
+def test_netlist_without_the_cell_fails(change, message):
+    with pytest.raises(BenchError, match=message):
+        comparator.scaled_netlist(change(STANDIN.read_text()), 1.0)
+
+
+@pytest.mark.parametrize("factor", [0.0, -0.775, float("nan")])
+def test_bad_metal_factor_fails(factor):
+    with pytest.raises(BenchError, match="metal factor"):
+        comparator.scaled_netlist(STANDIN.read_text(), factor)
+
+
+# Hand case: cell 0's plate of the deck on the stand-in wiring, its
+# switch replaced by a 1 Tohm hold, so the node is capacitors alone.
+# At factor f, Ti = f·C'/(f·(C' + twin + load + wiring) + Cgate), with
+# the far sides of the wiring on nodes that do not move.
+def plate_deck(design, factor, netlist):
+    body = DECK.read_text()
+    plate = body[body.index(".subckt can_plate"):]
+    plate = plate[:plate.index(".ends") + len(".ends")]
+    plate = "\n".join("Rhold node cm 1e12" if line.startswith("Xsw ") else line for line in plate.splitlines())
+    ports = "dacp dacn can_p0 can_p1 can_p2 can_p3 can_p4 can_n0 can_n1 can_n2 can_n3 can_n4 clkc outp outn ready vdd vss"
+    ties = [f"Rt{k} {net} 0 1" for k, net in enumerate(ports.split()) if net != "can_p0"]
+    lines = ["one cancellation plate on stand-in wiring", f".include {netlist}",
+             f".param capf = {factor!r}", f".param cu_can = {design.can_unit_ff!r}f",
+             f".param load_fraction = {design.load_fraction!r}", ".param sw_w = 0.42", ".param sw_l = 0.15",
+             plate, "Vcm cm 0 0.9", "Vfar far 0 pwl(0 0 1n 0 1.05n 1m)", "Vgsw gsw 0 0",
+             "Xcan can_p0 far gsw cm 0 can_plate weight=1", f"Xdut {ports} sar10_comp", *ties,
+             ".ic v(can_p0)=0.9", ".control", "set num_threads=1", "set numdgt=12", "tran 10p 2n uic",
+             "meas tran before find v(can_p0) at=0.9n", "meas tran after find v(can_p0) at=1.9n",
+             "let transfer = (after - before) / 1m", "print transfer", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("factor", [0.775, 1.0])
+def test_plate_transfer_matches_the_hand_value(tmp_path, design, factor):
+    from tallysar.spicerun import run_ngspice
+
+    wiring = comparator.scaled_netlist(STANDIN.read_text(), factor)
+    netlist = tmp_path / "scaled.spice"
+    netlist.write_text(wiring.text)
+    run_ngspice(plate_deck(design, factor, netlist), tmp_path, "plate", [])
+    found = re.search(r"^transfer\s*=\s*(\S+)", (tmp_path / "plate.log").read_text(), re.M)
+    assert found, "plate run printed no transfer"
+
+    own = design.can_unit_ff * 1e-15
+    metal = own * (2 + 2 * design.load_fraction) + 12e-15 + 4e-15 + 2.5e-15 + 1.5e-15
+    hand = factor * own / (factor * metal + 20e-15)
+    assert float(found.group(1)) == pytest.approx(hand, rel=1e-3)
 
 
 # ------------------------------------------------------------------
@@ -259,8 +402,8 @@ def test_bad_design_value_is_named(tmp_path, section, key, word, message):
 
 def test_committed_design_reads():
     design = comparator.read_design(DESIGN)
-    assert design.targets() == pytest.approx(WEIGHTS, rel=1e-12)
-    assert comparator.ripple_steps(design) == pytest.approx([STEP / w for w in WEIGHTS], rel=1e-12)
+    assert design.first_targets() == pytest.approx(FIRST, rel=1e-12)
+    assert comparator.ripple_steps(design) == pytest.approx([STEP / w for w in FIRST], rel=1e-12)
 
 
 # ------------------------------------------------------------------
@@ -295,7 +438,7 @@ def test_deck_of_the_committed_design(tmp_path, design, ideal_gates, cell):
     steps = re.findall(r"^\.csparam\s+ripple_step(\d+)\s*=\s*(\S+)", text, re.MULTILINE)
     assert [int(i) for i, _ in steps] == list(range(CELLS))
     for i, value in steps:
-        assert float(value) == pytest.approx(STEP / WEIGHTS[int(i)], rel=1e-8)
+        assert float(value) == pytest.approx(STEP / FIRST[int(i)], rel=1e-8)
 
     # cancellation instances
     instances = re.findall(r"^Xcan([pn])(\d) .* (\w+) weight=(\d+)$", text, re.MULTILINE)

@@ -52,8 +52,8 @@ def input_stage_gm(folder, header, signal_cm, params):
 # channels form, and the .op takes the signal gates at the level that
 # the bench prints at the start of integration.
 @pytest.mark.xfail(strict=True, reason="listed miss: with the sized comparator the bench's pair 4 gain with "
-                   "ideal gates is 1.647 against 1.569 from the summed unit gm of the .op (5.0 %, limit 2 %); "
-                   "the signal pair's 57 units of 1 x 1 um pull its floating top plates down during "
+                   "ideal gates is 1.522 against 1.454 from the summed unit gm of the .op (4.7 %, limit 2 %); "
+                   "the signal pair's 54 units of 1 x 1 um pull its floating top plates down during "
                    "integration, which the .op at the early top-plate level does not see")
 def test_pair4_gain_matches_the_summed_unit_gm(tmp_path, comp_params):
     header = kit_header(tmp_path)

@@ -16,6 +16,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10" / "comparator.toml"
 TARGETS = pairs.weights(528, 0.1, [16, 32, 64, 128, 256])
 RANDOM = {"samples": 40, "sets": 200, "seed": 1, "percentile": 90}
+WIRING = (1.5, 3.0, 5.0, 8.0, 12.0)      # extracted wiring of the stand-in plates (fF)
 
 
 def measured(**changes):
@@ -84,10 +85,138 @@ def test_metal_factor_moves_the_transfer_by_its_hand_value():
         assert plate.transfer(4, 16, factor) / plate.transfer(4, 16) == pytest.approx(hand, rel=1e-12)
 
 
+def test_plate_fit_with_wiring_returns_the_measured_gains():
+    m = measured(wiring_ff=WIRING)
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, m.can_unit_ff)
+    assert plate.wiring_per_unit_ff > 0
+    for i, n in enumerate(m.counts):
+        assert plate.transfer(i, n) == pytest.approx(m.transfer[i], rel=1e-9)
+        assert plate.metal(i, n) == pytest.approx(2 ** i * 9.42 * 2.2 + m.wiring_ff[i], rel=1e-9)
+
+
+# With the wiring counted as metal only the gates stay at the factor, so
+# the transfer moves less than when the wiring sits with the gates.
+def test_wiring_counted_as_metal_moves_the_transfer_less():
+    wired = measured(wiring_ff=WIRING)
+    as_metal = pairs.fit_plate(wired, 0.1, wired.unit_cgg_ff, wired.can_unit_ff)
+    as_gates = pairs.fit_plate(measured(), 0.1, wired.unit_cgg_ff, wired.can_unit_ff)
+    for i, n in enumerate(wired.counts):
+        metal, extra = as_metal.metal(i, n), as_metal.extra(i, n)
+        hand = 0.775 * (metal + extra) / (0.775 * metal + extra)
+        assert as_metal.transfer(i, n, 0.775) / as_metal.transfer(i, n) == pytest.approx(hand, rel=1e-12)
+        moved = [abs(p.transfer(i, n, 0.775) / p.transfer(i, n) - 1) for p in (as_metal, as_gates)]
+        assert moved[0] < moved[1]
+
+
+def test_floating_gate_loss_follows_the_factor():
+    m = measured(wiring_ff=WIRING)
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, m.can_unit_ff)
+    low, high = plate.efficiency(4, 16, 0.775), plate.efficiency(4, 16, 1.225)
+    assert low < plate.efficiency(4, 16) < high
+    by_hand = 1 - plate.loss[4] * plate.gate_fraction(4, 16, 0.775) / plate.fraction[4]
+    assert low == pytest.approx(by_hand, rel=1e-12)
+
+
 def test_shift_is_zero_without_gates():
     plate = pairs.PlateModel(9.42, 0.1, (0.0,) * 5, 1e-9, (0.2,) * 5, (0.1,) * 5)
     shift = pairs.corner_shift(plate, 33, [1, 2, 4, 8, 16], TARGETS, 1.225)
     assert shift["figure_pct"] == pytest.approx(0, abs=1e-5)
+
+
+# ------------------------------------------------------------------
+# Main plate and corner centring
+# ------------------------------------------------------------------
+def test_main_plate_gives_the_measured_targets_back():
+    m = measured(main_transfer=0.875)
+    main = pairs.main_plate(m, 528, 0.1)
+    targets = main.targets(m.signal, [256, 16, 64, 32, 128])
+    assert targets == pytest.approx([16 * 2 ** i / 528 * 0.875 for i in range(5)], rel=1e-12)
+    # twice the signal units, twice the comparator's part of the node
+    node = 528 / 0.875
+    wider = main.targets(2 * m.signal, [16, 32, 64, 128, 256])[4]
+    assert wider == pytest.approx(256 / (2 * node - 528 * 1.1), rel=1e-12)
+
+
+def test_main_plate_below_the_array_and_cp_fails():
+    with pytest.raises(SizingError, match="leaves less than the array and Cp"):
+        pairs.main_plate(measured(main_transfer=0.92), 528, 0.1)
+
+
+@pytest.mark.parametrize("value", [0.5, 1.0001, float("nan")])
+def test_measured_main_transfer_out_of_range_fails(value):
+    with pytest.raises(SizingError, match="main_transfer"):
+        measured(main_transfer=value)
+
+
+@pytest.mark.parametrize("ss,ff", [(1.04, 0.98), (0.98, 1.04)])
+def test_centring_in_both_orders(ss, ff):
+    ratios = {"ss_cold": (ss,) * 5, "ff_hot": (ff,) * 5}
+    centre = pairs.centring(ratios)
+    assert centre == pytest.approx([2 / (0.98 + 1.04)] * 5, rel=1e-12)
+    spread = pairs.corner_errors([k - 1 for k in centre], ratios, TARGETS)
+    assert spread["ss_cold"]["errors_pct"][0] == pytest.approx(-spread["ff_hot"]["errors_pct"][0], rel=1e-9)
+    assert spread["ss_cold"]["errors_pct"][0] == pytest.approx(100 * 0.03 / 1.01 * (1 if ss > ff else -1))
+
+
+def test_centring_takes_tt_as_an_end():
+    # both corners above tt: the centre lies between tt and the higher
+    centre = pairs.centring({"ss_cold": (1.02,) * 5, "ff_hot": (1.06,) * 5})
+    assert centre[0] == pytest.approx(2 / 2.06, rel=1e-12)
+
+
+def test_centring_without_ratios_fails():
+    with pytest.raises(SizingError, match="no measured corner ratios"):
+        pairs.centring({})
+
+
+def test_corner_errors_by_hand():
+    out = pairs.corner_errors([0.01, 0, 0, 0, -0.02], {"ff_hot": (1.0, 1.0, 1.0, 1.0, 0.97)}, TARGETS)
+    assert out["tt"]["figure_pct"] == pytest.approx(1 * TARGETS[0] + 2 * TARGETS[4], rel=1e-12)
+    assert out["ff_hot"]["errors_pct"][4] == pytest.approx(100 * (0.98 * 0.97 - 1), rel=1e-12)
+
+
+def test_predicted_ratios_of_the_built_plate_are_the_measured():
+    ratios = {"ss_cold": (1.01, 1.02, 1.03, 1.04, 1.05), "ff_hot": (0.99,) * 5}
+    m = measured(wiring_ff=WIRING, ratios=ratios)
+    built = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, m.can_unit_ff)
+    factors = {"ss_cold": 1.225, "ff_hot": 0.775}
+    same = pairs.predicted_ratios(m, built, built, m.signal, list(m.counts), factors)
+    assert same["ss_cold"] == pytest.approx(ratios["ss_cold"], rel=1e-12)
+    # a larger C'u keeps the measured process part and shrinks the metal part
+    larger = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, 4 * m.can_unit_ff)
+    moved = pairs.predicted_ratios(m, built, larger, m.signal, list(m.counts), factors)
+    for i, n in enumerate(m.counts):
+        shift = [p.path_gain(i, n, m.signal, 0.775) / p.path_gain(i, n, m.signal) for p in (larger, built)]
+        assert moved["ff_hot"][i] == pytest.approx(0.99 * shift[0] / shift[1], rel=1e-12)
+        assert abs(shift[0] - 1) < abs(shift[1] - 1)
+    with pytest.raises(SizingError, match="no metal factor at ff_hot"):
+        pairs.predicted_ratios(m, built, built, m.signal, list(m.counts), {"ss_cold": 1.225})
+
+
+def test_measured_file_gives_the_corner_ratios(tmp_path):
+    corner = {"path_gain": [0.02, 0.05, 0.1, 0.2, 0.42], "target": [0.02, 0.05, 0.1, 0.2, 0.4]}
+    tt = {"path_gain": [0.02, 0.05, 0.1, 0.2, 0.4], "target": [0.02, 0.05, 0.1, 0.2, 0.4]}
+    assert measured_file.corner_ratios(corner, tt, "x")[4] == pytest.approx(1.05)
+    assert measured_file.corner_ratios(tt, corner, "x")[4] == pytest.approx(1 / 1.05)
+    broken = dict(corner, target=[0.02, 0.05, 0.0, 0.2, 0.4])
+    with pytest.raises(SizingError, match="target must hold 5 positive numbers"):
+        measured_file.corner_ratios(broken, tt, "x")
+
+
+def test_committed_measured_file_has_every_ratio():
+    m, _ = measured_file.load(ROOT / "design" / "sar10" / "comparator_measured.toml")
+    assert set(m.ratios) == {"ss_cold", "ff_hot"}
+    assert 0.5 < m.main_transfer < 1 and min(m.wiring_ff) > 0
+
+
+def test_measured_file_without_a_corner_fails(tmp_path):
+    text = (ROOT / "design" / "sar10" / "comparator_measured.toml").read_text()
+    cut = text.replace("[gain.ff_hot]", "[gain_unused.ff_hot]")
+    assert cut != text
+    path = tmp_path / "measured.toml"
+    path.write_text(cut)
+    with pytest.raises(SizingError, match="missing 'ff_hot'"):
+        measured_file.load(path)
 
 
 def test_measured_with_a_missing_pair_fails():
@@ -144,6 +273,19 @@ def test_rounding_residue_by_hand():
     by_hand = 100 * sum(abs(plate.path_gain(i, n, 40) / t - 1) * t
                         for i, (n, t) in enumerate(zip(point.counts, TARGETS)))
     assert point.rounding_pct == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_targets_may_follow_the_signal_count():
+    plate, point = rounding_case()
+    shares = {"random_pct": 100.0, "rounding_pct": 100.0}
+    asked = []
+
+    def targets(signal):
+        asked.append(signal)
+        return TARGETS
+
+    found, _ = pairs.search({4: plate}, range(40, 41), targets, 0.02, RANDOM, shares, 0.9)
+    assert asked == [40] and found.counts == point.counts
 
 
 def test_least_multiple_is_found_in_both_orders():

@@ -20,7 +20,9 @@ FINDINGS = ([f"O{n}" for n in range(1, 6)]
             + [f"P{n}" for n in range(1, 7)]
             + ["S1", "S2", "S3", "C1"]
             + [f"X{n}" for n in range(1, 6)]
-            + [f"N{n}" for n in range(1, 11)])
+            + [f"N{n}" for n in range(1, 11)]
+            + [f"Y{n}" for n in range(1, 6)]
+            + [f"V{n}" for n in range(1, 5)])
 
 SCALE_HEADER = ["Severity", "Meaning"]
 COLUMNS      = ["Finding", "Failing case", "Severity", "Status", "Fix", "Test, run or step"]

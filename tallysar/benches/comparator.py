@@ -24,7 +24,10 @@ DECK   = ROOT / "benches" / "comparator.sp"
 DESIGN = ROOT / "design" / "sar10" / "parasitics.toml"
 CELLS  = 5
 
-KIT    = "sky130"
+KIT      = "sky130"
+CELL     = "sar10_comp"
+FLOATING = ("dacp", "dacn") + tuple(f"can_{side}{i}" for side in "pn" for i in range(CELLS))
+CLOCK    = "clkc"
 
 # ------------------------------------------------------------------
 # Bench settings
@@ -67,8 +70,8 @@ class Design:
     switch_w:       float
     switch_l:       float
 
-    def targets(self, model: SarModel = SAR10) -> list[float]:
-        """Gi,target = C[i]/(Ctot + Cp) of the cancelled capacitors, LSB first."""
+    def first_targets(self, model: SarModel = SAR10) -> list[float]:
+        """C[i]/(Ctot + Cp) with the first value of Cp, LSB first; it sets the far-plate steps."""
         cancelled = sorted(c.weight_cu for c in model.capacitors if c.cancelled)
         total = model.total_cu * (1 + self.cp_fraction)
         return [weight / total for weight in cancelled]
@@ -108,6 +111,105 @@ def read_design(path: str | Path = DESIGN) -> Design:
 
 
 # ------------------------------------------------------------------
+# Extracted wiring of the floating nets
+# ------------------------------------------------------------------
+# Magic extracts plain metal at its nominal value at every corner, so
+# every capacitor of the cell that touches a floating net is scaled by
+# the kit's factor, like the DAC capacitors of the deck. Devices keep
+# their gate and junction capacitances from the models.
+NUMBER   = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?f?$", re.IGNORECASE)
+PREFIXES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+            "g": 1e9, "t": 1e12}
+DEVICES  = ("x", "m", "r", "d")
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """The netlist with the floating nets' capacitors scaled, and what was scaled."""
+    text:    str
+    factor:  float
+    scaled:  tuple[str, ...]          # names of the scaled capacitors
+    nets:    dict                     # floating net: its capacitors in all (F, nominal)
+    clock:   dict                     # floating net: its capacitance to clkc (F, nominal)
+
+
+def spice_number(word: str) -> float:
+    match = NUMBER.match(word)
+    if not match:
+        raise BenchError(f"value {word!r} is not a number")
+    value = float(match.group(1)) * PREFIXES[match.group(2).lower() if match.group(2) else None]
+    if not math.isfinite(value):
+        raise BenchError(f"value {word!r} is not finite")
+    return value
+
+
+def base_net(node: str, nets=FLOATING) -> str | None:
+    """The floating net a node belongs to; an "rc" extraction names its pieces NET__k."""
+    for net in nets:
+        if node == net or node.startswith(net + "__"):
+            return net
+    return None
+
+
+def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) -> Wiring:
+    """Every capacitor of CELL that touches one of NETS, times FACTOR.
+
+    Each line of the cell must be a device, a capacitor, a comment or
+    its end, so that no capacitor of another form is missed.
+    """
+    if not (math.isfinite(factor) and factor > 0):
+        raise BenchError(f"metal factor {factor!r} is not a positive number")
+    lines = text.splitlines()
+    out, scaled = [], []
+    total = {net: 0.0 for net in nets}
+    clock = {net: 0.0 for net in nets}
+    inside, found = False, False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not inside:
+            out.append(line)
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+                if found:
+                    raise BenchError(f"netlist line {number}: {cell} is defined twice")
+                inside = found = True
+            continue
+        if words and words[0].lower() == ".ends":
+            inside = False
+            out.append(line)
+            continue
+        if line.lstrip().startswith("+"):
+            raise BenchError(f"netlist line {number}: continuation lines are not read")
+        if not words or words[0].startswith("*") or words[0][0].lower() in DEVICES:
+            out.append(line)
+            continue
+        if words[0][0].lower() != "c" or len(words) != 4:
+            raise BenchError(f"netlist line {number}: not read: {line.strip()!r}")
+        name, a, b, word = words
+        try:
+            value = spice_number(word)
+        except BenchError as error:
+            raise BenchError(f"netlist line {number}: {name}: {error}") from None
+        if value <= 0:
+            raise BenchError(f"netlist line {number}: {name}: capacitance {value:g} is not positive")
+        touched = [n for n in (base_net(a, nets), base_net(b, nets)) if n]
+        if not touched:
+            out.append(line)
+            continue
+        for net, other in ((base_net(a, nets), b), (base_net(b, nets), a)):
+            if net:
+                total[net] += value
+                if other == CLOCK:
+                    clock[net] += value
+        scaled.append(name)
+        out.append(f"{name} {a} {b} {value * factor:.9g}")
+    if not found:
+        raise BenchError(f"netlist: no subcircuit {cell}")
+    if inside:
+        raise BenchError(f"netlist: {cell} has no .ends")
+    return Wiring("\n".join(out) + "\n", factor, tuple(scaled), total, clock)
+
+
+# ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
 def input_nodes(ideal_gates: bool) -> list[str]:
@@ -124,8 +226,8 @@ def input_nodes(ideal_gates: bool) -> list[str]:
 
 
 def ripple_steps(design: Design, step: float = STEP) -> list[float]:
-    """Far-plate step of each cell that gives the signal's response at its target."""
-    return [step / target for target in design.targets()]
+    """Far-plate step of each cell that gives about the signal's response at its target."""
+    return [step / target for target in design.first_targets()]
 
 
 def deck(design: Design, header: Path, netlist: Path, cap_factor: float, ideal_gates: bool = False,
@@ -164,19 +266,29 @@ def deck(design: Design, header: Path, netlist: Path, cap_factor: float, ideal_g
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
-def figures(raw: dict[str, float], design: Design, step: float = STEP) -> dict[str, float]:
-    """Path gains, transfers and the ripple gain error of one run."""
+def figures(raw: dict[str, float], design: Design, step: float = STEP, wiring: Wiring | None = None,
+            model: SarModel = SAR10) -> dict[str, float]:
+    """Path gains, transfers and the ripple gain error of one run.
+
+    Gi,target = C[i]/(Ctot + Cp) is taken from the main plate of the same
+    run: the signal step's top-plate transfer is Ctot over the whole
+    node, so the target holds the node at the corner's metal factor with
+    the comparator's own gates and wiring. WIRING adds the extracted
+    wiring and the non-metal fraction of every plate.
+    """
     for name, value in raw.items():
         if not math.isfinite(value):
             raise BenchError(f"{name}: value {value!r} is not finite")
-    targets = design.targets()
     steps = ripple_steps(design, step)
+    cancelled = sorted(c.weight_cu for c in model.capacitors if c.cancelled)
 
     # signal path, per volt of top-plate difference before the edge
     top = raw["top_signal1"] - raw["top_zero"]
-    if not top > 0.5 * step:
+    if not 0.5 * step < top <= step:
         raise BenchError(f"signal step moved the top plates by {top:g} V, "
-                         f"below half of the {step:g} V far-plate step")
+                         f"outside half to all of the {step:g} V far-plate step")
+    main = top / step
+    targets = [weight / model.total_cu * main for weight in cancelled]
     signal = raw["latch_signal1"] - raw["latch_zero"]
     if signal == 0:
         raise BenchError("no latch response to the signal step")
@@ -191,7 +303,7 @@ def figures(raw: dict[str, float], design: Design, step: float = STEP) -> dict[s
     out: dict[str, float] = {"read_ns": 1e9 * raw["read_late"], "trim_mv": 1e3 * raw["trim"],
                              "cap_factor": raw["capf_used"], "linearity_ratio": ratio,
                              "top_cm_early": raw["cm_early"],
-                             "signal_gain": gain}
+                             "signal_gain": gain, "main_transfer": main}
     terms = []
     for i in range(CELLS):
         # the ripple pairs subtract, so a rightly wired pair has a positive gain
@@ -210,6 +322,30 @@ def figures(raw: dict[str, float], design: Design, step: float = STEP) -> dict[s
         out[f"cm_step{i}_mv"] = 1e3 * (raw["plates_before"] - raw[f"can_level{i}"])
     out["ripple_gain_error_pct"] = sum(terms)
     out["dominant_pair"] = max(range(CELLS), key=lambda i: terms[i])
+    if wiring is not None:
+        out.update(plate_figures(out, design, wiring, model))
+    return out
+
+
+def plate_figures(values: dict, design: Design, wiring: Wiring, model: SarModel = SAR10) -> dict[str, float]:
+    """Extracted wiring of each plate (P side, nominal) and the plates' non-metal fractions.
+
+    A node is C over its transfer. Its metal is the deck's capacitors and
+    the cell's wiring, all at the factor; the rest is gates and junctions.
+    """
+    f = wiring.factor
+    out = {"wiring_top_ff": 1e15 * wiring.nets["dacp"]}
+    node = f * model.total_cu * design.cu_ff / values["main_transfer"]
+    metal = f * (model.total_cu * design.cu_ff * (1 + design.cp_fraction) + out["wiring_top_ff"])
+    out["nonmetal_top"] = 1 - metal / node
+    for i in range(CELLS):
+        wire = 1e15 * wiring.nets[f"can_p{i}"]
+        out[f"wiring{i}_ff"] = wire
+        out[f"clock{i}_ff"] = 1e15 * wiring.clock[f"can_p{i}"]
+        own = 2 ** i * design.can_unit_ff
+        node = f * own / values[f"transfer{i}"]
+        metal = f * (own * (2 + 2 * design.load_fraction) + wire)
+        out[f"nonmetal{i}"] = 1 - metal / node
     return out
 
 
@@ -235,10 +371,15 @@ def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
     for label, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
             raise BenchError(f"{label} {path} does not exist")
-    text = deck(design, Path(header).resolve(), Path(netlist).resolve(), cap_factor, ideal_gates, tstep)
-    result = run_ngspice(text, Path(folder), "comparator", [])
-    log = (Path(folder) / "comparator.log").read_text(errors="replace")
-    return figures(read_raw(log, RAW_NAMES, LINE), design), result.cpu_s
+    wiring = scaled_netlist(Path(netlist).read_text(errors="replace"), cap_factor)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    scaled = folder / "netlist_scaled.spice"
+    scaled.write_text(wiring.text)
+    text = deck(design, Path(header).resolve(), scaled.resolve(), cap_factor, ideal_gates, tstep)
+    result = run_ngspice(text, folder, "comparator", [])
+    log = (folder / "comparator.log").read_text(errors="replace")
+    return figures(read_raw(log, RAW_NAMES, LINE), design, wiring=wiring), result.cpu_s
 
 
 # ------------------------------------------------------------------

@@ -275,8 +275,11 @@ def _fixed_trunks(array: list[Row], gates: dict[str, str]) -> dict[str, int]:
     edge = min(row.islands[0].x0 for row in array)
     first = -(-(2 * RING_GAP - edge) // pr.TRUNK_PITCH)
     nets = [gates[group] for group in GROUP_ORDER if group in gates]
-    fixed = {net: -(first + k) for k, net in enumerate(nets)}
-    fixed["clkc"] = -(first + len(nets))
+    # clkc takes the column next to the array, beside the signal gates,
+    # whose large main plate takes its edge as a few millivolts of common
+    # mode; beside the smallest ripple plate it coupled 5 fF.
+    fixed = {"clkc": -first}
+    fixed.update({net: -(first + 1 + k) for k, net in enumerate(nets)})
     fixed["tail"] = 0
     fixed["dp"] = round(edge / 2 / pr.TRUNK_PITCH)
     return fixed

@@ -19,6 +19,7 @@ from tallysar.tomlfile import read_toml
 
 CI_CORNERS = ("tt", "ss_cold", "ff_hot")
 SENSITIVITY_STEP_V = 0.01
+CENTRING_PASSES    = 8
 
 
 # ------------------------------------------------------------------
@@ -273,35 +274,69 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
         * measured_file["design"]["unit_w"]
     measured = replace(measured, unit_cgg_ff=built_cgg)
 
-    # plates and counts
+    # main plate and corner centring
     cancelled = [c.weight_cu for c in model.capacitors if c.cancelled]
-    targets = pairs.weights(model.total_cu, bench.cp_fraction, cancelled)
+    main = pairs.main_plate(measured, model.total_cu, bench.cp_fraction)
+    missing = [c for c in CI_CORNERS if c != "tt" and c not in measured.ratios]
+    if missing:
+        raise SizingError(f"{design['measured']}: no corner ratios at {', '.join(missing)}")
+    ratios = {c: measured.ratios[c] for c in CI_CORNERS if c != "tt"}
+    centre = pairs.centring(ratios)
+
+    def centred(signal):
+        return [t * k for t, k in zip(main.targets(signal, cancelled), centre)]
+
+    # plates and counts
     plates = {k: pairs.fit_plate(measured, bench.load_fraction, unit["cgg_ff"], k * bench.cu_ff)
               for k in range(1, design["search"]["can_multiple_max"] + 1)}
     signals = range(design["search"]["signal_min"], design["search"]["signal_max"] + 1)
     shares = design["shares"]
-    least_point, tried = pairs.search(plates, signals, targets, unit["sigma"], design["random"], shares,
+    least_point, tried = pairs.search(plates, signals, centred, unit["sigma"], design["random"], shares,
                                       design["search"]["fraction_max"])
     needed_ff = least_point.can_multiple * bench.cu_ff
     if bench.can_unit_ff < needed_ff * (1 - 1e-6):
         raise SizingError(f"{parasitics}: cancellation.unit_ff {bench.can_unit_ff:g} fF is below the "
                           f"{needed_ff:g} fF ({least_point.can_multiple} Cu) that the ripple pairs need")
     plate = pairs.fit_plate(measured, bench.load_fraction, unit["cgg_ff"], bench.can_unit_ff)
-    point, _ = pairs.search({0: plate}, signals, targets, unit["sigma"], design["random"], shares,
-                            design["search"]["fraction_max"])
+    built_plate = pairs.fit_plate(measured, bench.load_fraction, built_cgg, measured.can_unit_ff)
+    factors = {}
+    for name in CI_CORNERS:
+        corner = spec_corner(corners_list, name)
+        factors[name], _ = finger_cap_factor(kit, corner["cap"], corner["res"])
+    corner_factors = {c: f for c, f in factors.items() if c != "tt"}
 
-    # corner shares
-    corners = []
+    # At each signal count the centre is settled on the ratios that the
+    # plate model predicts for the counts it gives.
+    settled = {}
+
+    def settled_targets(signal):
+        targets = main.targets(signal, cancelled)
+        centre, passes = pairs.settled_centre(measured, built_plate, plate, signal, targets, corner_factors,
+                                              CENTRING_PASSES)
+        settled[signal] = (centre, passes)
+        return [t * k for t, k in zip(targets, centre)]
+
+    point, _ = pairs.search({0: plate}, signals, settled_targets, unit["sigma"], design["random"], shares,
+                            design["search"]["fraction_max"])
+    centre, passes = settled[point.signal]
+    predicted = pairs.predicted_ratios(measured, built_plate, plate, point.signal, point.counts, corner_factors)
+    targets = main.targets(point.signal, cancelled)
+    systematic = [(1 + r) * k - 1 for r, k in zip(point.residue, centre)]
+
+    # corner shares: the predicted ratios after centring, and the model's metal part
+    metal_model = []
     for name in CI_CORNERS:
         corner = spec_corner(corners_list, name)
         factor, path = finger_cap_factor(kit, corner["cap"], corner["res"])
         shift = pairs.corner_shift(plate, point.signal, point.counts, targets, factor)
-        corners.append({"corner": name, "file": str(path), **shift})
-    worst_metal = pairs.worst_corner(corners, "metal corner shift")
-    factors = [c["factor"] for c in corners]
-    for_corners = corner_requirement(measured, bench, unit, targets, signals, design, factors)
+        metal_model.append({"corner": name, "file": str(path), **shift})
+    spread = pairs.centred_spread(predicted, targets)
+    worst_metal = pairs.worst_corner([{"corner": c, **v} for c, v in spread["corners"].items()],
+                                     "centred corner spread")
+    corner_rows = pairs.corner_errors(systematic, predicted, targets)
+    for_corners = corner_requirement(measured, built_plate, bench, unit, main, cancelled, signals, design,
+                                     factors)
 
-    built_plate = pairs.fit_plate(measured, bench.load_fraction, built_cgg, measured.can_unit_ff)
     scale = [built_plate.node(i, n) / plate.node(i, m) for i, (n, m) in
              enumerate(zip(measured.counts, point.counts))]
     gains = {name: sensitivity(tables, name, unit["l_um"], bias) for name in CI_CORNERS}
@@ -323,7 +358,6 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
                                   "reset_ns": design["delay"]["reset_ns"]},
                            spec["converter"]["conversion_ns"])
 
-    systematic = [100 * e for e in point.residue]
     current = same_cell(measured_file.get("cell"), params)
     budget_pct = {"random_pct": point.random["share_pct"], "rounding_pct": point.rounding_pct,
                   "corner_pct": worst_metal["figure_pct"], "cm_step_pct": worst_step["figure_pct"]}
@@ -339,6 +373,13 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
             "unit":             unit,
             "unit_criterion":   f"least sigma^2 * Cgg with fT >= {design['unit']['ft_min_ghz']:g} GHz at tt",
             "targets":          targets,
+            "main_plate":       asdict(main),
+            "corner_ratios":    ratios,
+            "centre":           centre,
+            "centring_passes":  passes,
+            "centred_spread":   spread["corners"],
+            "predicted_ratios": predicted,
+            "predicted_rows":   corner_rows,
             "plate":            asdict(plate),
             "can_unit_needed_ff": needed_ff,
             "can_unit_ff":      bench.can_unit_ff,
@@ -346,13 +387,13 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
             "signal":           point.signal,
             "exact_counts":     point.exact,
             "counts":           point.counts,
-            "systematic_pct":   systematic,
+            "systematic_pct":   [100 * e for e in systematic],
             "fractions":        point.fractions,
             "shares":           shares,
             "share_figures":    budget_pct,
             "shares_unmet":     unmet,
             "random":           point.random,
-            "metal_corners":    corners,
+            "metal_model":      metal_model,
             "cm_step":          steps,
             "gain_sensitivity_per_v": gains,
             "search_tried":     len(tried),
@@ -366,25 +407,36 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
     }
 
 
-def corner_requirement(measured, bench, unit: dict, targets: list[float], signals: range, design: dict,
-                       factors: list[float]) -> dict:
-    """Least C'u multiple at which the metal corner shift also keeps inside its share."""
+def corner_requirement(measured, built_plate, bench, unit: dict, main, cancelled: list[int], signals: range,
+                       design: dict, factors: dict) -> dict:
+    """Least C'u multiple at which the centred corner spread also keeps inside its share.
+
+    A larger C'u changes only the metal part of each corner ratio, which
+    the plate model carries from the measured comparator.
+    """
     shares = design["shares"]
+    first = {c: measured.ratios[c] for c in factors if c != "tt"}
+    centre = pairs.centring(first)
+
+    def centred(signal):
+        return [t * k for t, k in zip(main.targets(signal, cancelled), centre)]
 
     def accept(point, plate):
-        shift = max(pairs.corner_shift(plate, point.signal, point.counts, targets, f)["figure_pct"]
-                    for f in factors)
-        return shift <= shares["corner_pct"]
+        targets = main.targets(point.signal, cancelled)
+        ratios = pairs.predicted_ratios(measured, built_plate, plate, point.signal, point.counts,
+                                        {c: f for c, f in factors.items() if c != "tt"})
+        spread = pairs.centred_spread(ratios, targets)["corners"]
+        return max(v["figure_pct"] for v in spread.values()) <= shares["corner_pct"]
 
     top = design["search"]["corner_multiple_max"]
     plates = {k: pairs.fit_plate(measured, bench.load_fraction, unit["cgg_ff"], k * bench.cu_ff)
               for k in range(1, top + 1)}
     try:
-        point, _ = pairs.search(plates, signals, targets, unit["sigma"], design["random"], shares,
+        point, _ = pairs.search(plates, signals, centred, unit["sigma"], design["random"], shares,
                                 design["search"]["fraction_max"], accept)
     except SizingError:
         return {"found": False, "multiple_max": top,
-                "note": f"no C'u up to {top} Cu keeps the metal corner shift inside "
+                "note": f"no C'u up to {top} Cu keeps the centred corner spread inside "
                         f"{shares['corner_pct']:g} %"}
     return {"found": True, "multiple": point.can_multiple, "can_unit_ff": point.can_multiple * bench.cu_ff,
             "signal": point.signal, "counts": point.counts, "random_pct": point.random["share_pct"],

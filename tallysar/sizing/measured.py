@@ -96,10 +96,16 @@ def collect(signoff: Path, schematic: Path, parasitics: Path, params: Path) -> d
         log = signoff / "spec" / "comparator" / corner / "command.log"
         values = read_figures(log)
         out["gain"][corner] = {
-            "transfer":   [need(values, f"transfer{i}", log) for i in range(CELLS)],
-            "pair_gain":  [need(values, f"pair_gain{i}", log) for i in range(CELLS)],
-            "cm_step_mv": [need(values, f"cm_step{i}_mv", log) for i in range(CELLS)],
-            "row_pct":    need(values, "ripple_gain_error_pct", log),
+            "transfer":      [need(values, f"transfer{i}", log) for i in range(CELLS)],
+            "pair_gain":     [need(values, f"pair_gain{i}", log) for i in range(CELLS)],
+            "path_gain":     [need(values, f"path_gain{i}", log) for i in range(CELLS)],
+            "target":        [need(values, f"target{i}", log) for i in range(CELLS)],
+            "cm_step_mv":    [need(values, f"cm_step{i}_mv", log) for i in range(CELLS)],
+            "wiring_ff":     [need(values, f"wiring{i}_ff", log) for i in range(CELLS)],
+            "nonmetal":      [need(values, f"nonmetal{i}", log) for i in range(CELLS)],
+            "main_transfer": need(values, "main_transfer", log),
+            "cap_factor":    need(values, "cap_factor", log),
+            "row_pct":       need(values, "ripple_gain_error_pct", log),
         }
 
     samples = sorted((signoff / "spec" / "comparator").glob("tt_sample_*/command.log"))
@@ -158,10 +164,16 @@ def write(figures: dict, path: Path, generator: str, run: str) -> None:
                   else f"{section}.{key} = [{', '.join(str(v) for v in value)}]" for key, value in values.items()]
     for corner, gain in figures["gain"].items():
         lines += ["", f"[gain.{corner}]",
-                  f"transfer   = {_list(gain['transfer'])}",
-                  f"pair_gain  = {_list(gain['pair_gain'])}",
-                  f"cm_step_mv = {_list(gain['cm_step_mv'])}",
-                  f"row_pct    = {gain['row_pct']:.6g}"]
+                  f"transfer      = {_list(gain['transfer'])}",
+                  f"pair_gain     = {_list(gain['pair_gain'])}",
+                  f"path_gain     = {_list(gain['path_gain'])}",
+                  f"target        = {_list(gain['target'])}",
+                  f"cm_step_mv    = {_list(gain['cm_step_mv'])}",
+                  f"wiring_ff     = {_list(gain['wiring_ff'])}",
+                  f"nonmetal      = {_list(gain['nonmetal'])}",
+                  f"main_transfer = {gain['main_transfer']:.6g}",
+                  f"cap_factor    = {gain['cap_factor']:.6g}",
+                  f"row_pct       = {gain['row_pct']:.6g}"]
     samples = figures["samples"]
     lines += ["", "[samples]",
               f"count          = {samples['count']}",
@@ -172,15 +184,33 @@ def write(figures: dict, path: Path, generator: str, run: str) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
+def corner_ratios(corner: dict, tt: dict, where: str) -> list[float]:
+    """Each pair's Gi/Gi,target at a corner over its value at tt."""
+    values = []
+    for name in ("path_gain", "target"):
+        for table in (corner, tt):
+            row = table[name]
+            if len(row) != CELLS or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in row):
+                raise SizingError(f"{where}: {name} must hold {CELLS} positive numbers")
+    for i in range(CELLS):
+        values.append((corner["path_gain"][i] / corner["target"][i]) / (tt["path_gain"][i] / tt["target"][i]))
+    return values
+
+
 def load(path: str | Path) -> tuple[Measured, dict]:
     """The measured comparator as the sizer takes it, and the whole file."""
     table = read_toml(path)
     try:
-        design, tt = table["design"], table["gain"]["tt"]
-        steps = {corner: tuple(table["gain"][corner]["cm_step_mv"]) for corner in table["gain"]}
+        design, gain = table["design"], table["gain"]
+        tt = gain["tt"]
+        steps = {corner: tuple(gain[corner]["cm_step_mv"]) for corner in gain}
+        ratios = {corner: tuple(corner_ratios(gain[corner], tt, f"{path}: gain.{corner}"))
+                  for corner in CORNERS if corner != "tt"}
         measured = Measured(signal=int(design["signal"]), counts=tuple(int(n) for n in design["counts"]),
                             can_unit_ff=float(design["can_unit_ff"]), transfer=tuple(tt["transfer"]),
                             pair_gain=tuple(tt["pair_gain"]), cm_step_mv=steps, unit_cgg_ff=1.0,
+                            wiring_ff=tuple(float(w) for w in tt["wiring_ff"]),
+                            main_transfer=float(tt["main_transfer"]), ratios=ratios,
                             run=str(table["run"]))
         for corner in CORNERS:
             table["decision"][corner]["delay_lsb_ns"]
