@@ -934,16 +934,17 @@ in its own row. The findings are listed below.
      - Not built
      - None yet. The difference stays inside the 5 % of the cross-check table of the
        architecture, and the tt row leaves 1.1 % of margin. It is the bench's read bias of P2,
-       grown with the larger comparator.
-     - python3 -m tallysar.benches.comparator_trip on the extracted third sizing,
-       reports/comparator-sizing.md
+       grown with the larger comparator. The fourth sizing reads the same, +0.76 % for pair 4
+       and +0.16 % for pair 0.
+     - python3 -m tallysar.benches.comparator_trip on the extracted third and fourth sizings,
+       reports/comparator-sizing.md, reports/comparator-gain.md
 
 13. Review of the metal-corner repair
 =====================================
 
-The shared design review's section 6 read the plan's answer to the comparator sizing's open
-corner row, the run budget by stage and the main DAC in two parts. Its findings Y1 to Y5 are
-entered here. The repair that followed (the gain bench scales every metal capacitance of its
+Section 6 of the Design review of the SAR10 plan read the answer to the comparator sizing's
+open corner row, the run budget by stage and the main DAC in two parts. Its findings Y1 to Y5
+are entered here. The repair that followed (the gain bench scales every metal capacitance of its
 floating nets and takes its targets at the same factor, the sizer centres the counts on the
 measured corners, and clkc's trunk moves away from the can nets) was read once more for what it
 could break, and gave V1 to V4. Each figure names its run in reports/comparator-gain.md. The
@@ -1050,9 +1051,10 @@ findings are listed below.
        need the step shown again before they are signed off.
      - Step 18 (release sign-off and crossings), listed with plan:case:crossing_ss_cap_low
    * - V4
-     - With clkc's trunk next to the array, dacp and dacn each carry 7.66 fF of clkc, a
-       common-mode kick of about 2.4 mV on the 5.7 pF main plates at each clkc edge, and the
-       other can nets 0.44 to 0.77 fF from the crossings of their tracks.
+     - With clkc's trunk next to the array, dacp and dacn each carry 7.70 fF of clkc in the
+       fourth sizing's extraction, a common-mode kick of about 2.4 mV on the 5.7 pF main plates
+       at each clkc edge, and can_p1 to can_p4 0.45 to 0.75 fF from the crossings of their
+       tracks.
      - low
      - Built
      - None needed. The kick is equal on both plates and small against the 57 mV that can_p0

@@ -299,10 +299,10 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
                           f"{needed_ff:g} fF ({least_point.can_multiple} Cu) that the ripple pairs need")
     plate = pairs.fit_plate(measured, bench.load_fraction, unit["cgg_ff"], bench.can_unit_ff)
     built_plate = pairs.fit_plate(measured, bench.load_fraction, built_cgg, measured.can_unit_ff)
-    factors = {}
+    factors, factor_files = {}, {}
     for name in CI_CORNERS:
         corner = spec_corner(corners_list, name)
-        factors[name], _ = finger_cap_factor(kit, corner["cap"], corner["res"])
+        factors[name], factor_files[name] = finger_cap_factor(kit, corner["cap"], corner["res"])
     corner_factors = {c: f for c, f in factors.items() if c != "tt"}
 
     # At each signal count the centre is settled on the ratios that the
@@ -324,12 +324,9 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
     systematic = [(1 + r) * k - 1 for r, k in zip(point.residue, centre)]
 
     # corner shares: the predicted ratios after centring, and the model's metal part
-    metal_model = []
-    for name in CI_CORNERS:
-        corner = spec_corner(corners_list, name)
-        factor, path = finger_cap_factor(kit, corner["cap"], corner["res"])
-        shift = pairs.corner_shift(plate, point.signal, point.counts, targets, factor)
-        metal_model.append({"corner": name, "file": str(path), **shift})
+    metal_model = [{"corner": name, "file": str(factor_files[name]),
+                    **pairs.corner_shift(plate, point.signal, point.counts, targets, factors[name])}
+                   for name in CI_CORNERS]
     spread = pairs.centred_spread(predicted, targets)
     worst_metal = pairs.worst_corner([{"corner": c, **v} for c, v in spread["corners"].items()],
                                      "centred corner spread")

@@ -14,7 +14,9 @@ The top plates (dacp, dacn) and every cancellation top plate (can_p[i], can_n[i]
 | can_p[i], can_n[i] | 2^i C'u | twin 2^i C'u, and 0.10 of the cell's two capacitors for wiring and shield | C'u = Cu until the cancellation DAC is sized, load first value |
 | Switch of every node | | nfet_01v8 0.42 um × 0.15 um, gate at vcm + vdd until it opens | minimum bootstrapped switch, first value of design review X5 |
 
-The gates of the comparator's own devices and the switch junctions add to each node's load. The twin sits on the quiet replenish reference, so it is a load to ground. Magic extracts plain metal at its nominal value at every corner, so the bench scales every capacitor above by the kit's factor for sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1, which it reads from the kit's r+c files at the corner's cap and res settings (1.0 at tt, 1.225 at ss_cold, 0.775 at ff_hot; the comparator sizing moved the read from the header's own parameter to the kit's files). Cp is taken as metal, so Gi,target does not move with the corner while Ti does.
+The gates of the comparator's own devices, its extracted wiring and the switch junctions add to each node's load. The twin sits on the quiet replenish reference, so it is a load to ground. Magic extracts plain metal at its nominal value at every corner, so the bench scales every capacitor above, and every capacitor of the extracted sar10_comp that touches dacp, dacn or a can net, by the kit's factor for sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1. It reads the factor from the kit's r+c files at the corner's cap and res settings (1.0 at tt, 1.225 at ss_cold, 0.775 at ff_hot). Gates, junctions and device capacitances stay as the models give them. The bench writes the scaled netlist into its run folder, and a line of the cell that is neither a device, a two-node capacitor, a comment nor its end fails the run. Section 9 gives the repair that brought in this scaling and the target below.
+
+Gi,target = C[i]/(Ctot + Cp) is taken from the main plate of the same run. The signal step's top-plate transfer is Ctot over the whole node (528 Cu, Cp's first value, the comparator's gates and wiring, the switch), so Gi,target is C[i]/Ctot times that transfer, at the corner's factor.
 
 ### 1.2 Cycles
 
@@ -28,7 +30,7 @@ Every cycle is one transient from the operating point with the top plates held a
 | Signal step of 0.05 mV on the far plates, then 0.1 mV (0.25 mV and 0.5 mV until the comparator sizing, whose comparator compressed the doubled 0.25 mV step to 1.955 and the doubled 0.1 mV step to 1.968 at ss_cold) | Signal gain per volt of top plate, linearity guard |
 | Each cancellation cell alone, stepped by 0.05 mV/Gi,target | Path gain and transfer of each pair |
 
-The response is the differential of the latch nodes, lp − ln, read when their common mode with zero input has fallen by 0.4 of the supply, with the zero-input response subtracted (section 2). The signal gain is that response over the top-plate step before the edge. Gi is a cell's response over its far-plate step and the signal gain, with the sign of a subtracting pair taken as positive, and Ti is the gate step before the edge over the far-plate step. The doubled signal step must give a response ratio of 2.00 ± 0.5 %, or the run fails. The bench prints each Gi, Ti, gi = Gi/Ti, each pair's term |Gi/Gi,target − 1|·Gi,target in percent, their sum ripple_gain_error_pct, the dominant pair, and how far each cancellation top plate sits below the main top plates before the edge.
+The response is the differential of the latch nodes, lp − ln, read when their common mode with zero input has fallen by 0.4 of the supply, with the zero-input response subtracted (section 2). The signal gain is that response over the top-plate step before the edge. Gi is a cell's response over its far-plate step and the signal gain, with the sign of a subtracting pair taken as positive, and Ti is the gate step before the edge over the far-plate step. The doubled signal step must give a response ratio of 2.00 ± 0.5 %, or the run fails. The bench prints each Gi, Gi,target, Ti, gi = Gi/Ti, each pair's term |Gi/Gi,target − 1|·Gi,target in percent, their sum ripple_gain_error_pct, the dominant pair, and how far each cancellation top plate sits below the main top plates before the edge. It also prints the main plate's transfer (main_transfer), the extracted wiring of dacp and of each can_p[i] at its nominal value (wiring_top_ff, wiring0_ff to wiring4_ff), each can_p[i]'s capacitance to clkc (clock0_ff to clock4_ff), and the non-metal fraction of every plate (nonmetal_top, nonmetal0 to nonmetal4), which is the node (C over its transfer) less its metal at the factor, over the node.
 
 ### 1.3 Rows
 
@@ -157,11 +159,85 @@ The CPU times of the sign-off runs were read from the bench's own cpu_s line (th
 
 Before this step the same run took 216 to 220 s, with a spec check of 13 s and a faults check of 36 s, so the step adds about 240 to 255 s: 84 to 98 s in the spec check, 114 to 130 s in the faults check for the fault's re-run of 40 samples, and about 30 to 35 s of tests, most of it the hand checks' two bench runs on the schematic. The commit after bb2cccc touches only this report. The lock check is not applicable in the clone, because it has no locked copy beside it. `signoff lock` passed in the working tree.
 
-## 9. Open points
+## 9. Metal-corner repair
+
+### 9.1 Premise
+
+The first form of the bench scaled the DAC capacitors that it adds and left the comparator's extracted wiring on the same nets at its nominal value, and it held Gi,target at C[i]/(1.1·Ctot) at every corner (design review Y3). Both are repaired. Every capacitor of the extracted cell on a floating net is scaled (section 1.1), and the target follows the main plate of the run (review V1). The main plate of the bench holds the comparator's own input beside Cp's first value, 112.5 fF of wiring (third sizing) and the signal gates, so its measured transfer is 0.875 at tt where the first value gives 1/1.1 = 0.909. The old target was therefore 3.9 % high on every pair.
+
+The extracted wiring of each floating net and the non-metal fraction of each plate are listed below, from the tt run of the sign-off run of the fourth sizing (run D of section 9.3). Before the repair the bench counted the wiring with the gates, which gave fractions of 0.11 to 0.22.
+
+| Plate | dacp | can_p0 | can_p1 | can_p2 | can_p3 | can_p4 |
+|---|---|---|---|---|---|---|
+| Extracted wiring, nominal (fF) | 115.3 | 32.4 | 57.9 | 88.3 | 111.5 | 138.9 |
+| Non-metal fraction at tt | 0.017 | 0.056 | 0.054 | 0.054 | 0.056 | 0.059 |
+| Non-metal fraction at ss_cold (1.225) | 0.014 | 0.047 | 0.044 | 0.044 | 0.046 | 0.049 |
+| Non-metal fraction at ff_hot (0.775) | 0.024 | 0.075 | 0.074 | 0.073 | 0.076 | 0.080 |
+
+On the third sizing's extraction the fractions at tt were 0.048, 0.054, 0.056, 0.060 and 0.067 for can_p0 to can_p4 and 0.018 for dacp (run C), which are review Y3's estimates.
+
+### 9.2 clkc coupling
+
+In the third sizing's layout clkc's met3 trunk was the column beside can_n0's (and, mirrored, can_p0's), and can_p0 and can_n0 each carried 5.04 fF to clkc (review Y3). On a node of about 150 fF a clkc edge of 1.8 V lifted pair 0's gates by some 57 mV in common mode. The generator now puts clkc's trunk in the first column next to the array, beside the signal gates. In the fourth sizing's extraction can_p0 carries 0.20 fF of clkc, can_p1 to can_p4 0.45 to 0.75 fF from the crossings of their tracks, and dacp 7.70 fF, which kicks the 5.7 pF main plates by about 2.4 mV in common mode, equally on both sides (review V4). Without the lift pair 0's path gain fell by about 17 % (run C against run B, pair 0 from +1.3 % to −16.9 % of its target at tt), which the fourth sizing's counts take in.
+
+### 9.3 Corner figures before and after
+
+The runs of this section are listed below. Runs A, C and D are `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` in the working tree. Run B is the bench's command on the headers and netlists of run A, outside sign-off, at the corner's cap and res settings.
+
+| Run | Comparator (units signal : 4 : 3 : 2 : 1 : 0) | Layout | Bench |
+|---|---|---|---|
+| A | third sizing, 57 : 84 : 40 : 20 : 10 : 4 | clkc beside can_n0 | before the repair |
+| B | third sizing | clkc beside can_n0 | after the repair |
+| C | third sizing | clkc next to the array | after the repair |
+| D | fourth sizing, 54 : 74 : 37 : 19 : 10 : 5 | clkc next to the array | after the repair |
+
+The figures are listed below, with each pair's Gi/Gi,target − 1 in percent (pairs 0 to 4).
+
+| Run | tt | ss_cold | ff_hot | 40 samples at tt |
+|---|---|---|---|---|
+| A | 1.36 % (−2.6, −3.9, −4.0, −2.5, −0.2) | 1.66 % (+3.2, −0.2, −0.9, +0.5, +3.1) | 5.74 % (−9.9, −9.5, −9.0, −7.3, −5.3) | 1.05 to 2.09 % |
+| B | 1.95 % (+1.3, −0.1, −0.3, +1.4, +3.8) | 3.72 % (+8.5, +2.6, +1.7, +3.3, +5.8) | 1.26 % (−5.9, −3.8, −3.3, −1.8, +0.4) | not run |
+| C | 2.20 % (−16.9, −3.2, −0.6, +0.9, +3.1) | 3.27 % (−15.8, −1.4, +1.1, +2.7, +4.9) | 1.71 % (−18.9, −6.1, −3.7, −2.2, −0.1) | 1.81 to 2.83 % |
+| D | 0.75 % (−1.6, +1.9, +1.1, +1.2, +0.6) | 2.03 % (+0.1, +3.8, +2.9, +2.8, +2.2) | 1.71 % (−4.5, −1.2, −1.9, −1.8, −2.3) | 0.23 to 1.36 % |
+
+Under the corrected premise the committed third sizing missed both rows (run C), and its pair 4 spread over 5.0 % between ff_hot and ss_cold. The fourth sizing (reports/comparator-sizing.md, section 10) centres each pair's count between its corner ratios and meets the locked row over the 40 samples, at 1.36 % in the worst (sample 40), and the own corner row at every CI corner, at 2.03 % in the worst (ss_cold). The sizer had predicted 0.45, 1.41 and 1.36 % at tt, ss_cold and ff_hot. Pairs 1 to 4 landed within 0.6 to 1.5 % of their predicted errors, and pair 0 within 5.6 %. The decision bench's figures of run D are listed below.
+
+| Corner | Trip point (mV) | Pairs right | Delay at 1 LSB (ns) | Delay at 10 uV (ns) | Reset (ns) |
+|---|---|---|---|---|---|
+| tt | +0.010 | 6 | 1.302 | 1.482 | 1.315 |
+| ss_cold | −0.008 | 6 | 1.707 | 2.212 | 1.728 |
+| ff_hot | +0.010 | 6 | 1.069 | 1.179 | 1.096 |
+
+The one-time trip-point check on run D's tt header and netlist gave pair 4 +0.76 % (limit 0.5 %, fails, as on the third sizing, design review N10) and pair 0 +0.16 % (limit 2 %, passes), with gates of 4.69 and 35.7 mV, in 175 CPU s. The check now scales the wiring as the bench does, which changes nothing at tt.
+
+### 9.4 Crossings
+
+The gain bench was run once, outside CI, at the two crossings of the specification's ranges for passives against transistors, on run D's extraction. Each run took the header of the CI corner with the same process, temperature and supply, and the bench's cap and res settings of the other extreme. The header's own r+c include stays at the CI corner's setting, and it touches no device of the comparator. The figures are listed below.
+
+| Crossing | Header | Factor | Figure | Pairs 0 to 4 (%) |
+|---|---|---|---|---|
+| ss process, cap low | ss_cold (−40 °C, 1.71 V) | 0.775 | 8.64 % | −12.9, −9.9, −10.4, −10.3, −10.7 |
+| ff process, cap high | ff_hot (125 °C, 1.89 V) | 1.225 | 7.36 % | +6.4, +10.3, +9.3, +9.3, +8.6 |
+
+Both miss the 2.5 % row. The centred counts hold the CI corners because there the process and metal shifts partly cancel, while at the crossings they add (design review V2, extrapolated there as 6.9 and 7.5 %). At the ss crossing the bench's doubled 0.05 mV step gave a ratio of 1.9898 and the run failed its guard, so the figure above comes from a probe of the same deck with 0.025 mV (ratio 1.9974) and 0.0125 mV (1.9994), which agreed within 0.002 % (review V3). The ff crossing gave 7.356 % at 0.05 mV and 7.361 % at 0.025 mV. Both cases stay in signoff/pending for the cancellation DAC step.
+
+### 9.5 Cost and runs
+
+The bench costs what it cost before. On run D's tt header and netlist, three runs of each on one pinned core took 17.0 s of CPU (median, 16.6 to 21.1 s) with the repaired bench and 18.9 s (18.0 to 19.2 s) with the bench before it, whole process. In sign-off runs with eight runs side by side the bench's own cpu_s lay from 16.9 to 37.1 s in run D (24.6 s mean over the 40 samples), against 15.9 to 24.2 s (18.5 s) in run A. CI counts the same runs as before: 43 bench runs in the spec check and 40 in the doubled-pair fault. The tests add two ngspice runs of one capacitor plate (under a second in all).
+
+The runs outside CI were the four runs of section 9.3 (A, C and D with 43 bench runs and 3 decision runs each, B with 3 bench runs), three count sizings (the first two stopped or re-centred, section 10 of the comparator sizing report), the trip-point check of run D, the crossing runs (two bench runs and three probes) and the six cost runs above.
+
+### 9.6 Tests
+
+tests/test_comparator_bench.py checks the scaling on a stand-in netlist (tests/cases/comp_wiring_standin.spice). It names the capacitors that are scaled at 0.775 and 1.225: a floating net to ground, two floating nets, a floating net and clkc, and an "rc" piece of a floating net. It checks that a net that does not float and a capacitor inside a device's own subcircuit are left as they are, and it checks the nominal totals and the clkc coupling. A garbled value, a non-positive value, a capacitor with a fourth field, an unknown element, a continuation line, a netlist without the cell or its end, and a bad factor each fail. The hand case runs cell 0's plate of the deck on the stand-in wiring with its switch replaced by a 1 Tohm hold, and Ti matches f·C'/(f·(C' + twin + load + wiring) + Cgate) within 0.1 % at 0.775 and 1.0. Left unscaled, the wiring would move Ti at 0.775 by about 3.4 %. Further cases check that the target follows the main plate's transfer, that gains at the first value's targets read 3.9 % high on a plate at 0.875, and that a transfer just below 0.5 or just above 1 fails.
+
+## 10. Open points
 
 The points below are known and not mended in this step.
 
-- The row is not met. The pair counts are derived in the comparator sizing, which must also budget the corner spread of the floating-gate loss and the method error of P2.
+- The crossings of section 9.4 miss the row by three times, and the centred corner spread (1.37 % in the sizing record) is far over its 0.35 % share. The cancellation DAC step must shrink the metal part of the corner shift.
+- The read bias of P2 and N10 (pair 4 +0.76 % against the trip point at tt) is not a separate share of the row.
+- Only the floating nets' wiring is scaled. The drains', tail's and latch nodes' wiring stays nominal at every corner, which moves the read time but not a ratio of the gains to first order.
 - Every measured cycle starts from the operating point, so it is the first decision after the can switches open. Later LSB decisions see the kickback and common-mode sag of the cycles before them, which this bench does not measure.
 - The top plates are set by the same minimum switch as the can nodes, not by the sampling switches of sar10_dac.
 - The bench uses ideal capacitors for the DAC cells and a bench source for the bootstrap circuit, with first values until sar10_dac and sar10_rdac are extracted.

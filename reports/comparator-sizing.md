@@ -4,20 +4,20 @@
 
 ## 1. Sized comparator
 
-The committed comparator is the third sizing. Its devices are listed below (units a side, every unit one instance).
+The committed comparator is the fourth sizing, made from the gain bench's figures of the third under the corrected metal premise of reports/comparator-gain.md (section 9) and described in section 10. Its devices are listed below (units a side, every unit one instance).
 
 | Group | Devices | Size (um) |
 |---|---|---|
-| Signal pair | 57 units a side | nfet_01v8 1.0 × 1.0 |
-| Ripple pairs 0 to 4 | 4, 10, 20, 40 and 84 units a side | nfet_01v8 1.0 × 1.0 |
+| Signal pair | 54 units a side | nfet_01v8 1.0 × 1.0 |
+| Ripple pairs 0 to 4 | 5, 10, 19, 37 and 74 units a side | nfet_01v8 1.0 × 1.0 |
 | Dummies | one off unit at the outer end of every array row, and the spare slots | 1.0 × 1.0, gate on vss |
-| Drain-node load | 24 nfet capacitors on each of dp and dn | 1.0 × 1.0 |
-| Tail | 28 fingers | 2.0 × 0.15 |
+| Drain-node load | 23 nfet capacitors on each of dp and dn | 1.0 × 1.0 |
+| Tail | 26 fingers | 2.0 × 0.15 |
 | Latch nfets, latch pfets | 7 fingers each a side | 1.0 × 0.15 |
 | Reset pfets | 4 fingers on each of dp, dn, lp and ln | 1.0 × 0.15 |
 | Output latch, buffers, ready | as before the sizing | |
 
-The cell measures 4868.1 um² (sign-off run of the third sizing) against 1066 um² for the hand-sized comparator. C'u, the cancellation DAC's unit, is 56.52 fF (6 Cu) as a first value for the gain bench, because the sizer finds that the ripple pairs need at least 5 Cu (section 3.3, design review N1).
+The cell measures 4889.2 um² (sign-off run of the fourth sizing) against 1066 um² for the hand-sized comparator. C'u, the cancellation DAC's unit, is 56.52 fF (6 Cu) as a first value for the gain bench. Under the corrected premise the sizer finds that the ripple pairs need at least 2 Cu (18.84 fF), where it found 5 Cu for the second and third sizings (section 3.3, design review N1). Sections 2 to 9 describe the third sizing as it was made.
 
 ## 2. Integration bias and input unit
 
@@ -149,3 +149,41 @@ Each sizing run takes about 200 CPU s in 16 ngspice runs: the .op of the built c
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone took 1957 s at 46127a4 (make check 1952 s: gm/ID tables 131.5 CPU s on 2 workers, tests 376 s with 814 passed and 7 listed misses, spec 460 s, faults 817 s with 3 of 3 caught), ending in SIGNOFF OPEN, and 2137 s at f6401d3, the last commit that touches code or tests (make check 2130 s, spec 538 s, faults 825 s), also SIGNOFF OPEN, and 1821 s at 70fa40f, the last commit that touches code (make check 1816 s, tests 363 s, spec 453 s, faults 695 s), SIGNOFF OPEN. Before this step it took 444 to 476 s.
 
 The runs outside CI were the three sizings' sign-off runs (six spec runs in all, two of them cut short by the bench's linearity guard and a reset window that was too short), the trip-point check at tt (158 CPU s, twice, the first with too small a gate step on pair 0), 12 probe runs of the bench's step and cycle length, and the helper studies of the unit spread (12 runs) and of the noise forms (some 40 runs).
+
+## 10. Fourth sizing
+
+### 10.1 Changes
+
+The gain bench now scales every metal capacitance of its floating nets, the comparator's extracted wiring included, and takes Gi,target from the main plate's measured transfer (reports/comparator-gain.md, section 9). The sizer takes the same premise in the three places listed below.
+
+| Part | Before | Now |
+|---|---|---|
+| Plate model | the cell's capacitors were metal, the comparator's wiring sat with the gates, and the floating-gate loss was taken at tt | the cell's capacitors and the extracted wiring (fixed plus one part a unit, fitted over the measured plates) are metal, and the loss follows the plate's non-metal fraction at the factor |
+| Targets | C[i]/(1.1·Ctot) | C[i] over the main plate's node, the comparator's part of it from the measured transfer (23.6 Cu at 57 signal units) in proportion to the signal count |
+| Corners | counts fitted at tt, the metal corner share from the model | each pair's count centred between its lowest and highest corner ratio, measured at the CI corners and carried to the new counts by the model's metal part |
+
+At each signal count the centre is settled on the ratios that the plate model predicts for the counts that the centre gives. A first form that settled the centre over the whole search cycled between signal counts of 26, 45 and 50, because the least signal count whose rounding holds jumps as the targets move, so the centre is now settled at every signal count by itself. Two passes settled it at 54 signal units. fraction_max, the largest non-metal fraction to which the measured loss is carried, is 0.15 under the new premise, against measured fractions of 0.048 to 0.067 (0.30 against 0.11 to 0.14 before).
+
+### 10.2 Counts and shares
+
+The counts of the fourth sizing, made from the third sizing's figures with clkc's trunk next to the array (run C of reports/comparator-gain.md), are listed below.
+
+| Pair | Exact count | Whole count | Centre | Predicted error at tt (%) | Measured error at tt (%), run D |
+|---|---|---|---|---|---|
+| 0 | 4.79 | 5 | 1.00668 | +4.03 | −1.59 |
+| 1 | 9.89 | 10 | 1.00606 | +1.39 | +1.95 |
+| 2 | 19.17 | 19 | 1.00572 | −0.05 | +1.12 |
+| 3 | 37.14 | 37 | 1.00544 | +0.29 | +1.18 |
+| 4 | 73.94 | 74 | 1.00421 | +0.47 | +0.57 |
+
+The record's shares are random 0.47 % (1.40), rounding 0.27 % (0.40), corner 1.37 % (0.35) and common-mode step 0.03 % (0.35). The corner figure is now the centred spread of the predicted corner ratios before rounding. It stays far over its share, and no C'u up to 40 Cu keeps it there (design review N3), while the own corner row is met (section 10.3). The model's metal part alone, with counts fitted at tt, would give 4.62 % at ss_cold and 6.95 % at ff_hot, so the process shift at those corners cancels much of it. At the crossings it does not (design review V2).
+
+### 10.3 Measured
+
+The fourth sizing was built and measured once (run D of reports/comparator-gain.md). The locked ripple_gain_error row reads 0.23 to 1.36 % over the 40 samples, and the own corner row 0.75, 2.03 and 1.71 % at tt, ss_cold and ff_hot, against the predicted 0.45, 1.41 and 1.36 %. The decision rows hold, with delays of 1.707 ns at 1 LSB and 2.212 ns at 10 uV and a reset of 1.728 ns at ss_cold, inside the allowances of section 5. The closed-form noise is 0.200 LSB at sf_hot with the new drain load of 23 fingers.
+
+The counts have not settled. A count fit on the fourth comparator's own figures (its measured file written to a scratch folder, not committed) would move to 35 : 41 : 21 : 11 : 6 : 3 and predicts 0.50, 1.13 and 0.78 %. The committed measured file is run C's, whose sizing gives the committed comparator, and the record says that its counts are a prediction.
+
+### 10.4 Runs
+
+Each count sizing took 221 to 279 s of wall time with one core for the sizer (the gm/ID tables were built once). Three were run: the first form, which fitted the counts to measured ratios only (46 : 59 : 30 : 16 : 8 : 4, not built), the cycling form, which stopped with an error, and the committed one. The count fits of section 10.1 and 10.3 were run as scripts on the record's unit and the measured files, at under a second each.
