@@ -63,7 +63,7 @@ def _size(args) -> None:
           + "; remaining systematic error % " + ", ".join(f"{x:+.2f}" for x in comp["systematic_pct"]))
     corners = comp["can_unit_for_corners"]
     if corners["found"]:
-        print(f"tallysar size: the metal corner shift would keep its share with C'u {corners['can_unit_ff']:.1f} fF "
+        print(f"tallysar size: the centred corner spread would keep its share with C'u {corners['can_unit_ff']:.1f} fF "
               f"({corners['multiple']} Cu)")
     else:
         print(f"tallysar size: {corners['note']}")

@@ -277,6 +277,24 @@ def test_wiring_of_the_floating_nets_is_scaled(factor):
     assert sum(wiring.clock.values()) == pytest.approx(2.5e-15)
 
 
+# Non-metal fraction by hand: node C/T at the factor, less the deck's
+# capacitors and the wiring at the factor, over the node.
+def test_non_metal_fractions_by_hand(design):
+    wiring = comparator.scaled_netlist(STANDIN.read_text(), 0.775)
+    steps = comparator.ripple_steps(design)
+    figures = comparator.figures(raw_values(design, gate_ripple0=0.30 * steps[0]), design, wiring=wiring)
+    own = design.can_unit_ff
+    node = 0.775 * own / 0.30
+    metal = 0.775 * (own * (2 + 2 * design.load_fraction) + 20.0)
+    assert figures["wiring0_ff"] == pytest.approx(20.0)
+    assert figures["clock0_ff"] == pytest.approx(2.5)
+    assert 0 < figures["nonmetal0"] == pytest.approx(1 - metal / node, rel=1e-9)
+    node = 0.775 * 528 * design.cu_ff / TOP
+    metal = 0.775 * (528 * design.cu_ff * 1.1 + 47.0)
+    assert figures["wiring_top_ff"] == pytest.approx(47.0)
+    assert figures["nonmetal_top"] == pytest.approx(1 - metal / node, rel=1e-9)
+
+
 @pytest.mark.parametrize("line,message", [
     ("Cw9 can_p2 vss 1.2x",           "is not a number"),
     ("Cw9 can_p2 vss nan",            "is not a number"),

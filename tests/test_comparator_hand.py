@@ -75,14 +75,16 @@ def test_pair4_gain_matches_the_summed_unit_gm(tmp_path, comp_params):
 # point before the edge: switches open, clkc low, the node at the level
 # that the bench prints there.
 def node_capacitance(folder, text, cell, level):
+    """Whole capacitance of can_p[cell], or of dacp when cell is None."""
+    instance, node = ("Xtopp ", "dacp") if cell is None else (f"Xcanp{cell} ", f"can_p{cell}")
     lines = []
     for line in text.split("\n.control\n")[0].splitlines():
         if line.startswith("Vsw "):
             line = "Vsw gsw 0 0"
-        if line.startswith(f"Xcanp{cell} "):
-            line = line.replace(f" can_p{cell} ", " can_drive ", 1)
+        if line.startswith(instance):
+            line = line.replace(f" {node} ", " can_drive ", 1)
         lines.append(line)
-    lines += [f"Vprobe can_p{cell} can_drive 0", f"Vdrive can_drive 0 dc {level!r} ac 1",
+    lines += [f"Vprobe {node} can_drive 0", f"Vdrive can_drive 0 dc {level!r} ac 1",
               ".control", "set num_threads=1", "ac lin 1 1e6 1e6",
               "let node_c = -imag(i(vdrive)) / (2 * pi * 1e6)", "print node_c", ".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", folder, "ac", [])
@@ -103,3 +105,10 @@ def test_transfers_match_the_node_capacitance(tmp_path):
         by_ac = 2 ** cell * design.can_unit_ff * 1e-15 / capacitance
         assert figures[f"transfer{cell}"] == pytest.approx(by_ac, rel=0.01), \
             f"cell {cell}: bench Ti {figures[f'transfer{cell}']:.4f} against {by_ac:.4f} by AC"
+
+    # the main plate, whose transfer sets every target
+    level = float(re.findall(r"^plates_before\s*=\s*(\S+)", log, re.M)[-1])
+    capacitance = node_capacitance(tmp_path / "ac_top", text, None, level)
+    by_ac = 528 * design.cu_ff * 1e-15 / capacitance
+    assert figures["main_transfer"] == pytest.approx(by_ac, rel=0.01), \
+        f"main plate: bench {figures['main_transfer']:.4f} against {by_ac:.4f} by AC"

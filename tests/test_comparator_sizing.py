@@ -137,15 +137,49 @@ def test_main_plate_gives_the_measured_targets_back():
     assert wider == pytest.approx(256 / (2 * node - 528 * 1.1), rel=1e-12)
 
 
-def test_main_plate_below_the_array_and_cp_fails():
-    with pytest.raises(SizingError, match="leaves less than the array and Cp"):
-        pairs.main_plate(measured(main_transfer=0.92), 528, 0.1)
+@pytest.mark.parametrize("margin,fails", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_main_plate_below_the_array_and_cp_fails(margin, fails):
+    m = measured(main_transfer=margin / 1.1)
+    if fails:
+        with pytest.raises(SizingError, match="leaves less than the array and Cp"):
+            pairs.main_plate(m, 528, 0.1)
+    else:
+        assert pairs.main_plate(m, 528, 0.1).comparator_cu == pytest.approx(528 * 1.1 * 1e-6, rel=1e-3)
 
 
-@pytest.mark.parametrize("value", [0.5, 1.0001, float("nan")])
-def test_measured_main_transfer_out_of_range_fails(value):
-    with pytest.raises(SizingError, match="main_transfer"):
-        measured(main_transfer=value)
+@pytest.mark.parametrize("value,fails", [(0.5, True), (0.5001, False), (1.0, False), (1.0001, True),
+                                         (float("nan"), True)])
+def test_measured_main_transfer_out_of_range_fails(value, fails):
+    if fails:
+        with pytest.raises(SizingError, match="main_transfer"):
+            measured(main_transfer=value)
+    else:
+        assert measured(main_transfer=value).main_transfer == value
+
+
+def settling_case():
+    ratios = {"ss_cold": (1.01, 1.02, 1.03, 1.04, 1.05), "ff_hot": (0.97, 0.97, 0.97, 0.97, 0.97)}
+    m = measured(wiring_ff=WIRING, ratios=ratios)
+    built = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, m.can_unit_ff)
+    plate = pairs.fit_plate(m, 0.1, m.unit_cgg_ff, 4 * m.can_unit_ff)
+    return m, built, plate, {"ss_cold": 1.225, "ff_hot": 0.775}
+
+
+def test_settled_centre_gives_its_own_counts_back():
+    m, built, plate, factors = settling_case()
+    centre, tried = pairs.settled_centre(m, built, plate, 40, TARGETS, factors, 8)
+    point = pairs.design_point(plate, 40, 0, [t * k for t, k in zip(TARGETS, centre)], 1.0, None)
+    again = pairs.centring(pairs.predicted_ratios(m, built, plate, 40, point.counts, factors))
+    assert again == centre
+    assert tried[0]["centre"] == pairs.centring(m.ratios)
+
+
+def test_centre_that_does_not_settle_fails():
+    m, built, plate, factors = settling_case()
+    _, tried = pairs.settled_centre(m, built, plate, 40, TARGETS, factors, 8)
+    assert len(tried) >= 2, "the case must move its centre at least once"
+    with pytest.raises(SizingError, match="did not settle in 1 passes"):
+        pairs.settled_centre(m, built, plate, 40, TARGETS, factors, 1)
 
 
 @pytest.mark.parametrize("ss,ff", [(1.04, 0.98), (0.98, 1.04)])

@@ -392,7 +392,8 @@ def settled_centre(measured: Measured, built: PlateModel, plate: PlateModel, sig
     """Centre on the ratios predicted for the counts that the centre itself gives, at one signal count.
 
     It starts from the measured ratios and repeats the count fit until
-    the counts come back unchanged.
+    the centre comes back unchanged. The unit sigma is not used, because
+    the count fit draws no random share.
     """
     centre = centring(measured.ratios)
     tried = []

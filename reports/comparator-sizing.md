@@ -53,7 +53,7 @@ The row's 2.5 % is split into the shares listed below, and the record gives each
 | Metal corner (X4) | Ti at the kit's factor 1.225 (ss_cold) and 0.775 (ff_hot), counts fitted at tt | 0.35 | 3.58 |
 | Common-mode step (X5) | each plate's step at a CI corner, scaled to the new plate, times d ln gm/dVG of the tables there, less the step at tt | 0.35 | 0.03 |
 
-The metal corner share cannot be held. No C'u up to 40 Cu (377 fF) keeps it inside 0.35 % with the gates that the random share needs (design review N3), so the own corner row stays open.
+At the third sizing the metal corner share could not be held. No C'u up to 40 Cu (377 fF) kept it inside 0.35 % with the gates that the random share needs (design review N3), and the own corner row stayed open. Section 10 gives the share under the corrected premise.
 
 ### 3.2 Counts
 
@@ -102,18 +102,18 @@ The DAC settling delay is 3.237 ns a step, 0.237 ns over the 3.0 ns minimum of t
 
 ## 6. Measured comparators
 
-Each sizing was built, checked (DRC, LVS, extraction) and measured by `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` in the working tree. The gain bench figures are listed below.
+Each sizing was built, checked (DRC, LVS, extraction) and measured by `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` in the working tree. The gain bench figures are listed below. They were made with the bench before the metal-corner repair, and section 10 gives the third and fourth sizings under the corrected premise.
 
 | Sizing | Units (signal : 4 : 3 : 2 : 1 : 0) | Unit (um) | C'u | Load | Row at tt (%) | ss_cold (%) | ff_hot (%) | Worst of 40 samples (%) |
 |---|---|---|---|---|---|---|---|---|
 | Hand sizing (CI at 297eb7c) | 33 : 16 : 8 : 4 : 2 : 1 | 1.0 × 0.3 | 1 Cu | none | 54.52 | 54.02 | 55.87 | 55.48 |
 | First | 38 : 65 : 28 : 13 : 7 : 5 | 1.0 × 1.0 | 6 Cu | none | 16.21 | 19.14 | 11.74 | 17.07 |
 | Second | 48 : 67 : 32 : 16 : 8 : 4 | 1.0 × 1.0 | 6 Cu | 27 | 1.66 | 3.42 | 3.36 | 2.34 |
-| Third (committed) | 57 : 84 : 40 : 20 : 10 : 4 | 1.0 × 1.0 | 6 Cu | 24 | 1.36 | 1.66 | 5.74 | 2.09 |
+| Third | 57 : 84 : 40 : 20 : 10 : 4 | 1.0 × 1.0 | 6 Cu | 24 | 1.36 | 1.66 | 5.74 | 2.09 |
 
 The first sizing extrapolated the first comparator's gains to a new unit and C'u, and every pair came out high (pair 0 by 55 %). The later sizings extrapolate only in the counts. The first sizing's runs used a 0.1 mV signal step and a 1.6 ns cycle, the later ones the 0.05 mV step and the 2.4 ns cycle of the bench now, because the larger comparator compressed the doubled step at ss_cold (1.968 at 0.1 mV) and read later than 1.6 ns there. At tt the two settings gave the same row within 0.002 %.
 
-The locked ripple_gain_error row (40 samples at tt) is met, 2.09 % at worst. The own row at the CI corners is not, because of the metal corner (section 3.1). The decision bench's figures of the third sizing are listed below.
+The locked ripple_gain_error row (40 samples at tt) was met, 2.09 % at worst. The own row at the CI corners was not, because of the metal corner (section 3.1). The decision bench's figures of the third sizing are listed below.
 
 | Corner | Trip point (mV) | Pairs right | Delay at 1 LSB (ns) | Delay at 10 uV (ns) | Reset (ns) |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The locked ripple_gain_error row (40 samples at tt) is met, 2.09 % at worst. The
 | ss_cold | −0.008 | 6 | 1.676 | 2.178 | 1.773 |
 | ff_hot | +0.010 | 6 | 1.050 | 1.158 | 1.130 |
 
-A sizing on the third comparator's own gains would move to 59 : 89 : 43 : 22 : 11 : 4, so the counts have not settled. The committed measured file is the second sizing's, whose sizing gives the committed comparator, and the record says that its counts are a prediction. The third comparator's figures above are from its own sign-off run.
+A sizing on the third comparator's own gains would then have moved to 59 : 89 : 43 : 22 : 11 : 4, so the counts had not settled. The measured file of that commit was the second sizing's, whose sizing gave the third comparator, and the record said that its counts were a prediction. The third comparator's figures above are from its own sign-off run.
 
 ## 7. Cross-checks
 
