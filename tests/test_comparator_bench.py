@@ -260,7 +260,7 @@ def capacitors(text, cell="sar10_comp"):
 def test_wiring_of_the_floating_nets_is_scaled(factor):
     text = STANDIN.read_text()
     wiring = comparator.scaled_netlist(text, factor)
-    assert set(wiring.scaled) == {"Cw0", "Cw1", "Cw2", "Cw3", "Cw4"}
+    assert set(wiring.scaled) == {"Cw0", "Cw1", "Cw2", "Cw3", "Cw4", "Cw7"}
     before, after = capacitors(text), capacitors(wiring.text)
     for name, (nodes, value) in before.items():
         expected = value * factor if name in wiring.scaled else value
@@ -270,11 +270,12 @@ def test_wiring_of_the_floating_nets_is_scaled(factor):
 
     # nominal totals: a capacitor between two floating nets counts on both
     assert wiring.nets["can_p0"] == pytest.approx(12e-15 + 4e-15 + 2.5e-15 + 1.5e-15)
-    assert wiring.nets["can_p1"] == pytest.approx(4e-15)
+    assert wiring.nets["can_p1"] == pytest.approx(4.5e-15)
     assert wiring.nets["dacp"] == wiring.nets["can_n4"] == pytest.approx(47e-15)
     assert wiring.nets["dacn"] == 0
     assert wiring.clock["can_p0"] == pytest.approx(2.5e-15)
-    assert sum(wiring.clock.values()) == pytest.approx(2.5e-15)
+    assert wiring.clock["can_p1"] == pytest.approx(0.5e-15), "a piece of clkc counts as clkc"
+    assert sum(wiring.clock.values()) == pytest.approx(3e-15)
 
 
 # Non-metal fraction by hand: node C/T at the factor, less the deck's

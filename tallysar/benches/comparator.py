@@ -144,7 +144,7 @@ def spice_number(word: str) -> float:
 
 
 def base_net(node: str, nets=FLOATING) -> str | None:
-    """The floating net a node belongs to; an "rc" extraction names its pieces NET__k."""
+    """The net of NETS a node belongs to; an "rc" extraction names its pieces NET__k."""
     for net in nets:
         if node == net or node.startswith(net + "__"):
             return net
@@ -191,14 +191,13 @@ def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) ->
             raise BenchError(f"netlist line {number}: {name}: {error}") from None
         if value <= 0:
             raise BenchError(f"netlist line {number}: {name}: capacitance {value:g} is not positive")
-        touched = [n for n in (base_net(a, nets), base_net(b, nets)) if n]
-        if not touched:
+        if not (base_net(a, nets) or base_net(b, nets)):
             out.append(line)
             continue
         for net, other in ((base_net(a, nets), b), (base_net(b, nets), a)):
             if net:
                 total[net] += value
-                if other == CLOCK:
+                if base_net(other, (CLOCK,)):
                     clock[net] += value
         scaled.append(name)
         out.append(f"{name} {a} {b} {value * factor:.9g}")

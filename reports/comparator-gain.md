@@ -229,7 +229,7 @@ The runs outside CI were the four runs of section 9.3 (A, C and D with 43 bench 
 
 ### 9.6 Tests
 
-tests/test_comparator_bench.py checks the scaling on a stand-in netlist (tests/cases/comp_wiring_standin.spice). It names the capacitors that are scaled at 0.775 and 1.225: a floating net to ground, two floating nets, a floating net and clkc, and an "rc" piece of a floating net. It checks that a net that does not float and a capacitor inside a device's own subcircuit are left as they are, and it checks the nominal totals and the clkc coupling. A garbled value, a non-positive value, a capacitor with a fourth field, an unknown element, a continuation line, a netlist without the cell or its end, and a bad factor each fail. The hand case runs cell 0's plate of the deck on the stand-in wiring with its switch replaced by a 1 Tohm hold, and Ti matches f·C'/(f·(C' + twin + load + wiring) + Cgate) within 0.1 % at 0.775 and 1.0. Left unscaled, the wiring would move Ti at 0.775 by about 3.4 %. Further cases check that the target follows the main plate's transfer, that gains at the first value's targets read 3.9 % high on a plate at 0.875, that a transfer just below 0.5 or just above 1 fails, and the non-metal fractions of a stand-in run by hand.
+tests/test_comparator_bench.py checks the scaling on a stand-in netlist (tests/cases/comp_wiring_standin.spice). It names the capacitors that are scaled at 0.775 and 1.225: a floating net to ground, two floating nets, a floating net and clkc, and an "rc" piece of a floating net. It checks that a net that does not float and a capacitor inside a device's own subcircuit are left as they are, and it checks the nominal totals and the clkc coupling, which also counts an "rc" piece of clkc. A garbled value, a non-positive value, a capacitor with a fourth field, an unknown element, a continuation line, a netlist without the cell or its end, and a bad factor each fail. The hand case runs cell 0's plate of the deck on the stand-in wiring with its switch replaced by a 1 Tohm hold, and Ti matches f·C'/(f·(C' + twin + load + wiring) + Cgate) within 0.1 % at 0.775 and 1.0. Left unscaled, the wiring would move Ti at 0.775 by about 3.4 %. Further cases check that the target follows the main plate's transfer, that gains at the first value's targets read 3.9 % high on a plate at 0.875, that a transfer just below 0.5 or just above 1 fails, and the non-metal fractions of a stand-in run by hand.
 
 tests/test_comparator_hand.py now also compares the main plate's transfer, which sets every target, with the AC node capacitance of dacp in the same way as the cancellation plates (section 5). On the fourth sizing's schematic at tt the bench gave 0.89286 and the AC run 0.89250, within 0.04 % against the 1 % allowed. In the same run cell 0's transfer lay 0.998 % from its AC value (0.4227 against 0.4185), just inside the 1 % allowed, where the third sizing's comparator gave 0.32 %. Cell 4 lay within 0.06 %. These figures come from a script that calls the test's own functions, outside the tests.
 
