@@ -225,6 +225,18 @@ Both miss the 2.5 % row. The centred counts hold the CI corners because there th
 
 The bench costs what it cost before. On run D's tt header and netlist, three runs of each on one pinned core took 17.0 s of CPU (median, 16.6 to 21.1 s) with the repaired bench and 18.9 s (18.0 to 19.2 s) with the bench before it, whole process. In sign-off runs with eight runs side by side the bench's own cpu_s lay from 16.9 to 37.1 s in run D (24.6 s mean over the 40 samples), against 15.9 to 24.2 s (18.5 s) in run A. CI counts the same runs as before: 43 bench runs in the spec check and 40 in the doubled-pair fault. The tests add two ngspice runs of one capacitor plate (under a second in all).
 
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of a8ecc17, the last commit that touches code or tests, took 1837 s (make check 1831 s) and ended in SIGNOFF OPEN, with 861 tests passed and 7 listed misses, and 3 of 3 faults caught. Its stage times on two cores, from the run's log with a time on every line, are listed below beside the shares of the run budget (tallysar architecture, section 5.7).
+
+| Stage | Time | Share |
+|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 268 s (tables 67 s, sizing 200 s) | 5 min |
+| Tests | 417 s | 5 min |
+| drc, lvs and pex | 6 s | 6 min |
+| spec at the three CI corners and 40 samples | 450 s | 28 min |
+| faults | 696 s | 10 min |
+
+The tests and the faults are over their shares, as they were before this repair (at 7aa2342 the same run took 1821 to 2137 s). The repair of the run budget that follows this one takes them. The commit after a8ecc17 touches only this report and a reason in signoff/pending.
+
 The runs outside CI were the four runs of section 9.3 (A, C and D with 43 bench runs and 3 decision runs each, B with 3 bench runs), three count sizings (the first two stopped or re-centred, section 10 of the comparator sizing report), the trip-point check of run D, the crossing runs (two bench runs and three probes) and the six cost runs above.
 
 ### 9.6 Tests
