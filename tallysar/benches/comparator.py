@@ -208,6 +208,15 @@ def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) ->
     return Wiring("\n".join(out) + "\n", factor, tuple(scaled), total, clock)
 
 
+def write_scaled(netlist: Path, factor: float, folder: Path) -> tuple[Wiring, Path]:
+    """The scaled netlist of NETLIST, written into FOLDER for a deck to include."""
+    wiring = scaled_netlist(Path(netlist).read_text(errors="replace"), factor)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "netlist_scaled.spice"
+    path.write_text(wiring.text)
+    return wiring, path.resolve()
+
+
 # ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
@@ -370,12 +379,9 @@ def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
     for label, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
             raise BenchError(f"{label} {path} does not exist")
-    wiring = scaled_netlist(Path(netlist).read_text(errors="replace"), cap_factor)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    scaled = folder / "netlist_scaled.spice"
-    scaled.write_text(wiring.text)
-    text = deck(design, Path(header).resolve(), scaled.resolve(), cap_factor, ideal_gates, tstep)
+    wiring, scaled = write_scaled(netlist, cap_factor, folder)
+    text = deck(design, Path(header).resolve(), scaled, cap_factor, ideal_gates, tstep)
     result = run_ngspice(text, folder, "comparator", [])
     log = (folder / "comparator.log").read_text(errors="replace")
     return figures(read_raw(log, RAW_NAMES, LINE), design, wiring=wiring), result.cpu_s

@@ -124,12 +124,8 @@ def check(folder: Path, header: Path, netlist: Path, design_path: Path = bench.D
 
     # the same metal scaling of the extracted wiring as the bench
     names = ["top_zero"] + [f"{kind}_cell{cell}" for cell in CASES for kind in ("top", "gate")]
-    wiring = bench.scaled_netlist(netlist.read_text(errors="replace"), cap_factor)
-    scaled = Path(folder) / "trip" / "netlist_scaled.spice"
-    scaled.parent.mkdir(parents=True, exist_ok=True)
-    scaled.write_text(wiring.text)
-    result = run_ngspice(trip_deck(design, header, scaled.resolve(), cap_factor, tstep), Path(folder) / "trip",
-                         "trip", [])
+    _, scaled = bench.write_scaled(netlist, cap_factor, Path(folder) / "trip")
+    result = run_ngspice(trip_deck(design, header, scaled, cap_factor, tstep), Path(folder) / "trip", "trip", [])
     raw = read_raw((Path(folder) / "trip" / "trip.log").read_text(errors="replace"), names, bench.LINE)
     checks = [TripCheck(cell, far, gate, gain, figures[f"path_gain{cell}"], CASES[cell][1])
               for cell, (far, gate, gain) in trip_gains(raw).items()]

@@ -331,8 +331,8 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
     worst_metal = pairs.worst_corner([{"corner": c, **v} for c, v in spread["corners"].items()],
                                      "centred corner spread")
     corner_rows = pairs.corner_errors(systematic, predicted, targets)
-    for_corners = corner_requirement(measured, built_plate, bench, unit, main, cancelled, signals, design,
-                                     factors)
+    for_corners = corner_requirement(measured, built_plate, bench, unit, main, cancelled, centred, signals,
+                                     design, factors)
 
     scale = [built_plate.node(i, n) / plate.node(i, m) for i, (n, m) in
              enumerate(zip(measured.counts, point.counts))]
@@ -404,19 +404,15 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
     }
 
 
-def corner_requirement(measured, built_plate, bench, unit: dict, main, cancelled: list[int], signals: range,
-                       design: dict, factors: dict) -> dict:
+def corner_requirement(measured, built_plate, bench, unit: dict, main, cancelled: list[int], centred,
+                       signals: range, design: dict, factors: dict) -> dict:
     """Least C'u multiple at which the centred corner spread also keeps inside its share.
 
-    A larger C'u changes only the metal part of each corner ratio, which
-    the plate model carries from the measured comparator.
+    CENTRED gives the targets centred on the measured ratios at a signal
+    count. A larger C'u changes only the metal part of each corner ratio,
+    which the plate model carries from the measured comparator.
     """
     shares = design["shares"]
-    first = {c: measured.ratios[c] for c in factors if c != "tt"}
-    centre = pairs.centring(first)
-
-    def centred(signal):
-        return [t * k for t, k in zip(main.targets(signal, cancelled), centre)]
 
     def accept(point, plate):
         targets = main.targets(point.signal, cancelled)
