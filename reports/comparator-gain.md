@@ -235,7 +235,7 @@ The bench costs what it cost before. On run D's tt header and netlist, three run
 | spec at the three CI corners and 40 samples | 450 s | 28 min |
 | faults | 696 s | 10 min |
 
-The tests and the faults are over their shares, as they were before this repair (at 7aa2342 the same run took 1821 to 2137 s). The repair of the run budget that follows this one takes them. The commit after a8ecc17 touches only this report and a reason in signoff/pending.
+The tests and the faults are over their shares, as they were before this repair (at 7aa2342 the same run took 1821 to 2137 s). The repair of the run budget that follows this one takes them. After a last read of the change, 3bfcb55 gave the bench and the trip check one writer of the scaled netlist, and the corner requirement the record's centred targets. The sizing record and the trip check's figures did not change. The same run on a clean clone of 3bfcb55, the last commit that touches code, took 1892 s (make check 1887 s). The stages took about 266 s to build, 377 s for the tests (861 passed, 7 listed misses), 9 s for drc, lvs and pex, 510 s for the spec check and 725 s for the faults (3 of 3 caught), and the run ended in SIGNOFF OPEN. The commit after 3bfcb55 touches only this report.
 
 The runs outside CI were the four runs of section 9.3 (A, C and D with 43 bench runs and 3 decision runs each, B with 3 bench runs), three count sizings (the first two stopped or re-centred, section 10 of the comparator sizing report), the trip-point check of run D, the crossing runs (two bench runs and three probes) and the six cost runs above.
 
