@@ -11,6 +11,11 @@ COMP_GDS       = build/gds/sar10_comp.gds
 GMID_PLAN      = design/sar10/gmid.toml
 GMID_TABLES    = build/gmid
 
+# nproc counts the cores that the run may use, where pytest-xdist's auto
+# counts those of the machine
+JOBS   ?= $(shell nproc)
+RECORD ?=
+
 .PHONY: all sizing gmid schematics layouts test check release-check clean
 
 all: sizing gmid schematics layouts
@@ -48,13 +53,17 @@ layouts: | $(SIZING)
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
+# make check hands the tests its own sizing record, which they refuse
+# if it was sized from other inputs; without one they size afresh.
 test:
-	$(PYTHON) -m pytest -q -rx
+	TALLYSAR_RECORD=$(RECORD) $(PYTHON) -m pytest -q -rx -n $(JOBS)
 
-check: sizing layouts test
+check: sizing layouts
+	$(MAKE) test RECORD=$(SIZING)
 	$(SIGNOFF) run signoff/sar10.toml
 
-release-check: sizing layouts test
+release-check: sizing layouts
+	$(MAKE) test RECORD=$(SIZING)
 	$(SIGNOFF) run signoff/sar10_release.toml --release
 
 clean:

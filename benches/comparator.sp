@@ -4,7 +4,7 @@ sar10_comp gain bench
 * ------------------------------------------------------------------
 * tallysar.benches.comparator puts the header, the netlist, the design
 * values (.param) and the input nodes after the title line, and the
-* step sizes as .csparam lines.
+* step sizes and the cycle length as .csparam lines.
 
 * ------------------------------------------------------------------
 * Timing of every cycle
@@ -15,7 +15,6 @@ sar10_comp gain bench
 .param   tbefore = 0.65n
 .csparam tfar    = {tfar}
 .csparam tbefore = {tbefore}
-.csparam tstop   = 2.4n
 .csparam supply  = {vdd}
 
 * ------------------------------------------------------------------

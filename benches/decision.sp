@@ -10,8 +10,11 @@ sar10_comp decision bench
 * ------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------
+* The read comes 3.5 ns after the edge, 0.7 ns past the 2.8 ns row of
+* the near-balanced delay, so a delay just over its limit is measured
+* and judged rather than failing the run as unresolved.
 .param   tedge  = 0.5n
-.param   tread  = 5n
+.param   tread  = 4n
 .param   treset = 10n
 
 .csparam tedge  = {tedge}

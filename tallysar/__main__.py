@@ -31,7 +31,7 @@ def _comp(args) -> None:
 
 
 def _size(args) -> None:
-    from tallysar.sizing.record import size, write_record
+    from tallysar.sizing.record import size, summary, write_record
 
     from tallysar.spec import load_spec
 
@@ -39,50 +39,8 @@ def _size(args) -> None:
     record = size(args.spec, runs=out.parent / "runs", parasitics=args.parasitics, tables=args.tables,
                   gmid_plan=args.gmid_plan)
     write_record(record, out)
-    residue, caps = record["residue"], record["capacitors"]
-    comp, budget = record["comparator"], record["timing"]
-    print(f"tallysar size: {out}: N = {residue['N']}, M = {residue['M']}, "
-          f"bound {residue['bound']}, brute force {residue['brute_force']}")
-    print(f"tallysar size: mismatch {caps['mismatch_pct_sqrt_ff']:.3f} %·sqrt(fF), "
-          f"Cu = {caps['cu_ff']:.2f} fF ({caps['cu_set_by']}), Cdec = {caps['cdec_pf']:.1f} pF")
-    bias = comp["bias"]["unit"]
-    print(f"tallysar size: integration bias at tt: tail {comp['bias']['tail_v'] * 1e3:.1f} mV, "
-          f"vgs {bias['vgs']:.3f} V, vds {bias['vds']:.3f} V, vsb {bias['vsb']:.3f} V")
-    for c in comp["unit_candidates"]:
-        print(f"tallysar size:   unit L {c['l_um']:g} um: gm/ID {c['gm_id']:.2f} /V, inversion {c['inversion']:.2f}, "
-              f"fT {c['ft_ghz']:.2f} GHz, Cgg {c['cgg_ff']:.2f} fF, sigma(gm) {100 * c['sigma']:.2f} %, "
-              f"sigma^2 Cgg {1e4 * c['figure']:.2f} %^2 fF")
-    unit = comp["unit"]
-    print(f"tallysar size: comparator unit {unit['w_um']:g} x {unit['l_um']:g} um, gm/ID {unit['gm_id']:.2f} /V, "
-          f"inversion {unit['inversion']:.2f}, fT {unit['ft_ghz']:.2f} GHz, sigma(gm) {100 * unit['sigma']:.2f} %")
-    print(f"tallysar size: comparator units {comp['signal']} : {' : '.join(str(n) for n in reversed(comp['counts']))}, "
-          f"C'u at least {comp['can_unit_needed_ff']:.2f} fF (bench {comp['can_unit_ff']:.2f} fF); "
-          + ("the measured gains are this comparator's" if comp["measured"]["is_this_cell"]
-             else "the measured gains are of another comparator, so these counts are a prediction"))
-    print("tallysar size: exact counts " + ", ".join(f"{x:.2f}" for x in comp["exact_counts"])
-          + "; remaining systematic error % " + ", ".join(f"{x:+.2f}" for x in comp["systematic_pct"]))
-    corners = comp["can_unit_for_corners"]
-    if corners["found"]:
-        print(f"tallysar size: the centred corner spread would keep its share with C'u {corners['can_unit_ff']:.1f} fF "
-              f"({corners['multiple']} Cu)")
-    else:
-        print(f"tallysar size: {corners['note']}")
-    figures = comp["share_figures"]
-    print("tallysar size: ripple gain error shares " + ", ".join(
-        f"{key[:-4]} {figures[key]:.3f} of {comp['shares'][key]:g} %" for key in figures)
-        + (f"; over their share: {', '.join(comp['shares_unmet'])}" if comp["shares_unmet"] else ""))
-    noise = comp["noise"]
-    print(f"tallysar size: comparator noise {noise['worst']['sigma_lsb']:.3f} LSB at {noise['worst']['corner']} "
-          f"(target {noise['target_lsb']:g} LSB) with a drain load of {noise['load_fingers']} fingers a side")
-    for path in ("dac_path", "clock_path"):
-        print(f"tallysar size:   {path.replace('_', ' ')}: " + ", ".join(
-            f"{stage['cell']} {stage['delay_ns']:.3f} ns" for stage in budget[path]))
-    for row in budget["rows"]:
-        print(f"tallysar size:   decision {row['decision']:2d} at {row['input']:>6}: comparator "
-              f"{row['comparator_ns']:.3f}, logic {row['logic_ns']:.3f}, settling {row['settling_ns']:.3f}, "
-              f"ends at {row['end_ns']:.3f} ns")
-    print(f"tallysar size: timing at {budget['corner']}: DAC settling {budget['settling_ns']:.3f} ns a step, "
-          f"margin {budget['margin_ns']:.3f} ns")
+    for line in summary(record, out):
+        print(line)
 
 
 def _gmid(args) -> None:

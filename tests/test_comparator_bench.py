@@ -453,6 +453,11 @@ def test_deck_of_the_committed_design(tmp_path, design, ideal_gates, cell):
     assert float(params["sw_l"]) == table["top_switch"]["l"]
     assert params["total_units"] == "528"
 
+    # time step and cycle length, each set once
+    timing = re.findall(r"^\.csparam\s+(tstep|tstop)\s*=\s*(\S+)", text, re.MULTILINE)
+    assert timing == [("tstep", "20p"), ("tstop", "2.0n")]
+    assert "tran $&tstep $&tstop" in lines
+
     # ripple steps, one per cell
     steps = re.findall(r"^\.csparam\s+ripple_step(\d+)\s*=\s*(\S+)", text, re.MULTILINE)
     assert [int(i) for i, _ in steps] == list(range(CELLS))

@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT
 from tallysar.__main__ import main
 from tallysar.errors import KitError, ParameterError
+from tallysar.sizing.record import RECORD_VERSION, RecordError, input_files, load_record
 from tallysar.spec import load_corners, load_spec, main_bits
 
 SPEC   = ROOT / "specs" / "sar10.toml"
@@ -133,6 +134,85 @@ def test_size_writes_the_residue_record(sized):
     assert residue["weights_cu"] == [256, 128, 64, 32, 16, 16, 8, 4, 2, 1, 1]
     assert residue["code_weights"] == [512, 256, 128, 64, 32, 32, 16, 8, 4, 2, 1]
     assert "M = 5" in printed
+
+
+# ------------------------------------------------------------------
+# Record handed to the tests
+# ------------------------------------------------------------------
+PARASITICS = ROOT / "design" / "sar10" / "parasitics.toml"
+COMP       = ROOT / "design" / "sar10" / "comparator.toml"
+
+
+def handed(tmp_path, record, change=None):
+    """The sized record written to a file, with one change made to a copy of it."""
+    record = json.loads(json.dumps(record))
+    if change:
+        change(record)
+    path = tmp_path / "handed.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_record_of_these_inputs_is_used(tmp_path, sized):
+    record = load_record(handed(tmp_path, sized[0]), input_files(SPEC))
+    assert record["comparator"]["cell"] == sized[0]["comparator"]["cell"]
+    assert record["version"] == RECORD_VERSION and len(record["inputs"]) == 6
+
+
+def test_record_of_another_specification_is_refused(tmp_path, sized):
+    other = edited(tmp_path, "vrefp_v = 1.6", "vrefp_v = 1.5")
+    files = input_files(other, parasitics=PARASITICS, design=COMP)
+    with pytest.raises(RecordError, match="sized from another specification"):
+        load_record(handed(tmp_path, sized[0]), files)
+
+
+def test_record_of_another_input_file_is_refused(tmp_path, sized):
+    other = tmp_path / "parasitics.toml"
+    other.write_text(PARASITICS.read_text() + "\n# one line more\n")
+    files = input_files(SPEC, parasitics=other, design=COMP)
+    with pytest.raises(RecordError, match="sized from another parasitics"):
+        load_record(handed(tmp_path, sized[0]), files)
+
+
+@pytest.mark.parametrize("version", [RECORD_VERSION - 1, RECORD_VERSION + 1, None, "1"])
+def test_record_of_another_sizing_version_is_refused(tmp_path, sized, version):
+    def change(record):
+        record["version"] = version
+    with pytest.raises(RecordError, match="record version"):
+        load_record(handed(tmp_path, sized[0], change), input_files(SPEC))
+
+
+def test_record_without_its_inputs_is_refused(tmp_path, sized):
+    def change(record):
+        del record["inputs"]
+    with pytest.raises(RecordError, match="no inputs section"):
+        load_record(handed(tmp_path, sized[0], change), input_files(SPEC))
+
+
+def test_record_missing_one_input_is_refused(tmp_path, sized):
+    def change(record):
+        del record["inputs"]["timing"]
+    with pytest.raises(RecordError, match="sized from another timing"):
+        load_record(handed(tmp_path, sized[0], change), input_files(SPEC))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None,           "cannot read"),
+    ('{"version": ', "not valid JSON"),
+    ("[1, 2]",       "no inputs section"),
+])
+def test_missing_or_garbled_record_is_refused(tmp_path, text, message):
+    path = tmp_path / "handed.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        load_record(path, input_files(SPEC))
+
+
+def test_unreadable_input_file_is_refused(tmp_path, sized):
+    files = dict(input_files(SPEC), timing=tmp_path / "none.toml")
+    with pytest.raises(RecordError, match="cannot read"):
+        load_record(handed(tmp_path, sized[0]), files)
 
 
 @pytest.mark.parametrize("old, new", [

@@ -14,7 +14,6 @@ from tallysar.errors import KitError
 from tallysar.sizing import strongarm
 from tallysar.sizing.search import SizingError
 
-RUNS    = ROOT / "build" / "strongarm" / "tests"
 LSB     = 1.4 / 528
 
 
@@ -379,19 +378,19 @@ def test_sweep_without_turn_on_fails(params):
         read(params, op_values(params), sweep)
 
 
-def test_wrong_kit_fails_before_any_run(params):
+def test_wrong_kit_fails_before_any_run(params, tmp_path):
     with pytest.raises(KitError, match="nokit"):
-        strongarm.integration_bias(dict(params, kit="nokit"), RUNS / "nokit", "tt")
+        strongarm.integration_bias(dict(params, kit="nokit"), tmp_path / "nokit", "tt")
 
 
 # ------------------------------------------------------------------
 # .op and .noise of the committed schematic at tt
 # ------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def tt_bias(params):
+def tt_bias(params, tmp_path_factory):
     committed = (ROOT / "design" / "sar10" / "sar10_comp.spice").read_text()
     assert sar10_comp.schematic(params) == committed, "the parameters must give the committed schematic"
-    return strongarm.integration_bias(params, RUNS / "op_tt", "tt")
+    return strongarm.integration_bias(params, tmp_path_factory.mktemp("op_tt"), "tt")
 
 
 def test_integration_bias_at_tt(params, tt_bias):
@@ -411,8 +410,8 @@ def test_integration_bias_at_tt(params, tt_bias):
     assert tt_bias["c_drain"]["dp"] == pytest.approx(tt_bias["c_drain"]["dn"], rel=1e-6)
 
 
-def test_noise_run_agrees_with_the_closed_form(params, tt_bias):
-    check = strongarm.noise_check(params, RUNS / "noise_tt", "tt", bias=tt_bias)
+def test_noise_run_agrees_with_the_closed_form(params, tt_bias, tmp_path):
+    check = strongarm.noise_check(params, tmp_path / "noise_tt", "tt", bias=tt_bias)
     assert check["gain_a_v"] == pytest.approx(tt_bias["gm_signal"], rel=0.03), "v(out)/v_in is gm_signal"
     assert check["ratio"] == pytest.approx(1.0, rel=0.30), \
         f"closed form {check['psd_closed']:.4g} V^2/Hz against .noise {check['psd_noise']:.4g} V^2/Hz"
@@ -421,8 +420,8 @@ def test_noise_run_agrees_with_the_closed_form(params, tt_bias):
 # ------------------------------------------------------------------
 # Transient of the committed comparator at tt
 # ------------------------------------------------------------------
-def test_trajectory_at_tt(params):
-    trajectory = strongarm.integration_trajectory(params, RUNS / "tran_tt", "tt", stop=0.4e-9)
+def test_trajectory_at_tt(params, tmp_path):
+    trajectory = strongarm.integration_trajectory(params, tmp_path / "tran_tt", "tt", stop=0.4e-9)
     figure = strongarm.trajectory_figure(trajectory, LSB)
     assert math.isfinite(figure.sigma_v) and figure.sigma_v > 0
     assert 20e-12 < figure.t_int_s < 2e-9

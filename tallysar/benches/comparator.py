@@ -38,7 +38,8 @@ PROBE_MID   = 1e-3        # second trim pass, far-plate probe (V)
 EARLY_FALL  = 0.10        # drain common-mode fall of the first pass
 MID_FALL    = 0.20        # latch common-mode fall of the second pass
 READ_FALL   = 0.40        # latch common-mode fall of the read time
-TSTEP       = "10p"
+TSTEP       = "20p"       # largest time step
+TSTOP       = "2.0n"      # length of every cycle
 LINEARITY   = 0.005       # allowed error of the doubled step's ratio
 
 RAW_NAMES = (["capf_used", "supply", "read_early", "zero_early", "gain_early", "trim_early", "cm_early",
@@ -239,7 +240,7 @@ def ripple_steps(design: Design, step: float = STEP) -> list[float]:
 
 
 def deck(design: Design, header: Path, netlist: Path, cap_factor: float, ideal_gates: bool = False,
-         tstep: str = TSTEP, step: float = STEP, model: SarModel = SAR10) -> str:
+         tstep: str = TSTEP, step: float = STEP, model: SarModel = SAR10, tstop: str = TSTOP) -> str:
     body = DECK.read_text().splitlines()
     title, rest = body[0], body[1:]
     values = [
@@ -259,6 +260,7 @@ def deck(design: Design, header: Path, netlist: Path, cap_factor: float, ideal_g
         "* step sizes",
         ".csparam capf_value  = {capf}",
         f".csparam tstep       = {tstep}",
+        f".csparam tstop       = {tstop}",
         f".csparam step        = {step:.9g}",
         f".csparam probe_early = {PROBE_EARLY:.9g}",
         f".csparam probe_mid   = {PROBE_MID:.9g}",
@@ -372,7 +374,7 @@ def report(text: str, design: Design, step: float = STEP) -> list[str]:
 # ------------------------------------------------------------------
 def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
         ideal_gates: bool = False, tstep: str = TSTEP, cap: str | None = None,
-        res: str | None = None) -> tuple[dict[str, float], float]:
+        res: str | None = None, tstop: str = TSTOP) -> tuple[dict[str, float], float]:
     """Figures of one run of the bench at a cap and res setting, and its CPU seconds."""
     design = read_design(design_path)
     cap_factor, _ = finger_cap_factor(KIT, cap, res)
@@ -381,7 +383,7 @@ def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
             raise BenchError(f"{label} {path} does not exist")
     folder = Path(folder)
     wiring, scaled = write_scaled(netlist, cap_factor, folder)
-    text = deck(design, Path(header).resolve(), scaled, cap_factor, ideal_gates, tstep)
+    text = deck(design, Path(header).resolve(), scaled, cap_factor, ideal_gates, tstep, tstop=tstop)
     result = run_ngspice(text, folder, "comparator", [])
     log = (folder / "comparator.log").read_text(errors="replace")
     return figures(read_raw(log, RAW_NAMES, LINE), design, wiring=wiring), result.cpu_s
@@ -401,7 +403,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--ideal-gates", action="store_true",
                         help="drive the ripple gates from ideal sources")
-    parser.add_argument("--tstep", default=TSTEP)
+    parser.add_argument("--tstep", default=TSTEP, help=f"largest time step (default {TSTEP})")
+    parser.add_argument("--tstop", default=TSTOP, help=f"length of every cycle (default {TSTOP})")
     parser.add_argument("--cap", default=os.environ.get("SIGNOFF_CAP"),
                         help="cap setting of the corner: nominal, high or low (default SIGNOFF_CAP)")
     parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES"),
@@ -414,7 +417,7 @@ def main(argv: list[str] | None = None) -> int:
             return 1
     try:
         values, cpu_s = run(Path(args.dir), Path(args.header), Path(args.netlist),
-                           Path(args.design), args.ideal_gates, args.tstep, args.cap, args.res)
+                           Path(args.design), args.ideal_gates, args.tstep, args.cap, args.res, args.tstop)
     except (TallysarError, SpiceError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1

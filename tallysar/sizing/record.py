@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import tempfile
@@ -24,6 +25,9 @@ def default_parasitics(spec_path: str | Path, name: str) -> Path:
 
 # integration window of the noise transients, long enough for the largest load
 TRAJECTORY_STOP_S = 3e-9
+
+# form of the record, raised whenever a section changes its keys or meaning
+RECORD_VERSION = 1
 
 # the gain bench's main unit may lag the sized Cu by its print rounding
 UNIT_TOLERANCE = 0.005
@@ -83,6 +87,62 @@ def comparator_sizing(spec: dict, model: SarModel, design: Path, parasitics: Pat
                                         unit_mismatch.unit_gm_spread, noise_run, runs / "comparator", model)
 
 
+# ------------------------------------------------------------------
+# Inputs of a record
+# ------------------------------------------------------------------
+class RecordError(SizingError):
+    """A sizing record that does not belong to the inputs at hand."""
+
+
+def input_files(spec_path: str | Path, parasitics: str | Path | None = None, design: str | Path | None = None,
+                gmid_plan: str | Path = "design/sar10/gmid.toml") -> dict[str, Path]:
+    """Every file that the sizing reads, by its role."""
+    spec = load_spec(spec_path)
+    design = Path(design or default_design(spec_path, spec["name"]))
+    values = comparator.read_design(design)
+    return {
+        "specification": Path(spec_path),
+        "parasitics":    Path(parasitics or default_parasitics(spec_path, spec["name"])),
+        "design":        design,
+        "measured":      Path(values["measured"]),
+        "timing":        Path(values["timing"]),
+        "gmid_plan":     Path(gmid_plan),
+    }
+
+
+def fingerprint(files: dict[str, Path]) -> dict[str, str]:
+    """SHA-256 of each input file's bytes."""
+    out = {}
+    for role, path in files.items():
+        try:
+            out[role] = hashlib.sha256(path.read_bytes()).hexdigest()
+        except OSError as error:
+            raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    return out
+
+
+def load_record(path: str | Path, files: dict[str, Path]) -> dict:
+    """A record written from exactly these inputs by this form of the sizer, or an error."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(record, dict) or not isinstance(record.get("inputs"), dict):
+        raise RecordError(f"{path}: no inputs section")
+    if record.get("version") != RECORD_VERSION:
+        raise RecordError(f"{path}: record version {record.get('version')!r}, this sizer writes {RECORD_VERSION}")
+    held = record["inputs"]
+    for role, digest in fingerprint(files).items():
+        if held.get(role) != digest:
+            raise RecordError(f"{path}: sized from another {role.replace('_', ' ')} than {files[role]}")
+    return record
+
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
 def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
          parasitics: str | Path | None = None, tables: str | Path = "build/gmid",
          gmid_plan: str | Path = "design/sar10/gmid.toml", design: str | Path | None = None) -> dict:
@@ -90,6 +150,7 @@ def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
     spec = load_spec(spec_path)
     parasitics = parasitics or default_parasitics(spec_path, spec["name"])
     design = design or default_design(spec_path, spec["name"])
+    inputs = fingerprint(input_files(spec_path, parasitics, design, gmid_plan))
     cp_fraction = read_parasitics(parasitics)
     residue = residue_record(main_bits(spec), spec["ripple"]["attenuation"])
     model = SarModel(residue["N"], residue["M"])
@@ -99,6 +160,8 @@ def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
     return {
         "generator":  f"tallysar size {spec_path}",
         "note":       "generated file, rebuilt by make and never edited by hand",
+        "version":    RECORD_VERSION,
+        "inputs":     inputs,
         "name":       spec["name"],
         "kit":        spec["kit"],
         "residue":    residue,
@@ -120,3 +183,56 @@ def write_record(record: dict, path: str | Path) -> None:
     except BaseException:
         os.unlink(scratch)
         raise
+
+
+# ------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------
+def summary(record: dict, out: str | Path) -> list[str]:
+    """The lines that tallysar size prints for a record written to OUT."""
+    lines = []
+    residue, caps = record["residue"], record["capacitors"]
+    comp, budget = record["comparator"], record["timing"]
+    lines.append(f"tallysar size: {out}: N = {residue['N']}, M = {residue['M']}, "
+                 f"bound {residue['bound']}, brute force {residue['brute_force']}")
+    lines.append(f"tallysar size: mismatch {caps['mismatch_pct_sqrt_ff']:.3f} %·sqrt(fF), "
+                 f"Cu = {caps['cu_ff']:.2f} fF ({caps['cu_set_by']}), Cdec = {caps['cdec_pf']:.1f} pF")
+    bias = comp["bias"]["unit"]
+    lines.append(f"tallysar size: integration bias at tt: tail {comp['bias']['tail_v'] * 1e3:.1f} mV, "
+                 f"vgs {bias['vgs']:.3f} V, vds {bias['vds']:.3f} V, vsb {bias['vsb']:.3f} V")
+    for c in comp["unit_candidates"]:
+        lines.append(f"tallysar size:   unit L {c['l_um']:g} um: gm/ID {c['gm_id']:.2f} /V, inversion {c['inversion']:.2f}, "
+                     f"fT {c['ft_ghz']:.2f} GHz, Cgg {c['cgg_ff']:.2f} fF, sigma(gm) {100 * c['sigma']:.2f} %, "
+                     f"sigma^2 Cgg {1e4 * c['figure']:.2f} %^2 fF")
+    unit = comp["unit"]
+    lines.append(f"tallysar size: comparator unit {unit['w_um']:g} x {unit['l_um']:g} um, gm/ID {unit['gm_id']:.2f} /V, "
+                 f"inversion {unit['inversion']:.2f}, fT {unit['ft_ghz']:.2f} GHz, sigma(gm) {100 * unit['sigma']:.2f} %")
+    lines.append(f"tallysar size: comparator units {comp['signal']} : {' : '.join(str(n) for n in reversed(comp['counts']))}, "
+                 f"C'u at least {comp['can_unit_needed_ff']:.2f} fF (bench {comp['can_unit_ff']:.2f} fF); "
+                 + ("the measured gains are this comparator's" if comp["measured"]["is_this_cell"]
+                    else "the measured gains are of another comparator, so these counts are a prediction"))
+    lines.append("tallysar size: exact counts " + ", ".join(f"{x:.2f}" for x in comp["exact_counts"])
+                 + "; remaining systematic error % " + ", ".join(f"{x:+.2f}" for x in comp["systematic_pct"]))
+    corners = comp["can_unit_for_corners"]
+    if corners["found"]:
+        lines.append(f"tallysar size: the centred corner spread would keep its share with C'u {corners['can_unit_ff']:.1f} fF "
+                     f"({corners['multiple']} Cu)")
+    else:
+        lines.append(f"tallysar size: {corners['note']}")
+    figures = comp["share_figures"]
+    lines.append("tallysar size: ripple gain error shares " + ", ".join(
+               f"{key[:-4]} {figures[key]:.3f} of {comp['shares'][key]:g} %" for key in figures)
+               + (f"; over their share: {', '.join(comp['shares_unmet'])}" if comp["shares_unmet"] else ""))
+    noise = comp["noise"]
+    lines.append(f"tallysar size: comparator noise {noise['worst']['sigma_lsb']:.3f} LSB at {noise['worst']['corner']} "
+                 f"(target {noise['target_lsb']:g} LSB) with a drain load of {noise['load_fingers']} fingers a side")
+    for path in ("dac_path", "clock_path"):
+        lines.append(f"tallysar size:   {path.replace('_', ' ')}: " + ", ".join(
+                   f"{stage['cell']} {stage['delay_ns']:.3f} ns" for stage in budget[path]))
+    for row in budget["rows"]:
+        lines.append(f"tallysar size:   decision {row['decision']:2d} at {row['input']:>6}: comparator "
+                     f"{row['comparator_ns']:.3f}, logic {row['logic_ns']:.3f}, settling {row['settling_ns']:.3f}, "
+                     f"ends at {row['end_ns']:.3f} ns")
+    lines.append(f"tallysar size: timing at {budget['corner']}: DAC settling {budget['settling_ns']:.3f} ns a step, "
+                 f"margin {budget['margin_ns']:.3f} ns")
+    return lines

@@ -18,7 +18,7 @@ The project needs the tools below on the machine. They are not installed by pip.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending, and is not a sign-off.
 
-The Python packages are numpy, scipy, sympy, pandas and klayout, with pytest and matplotlib for the tests. matplotlib draws the plots of the reports (`pip install -e ".[plot]"`). All of them are served by PyPI, so none is replaced.
+The Python packages are numpy, scipy, sympy, pandas and klayout, with pytest, pytest-xdist and matplotlib for the tests. matplotlib draws the plots of the reports (`pip install -e ".[plot]"`). All of them are served by PyPI, so none is replaced.
 
 ## 2. Install
 
@@ -35,7 +35,7 @@ The two commands below are the whole flow.
 | `make` | Sizes the core from specs/sar10.toml (build/sizing/sar10.json), sweeps the gm/ID tables (build/gmid/), writes the cell schematics (design/sar10/) and draws the layouts (build/gds/) |
 | `make check` | Sizes the core, sweeps the gm/ID tables, draws the layouts, runs the tests and `signoff run signoff/sar10.toml` at the CI corners tt, ss_cold and ff_hot |
 
-`make release-check` runs `signoff run signoff/sar10_release.toml --release` at all nine corners, outside CI. `.ci/run` installs what CI uses and runs `make check` with an empty HOME. `tallysar gmid-plot` and `tallysar gmid-study` make the plot and the interpolation study of reports/gmid.md, outside CI. `python3 -m tallysar.benches.comparator_trip --header H --netlist N` makes the trip-point check of reports/comparator-gain.md on the header and netlist of a `signoff sim` run folder, outside CI. After the comparator is resized, a sign-off run measures it and `python3 -m tallysar.sizing.measured --run "..."` writes its gains and delays for the next sizing; the record says whether the measured comparator is the one it sizes.
+`make test` runs the tests on every usable core (`JOBS`, by default the count of `nproc`). `make check` hands them its own sizing record (`make test RECORD=build/sizing/sar10.json`), which they refuse if it was sized from other input files or by another form of the sizer. Without a record they size the specification afresh. `make release-check` runs `signoff run signoff/sar10_release.toml --release` at all nine corners, outside CI. `.ci/run` installs what CI uses and runs `make check` with an empty HOME. `tallysar gmid-plot` and `tallysar gmid-study` make the plot and the interpolation study of reports/gmid.md, outside CI. `python3 -m tallysar.benches.comparator_trip --header H --netlist N` makes the trip-point check of reports/comparator-gain.md on the header and netlist of a `signoff sim` run folder, outside CI. After the comparator is resized, a sign-off run measures it and `python3 -m tallysar.sizing.measured --run "..."` writes its gains and delays for the next sizing; the record says whether the measured comparator is the one it sizes.
 
 ## 4. Files
 

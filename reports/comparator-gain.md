@@ -20,7 +20,7 @@ Gi,target = C[i]/(Ctot + Cp) is taken from the main plate of the same run. The s
 
 ### 1.2 Cycles
 
-Every cycle is one transient from the operating point with the top plates held at vcm. The switches open at 0.2 ns, the far-plate steps rise at 0.4 ns and the clkc edge comes at 0.7 ns. One ngspice run holds the twelve cycles listed below, at a 10 ps step, for 2.4 ns each (1.6 ns until the comparator sizing, whose loaded comparator reads later than 1.6 ns at ss_cold).
+Every cycle is one transient from the operating point with the top plates held at vcm. The switches open at 0.2 ns, the far-plate steps rise at 0.4 ns and the clkc edge comes at 0.7 ns. One ngspice run holds the twelve cycles listed below, at a 20 ps step, for 2.0 ns each (section 3). The comparator sizing's runs and the metal-corner repair used 10 ps and 2.4 ns, and the first cell 10 ps and 1.6 ns.
 
 | Cycles | Purpose |
 |---|---|
@@ -58,18 +58,28 @@ The one-time check compares the bench's Gi with the trip-point shift under a far
 
 At tt the check passes (0.5 % for pair 4, 2 % for pair 0). At ff_hot pair 4 lies 0.09 % outside the tolerance of the tt check. The bench reads pair 4 high by about 0.5 % at every corner, which moves the row's figure by up to 0.26 % (review P2). In the probe deck a signal step of 0.02 mV, read up to 0.2 ns later, brought pair 4 to +0.39 % and pair 0 to +0.16 % at tt, so most of the difference is not compression of the 0.25 mV step. In the probe deck, two trip-point runs at 3 and 12 mV on cell 4's far plate gave the same gain within 0.001 %, so the trip point is linear there.
 
-## 3. Time step
+## 3. Time step and cycle length
 
-The bench was run at tt with the sign-off run's header and netlist at four steps. The path gains and the figure are listed below.
+The bench's time step and cycle length were chosen for the run budget on the fourth sizing's comparator (section 11). Each setting below was run once with `python3 -m tallysar.benches.comparator --tstep S --tstop T`, on the header and netlist of a sign-off run's folder (run E, section 11) and with that run's ngspice settings. The reference is a 5 ps step with 2.4 ns cycles. The table gives ripple_gain_error_pct in percent, and the last row a tenth of the margin to the 2.5 % row, taken from the reference.
 
-| Step | G0 | G1 | G2 | G3 | G4 | Figure | CPU |
-|---|---|---|---|---|---|---|---|
-| 2 ps | 0.0087667 | 0.0192828 | 0.0403393 | 0.0801518 | 0.160204 | 54.525 % | 10.4 s |
-| 5 ps | 0.0087693 | 0.0192888 | 0.0403591 | 0.0801949 | 0.160293 | 54.509 % | 5.5 s |
-| 10 ps (bench) | 0.0087704 | 0.0192866 | 0.0403412 | 0.0801622 | 0.160229 | 54.521 % | 3.5 s |
-| 20 ps | 0.0087824 | 0.0192970 | 0.0403548 | 0.0801837 | 0.160268 | 54.511 % | 2.5 s |
+| Step, cycle | tt | ss_cold | ff_hot | tt sample 1 | tt sample 40 |
+|---|---|---|---|---|---|
+| 5 ps, 2.4 ns (reference) | 0.7525 | 2.0340 | 1.7190 | 0.5055 | 1.3502 |
+| 10 ps, 2.4 ns (bench until this study) | 0.7539 | 2.0322 | 1.7127 | 0.5086 | 1.3583 |
+| 20 ps, 2.4 ns | 0.7593 | 2.0300 | 1.7087 | 0.5285 | 1.3807 |
+| 20 ps, 2.0 ns (bench) | 0.7593 | 2.0300 | 1.7087 | 0.5285 | 1.3807 |
+| 20 ps, 1.8 ns | 0.7593 | 2.0300 | 1.7086 | 0.5285 | 1.3807 |
+| 30 ps, 2.4 ns | 0.7559 | guard fails | guard fails | not run | 1.3612 |
+| 40 ps, 2.4 ns | 0.7586 | guard fails | guard fails | not run | 1.3509 |
+| A tenth of the margin | 0.175 | 0.047 | 0.078 | 0.199 | 0.115 |
 
-At 10 ps every gain lies within 0.045 % of its value at 5 ps. At 20 ps pair 0 moved by 0.15 %, over the 0.1 % allowed.
+At 20 ps the figure moves by at most 0.031 (sample 40, against 0.115 allowed) and by 0.004 at ss_cold (against 0.047), and every path gain lies within 0.042 % of its 5 ps value. At 30 and 40 ps the doubled signal step fails the linearity guard at ss_cold (1.98804 and 1.98416) and ff_hot (1.97892 and 1.90837), so 20 ps is the coarsest step that gives a figure at every CI corner. Sample 40 is the worst of the 40 samples in the CI run and sample 1 the first. The cycle length moves no figure, because every read comes before the latest read time, 1.649 ns at ss_cold (1.443 ns at tt and 1.366 ns at ff_hot). The bench's 2.0 ns cycle keeps 0.35 ns beyond it, which also covers ss_hot (1.572 ns), the slowest release corner that gave a figure.
+
+The coarser step takes part of the linearity guard's margin at ss_cold, where the doubled step gives a ratio of 1.99229 at 5 ps, 1.99196 at 10 ps and 1.99074 at 20 ps against the 1.99 bound (design review W3). The guard has no row, so it is not part of the rule above.
+
+On one pinned core the bench took 10.85 CPU s at tt with 20 ps and 2.0 ns against 18.81 s with 10 ps and 2.4 ns (medians of three whole-process runs, taken in turn, ratio 0.587). The 43 runs of the spec check then take about 467 CPU s, inside the bench's 8 CPU minutes (tallysar architecture, section 5.7).
+
+The first study of the step, on the first cell's comparator at tt, chose 10 ps because a 20 ps step moved pair 0's gain by 0.15 % against a 0.1 % bound on every gain. That bound was stricter than the run budget's rule, which judges the printed figure against its row.
 
 ## 4. Results
 
