@@ -1012,11 +1012,14 @@ findings are listed below.
        plan's rate, so the benches in their first form and the faults that re-run them break
        the 60 minutes on two cores.
      - high
-     - Not built
+     - Built
      - Every bench and fault has a CPU line in the run budget (architecture, section 5.7), and
-       each step measures its own. The repair of the run budget on two cores (size once a
-       run, the bench step study, the tests on both cores) follows this repair.
-     - The run-budget repair, with the stage times in the README's commands section
+       each step measures its own. The run-budget repair (section 14) sizes once a run, runs
+       the tests on every core, sets the gain bench to 20 ps and 2.0 ns from a step study,
+       reads the decision bench 1 ns earlier and holds the doubled-pair fault against the
+       3-run corner row.
+     - CI runs F and G of reports/comparator-gain.md, section 11, with the stage times in
+       the README's commands section
    * - V1
      - The path-gain target took Cp's first value alone, while the bench's main plate also
        holds the comparator's own input (112 fF of wiring and the signal gates). Its measured
@@ -1060,3 +1063,101 @@ findings are listed below.
      - None needed. The kick is equal on both plates and small against the 57 mV that can_p0
        took before. The decision bench's trip point includes it (+0.010 mV at tt).
      - comparator_offset in every sign-off run, the bench's clock figures
+
+14. Review of the run-budget repair
+===================================
+
+The repair of the run budget (size once a run, tests on every core, the gain bench's step and
+cycle length from a study, the decision bench's read time, and the doubled-pair fault against
+the corner row) was read for what it could break. The step study was also run at the six
+release corners, once each, outside CI. The findings are listed below, each figure with its
+run in reports/comparator-gain.md, sections 3 and 11.
+
+.. list-table:: Review of the run-budget repair
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - W1
+     - At the release corners the committed comparator misses the 2.5 % gain row. One bench
+       run each on the CI run's netlist read 6.67 % at ss_hot, 6.84 % at ff_cold and 3.80 %
+       at sf_hot (0.47 % at sf_cold). The counts are centred on the CI corners, whose
+       temperatures are paired with the process (ss cold, ff hot), so the temperature's own
+       shift of the pair gains is not centred.
+     - high
+     - Not built
+     - None in this repair. The cancellation DAC step must centre the counts over the release
+       corners as well, or shrink the shift, and the release sign-off runs them.
+     - One-time release-corner runs, listed as plan:case:release_gain_corners, steps 7 and 18
+   * - W2
+     - At fs_cold and fs_hot the doubled 0.05 mV signal step gives ratios of 1.9885 and
+       1.9882 (fs_cold, 5 and 10 ps) and 1.9747 (fs_hot, 10 ps), so the bench fails its guard
+       and prints no figure there at any step tried.
+     - medium
+     - Not built
+     - None yet. As at the ss and cap low crossing (V3), a smaller signal step must be shown
+       against the figure before the release corners are signed off.
+     - Listed as plan:case:release_fs_guard, step 18
+   * - W3
+     - The 20 ps step takes part of the linearity guard's margin at ss_cold. The doubled step
+       gives 1.99229 at 5 ps, 1.99196 at 10 ps and 1.99074 at 20 ps against the 1.99 bound,
+       so a small change of the comparator could fail the guard there and void the CI run.
+     - medium
+     - Not built
+     - None in this repair, because 10 ps would put the bench at about 680 CPU s against its
+       8 CPU minutes. A failing guard fails the run and never passes a figure. The smaller
+       signal step of W2 would widen the margin.
+     - The gain bench's ss_cold run in every sign-off run (linearity_ratio), step 18
+   * - W4
+     - The handed sizing record is checked against the six input files and the record's
+       version, not against the sizer's code or the gm/ID tables. A record written by
+       changed code under the same version would be used by `make test RECORD=...`.
+     - low
+     - Partly built
+     - make check sizes in the same run, from the same code and freshly swept tables, before
+       it hands the record, so CI cannot meet a stale one. RECORD_VERSION is raised whenever a
+       section changes its keys or meaning.
+     - tests/test_spec.py (another specification, another input file, another version, a
+       missing input, a missing, garbled or unreadable record)
+   * - W5
+     - ripple_pair_sense is caught by comparator_sense, whose three decision runs took 45.6,
+       50.6 and 40.8 CPU s (at the 4.5 ns read), where the gain corner row costs about 11 CPU s
+       a run. The gain bench would also catch it by reasoning, because a pair of the wrong
+       sign reads 200 % of its term, but that was not run on the fault.
+     - low
+     - Built
+     - The fault stays against comparator_sense, the one row whose figure is a decision's
+       sense. Held against the gain row, it would leave the sense row without a planted case.
+     - The faults check of every CI run
+   * - W6
+     - Against the corner row the doubled pair is caught at ss_cold alone (1.83, 3.28 and
+       2.16 % at tt, ss_cold and ff_hot, against 0.75, 2.03 and 1.71 % clean), because with
+       floating gates the doubled pair's gain rises 1.36 times at tt, not 2 times. The sampled
+       row's catch is no longer shown by a fault.
+     - low
+     - Built
+     - None needed. The corner row judges the same bench and figure as the sampled row, at
+       three runs against 40 (tallysar architecture, section 5.7).
+     - The faults check of every CI run
+   * - W7
+     - The decision bench now reads 3.5 ns after the clkc edge. A decision slower than about
+       3.4 ns fails the run as unresolved rather than printing a delay over the row.
+     - low
+     - Built
+     - None needed. The near-balanced delay row is 2.8 ns, so every delay up to 0.6 ns past
+       it is still printed and judged, and a slower one fails the run.
+     - comparator_delay and comparator_near_delay in every sign-off run
+   * - W8
+     - With the tests in two or more processes, a test that writes a fixed path collides with
+       its twin. The StrongARM tests wrote their ngspice runs to a fixed folder under build/.
+     - low
+     - Built
+     - Those runs now use pytest's temporary folders, one a worker. No other test writes
+       outside its temporary folder (searched in tests/). The suite passed with 2 and 8
+       workers.
+     - make test with JOBS=2 (CI) and JOBS=8

@@ -37,6 +37,18 @@ The two commands below are the whole flow.
 
 `make test` runs the tests on every usable core (`JOBS`, by default the count of `nproc`). `make check` hands them its own sizing record (`make test RECORD=build/sizing/sar10.json`), which they refuse if it was sized from other input files or by another form of the sizer. Without a record they size the specification afresh. `make release-check` runs `signoff run signoff/sar10_release.toml --release` at all nine corners, outside CI. `.ci/run` installs what CI uses and runs `make check` with an empty HOME. `tallysar gmid-plot` and `tallysar gmid-study` make the plot and the interpolation study of reports/gmid.md, outside CI. `python3 -m tallysar.benches.comparator_trip --header H --netlist N` makes the trip-point check of reports/comparator-gain.md on the header and netlist of a `signoff sim` run folder, outside CI. After the comparator is resized, a sign-off run measures it and `python3 -m tallysar.sizing.measured --run "..."` writes its gains and delays for the next sizing; the record says whether the measured comparator is the one it sizes.
 
+CI must end within 60 minutes on two cores, and each stage has a share of that time (tallysar architecture, section 5.7). The stage times of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone are listed below, from runs F and G of reports/comparator-gain.md (section 11.4) on 114bb3e. Each later step's report gives its own line of this table.
+
+| Stage | Share | Time on two cores |
+|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | 267 to 269 s |
+| Tests | 5 min | 73 s |
+| drc, lvs and pex | 6 min | 8 to 9 s |
+| spec at the three CI corners and 40 samples | 28 min | 276 s |
+| faults | 10 min | 128 to 130 s |
+| Margin | 6 min | |
+| .ci/run in all | 60 min | 749 to 755 s |
+
 ## 4. Files
 
 The project is laid out as listed below.

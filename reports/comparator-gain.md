@@ -140,6 +140,8 @@ On the extracted faulted comparator at tt the bench gave the figures below (the 
 
 With ideal gate sources G0 doubled (1.996 times). With floating gates it grew 2.45 times, because the extra row couples 1.57 fF of clkc into can_p0 and can_n0 (0.08 fF in the committed layout), which lifts pair 0's common mode during integration (review P6). Pair 0 lies under its target, so the fault lowers the figure. In the faults check of the CI run the row's 40 samples on the faulted comparator gave 52.44 to 53.93 %, against 53.97 to 55.48 % without the fault. signoff reports that the row fails without the fault, so the fault can catch nothing yet, and sar10:faults:doubled_ripple_pair stays in signoff/pending.
 
+Since the run-budget repair (section 11) the fault is held against the own corner row ripple_gain_error_corners, which runs the same bench at the three CI corners, where the locked row replays its 40 samples. In the faults check of CI run F the faulted comparator read 1.83, 3.28 and 2.16 % at tt, ss_cold and ff_hot, against 0.76, 2.03 and 1.71 % without the fault, so the row failed at ss_cold and the fault was caught. At tt G0 rose from 0.0261 to 0.0354 (1.36 times) against a target of 0.0265, less than twice because the doubled pair's gates also load can_p0 and lower its transfer. The three runs took 9.9 to 10.6 CPU s each.
+
 ## 7. Tests
 
 tests/test_comparator_bench.py checks the figures on stand-in outputs: gains at target, a gain error just past and just inside the row's limit, two pairs with unequal errors in both orders, a gain of the wrong sign (an error of 200 % of its pair), the linearity guard at ±0.49 % and ±0.51 %, a missing or garbled response, each missing or out-of-range design value, and the deck's parameters. tests/test_capacitors.py checks the sizer's guard on the main unit just inside and just past 0.5 % on both sides. tests/test_comparator_hand.py holds the two cross-checks of section 5, and tests/test_doubled_pair.py the fault's prediction. A stand-in case also checks that on a design at its targets each doubled pair adds its own weight to the figure and fails the row.
@@ -265,3 +267,94 @@ The points below are known and not mended in this step.
 - Every measured cycle starts from the operating point, so it is the first decision after the can switches open. Later LSB decisions see the kickback and common-mode sag of the cycles before them, which this bench does not measure.
 - The top plates are set by the same minimum switch as the can nodes, not by the sampling switches of sar10_dac.
 - The bench uses ideal capacitors for the DAC cells and a bench source for the bootstrap circuit, with first values until sar10_dac and sar10_rdac are extracted.
+
+## 11. Run budget
+
+The repair of the run budget brings CI on two cores inside the stage shares of the tallysar architecture (section 5.7) without removing a check, a test, a sample, a corner or a fault. Before it, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 3bfcb55 took 1892 s, with 377 s of tests and 725 s of faults, both over their shares.
+
+### 11.1 Changes
+
+The changes are listed below.
+
+| Part | Before | Now |
+|---|---|---|
+| Sizing in the tests | The tests' session fixture sized the core again (237 s of setup) | make check hands its record to the tests (`make test RECORD=build/sizing/sar10.json`). The record holds its version and the SHA-256 of its six input files (specification, first parasitics, comparator design, measured gains, timing, gm/ID plan), and a record from other inputs or another version is refused. Without a record the tests size afresh |
+| Test processes | One | pytest-xdist with one worker a usable core (`nproc`), so the ngspice cross-checks run side by side |
+| Gain bench | 10 ps step, 2.4 ns cycles, 18.8 CPU s a run | 20 ps step, 2.0 ns cycles (section 3), 8.6 to 11.2 CPU s a run in CI |
+| Decision bench | Read 4.5 ns after the clkc edge, 45.6, 50.6 and 40.8 CPU s at tt, ss_cold and ff_hot | Read 3.5 ns after the edge, 40.0, 38.4 and 37.2 CPU s |
+| Fault doubled_ripple_pair | Against ripple_gain_error, 40 samples again | Against ripple_gain_error_corners, 3 runs (section 6) |
+
+The decision bench's read time was studied at the three CI corners on the run folders of run E (the sign-off run of the committed comparator before the repair). With the read at 3.5 ns the trip brackets, the sense of every pair, all eight delays and the reset time were equal to the printed digits to those read at 4.5 ns. Only the rail levels of outp and outn at the read moved, by less than 5 uV. The delay row of 2.8 ns ends 0.7 ns before the read (design review W7). The decision bench's time step stays at its own study's 20 ps (reports/comparator-repair.md, section 2).
+
+The fault ripple_pair_sense stays against comparator_sense, although the gain corner row costs less, because that is the one row whose figure is a decision's sense (design review W5). swapped_minmax is an own pytest run of tests/test_residue.py.
+
+The CPU times of the benches above are whole-process figures on one pinned core, the medians of two runs of each decision deck and three of the gain bench, with the machine otherwise quiet. The CI runs' gain bench times are the bench's own cpu_s lines.
+
+### 11.2 Release corners
+
+The step study was also run once at each of the six release corners on run E's netlist, with headers made from the CI run's headers by changing the process files, the temperature and the supply, and with each corner's cap and res settings. The figures below are ripple_gain_error_pct at 10 ps and 20 ps, with 2.4 ns cycles.
+
+| Corner | 10 ps | 20 ps | Read time |
+|---|---|---|---|
+| ss_hot | 6.6666 % | 6.6735 % | 1.572 ns |
+| ff_cold | 6.8413 % | 6.8397 % | 1.362 ns |
+| sf_cold | 0.4725 % | 0.4719 % | 1.298 ns |
+| sf_hot | 3.8019 % | 3.8124 % | 1.310 ns |
+| fs_cold | guard fails, 1.98823 (1.98854 at 5 ps) | guard fails, 1.98674 | |
+| fs_hot | guard fails, 1.97467 | guard fails, 1.96189 | |
+
+The step moves no release figure by more than 0.011. Three release corners miss the 2.5 % row, and the fs corners fail the bench's guard at every step tried. These are findings of the committed comparator, not of the step (design review W1 and W2), and signoff/pending lists them as plan:case:release_gain_corners and plan:case:release_fs_guard.
+
+### 11.3 Figures
+
+The figures of CI runs F and G below are those of the commit before the repair, within a tenth of each margin. The figures before are from run E.
+
+| Row | Before (run E) | Runs F and G | A tenth of the margin |
+|---|---|---|---|
+| ripple_gain_error, worst of 40 | 1.3583 % | 1.3807 % | 0.114 |
+| ripple_gain_error_corners, tt | 0.7539 % | 0.7593 % | 0.175 |
+| ripple_gain_error_corners, ss_cold | 2.0322 % | 2.0300 % | 0.047 |
+| ripple_gain_error_corners, ff_hot | 1.7127 % | 1.7087 % | 0.079 |
+| comparator_offset, the three corners | −0.0078 to +0.0098 mV | −0.0078 to +0.0098 mV | 0.099 |
+| comparator_delay, ss_cold | 1.70723 ns | 1.70723 ns | 0.019 |
+| comparator_near_delay, ss_cold | 2.21197 ns | 2.21197 ns | 0.059 |
+| comparator_reset, ss_cold | 1.7281 ns | 1.7281 ns | 0.077 |
+| comparator_sense | 6 pairs | 6 pairs | |
+
+Run E was `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` on 2245455 on eight cores. The figures that the issue of this repair quotes (2.09 %, and 1.36, 1.66 and 5.74 % at the corners) belong to 7aa2342, before the metal-corner repair of section 9 moved them on purpose.
+
+### 11.4 CI time
+
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` was run twice on clean clones of 114bb3e, the commit of the repair's code, tests and configuration, with the machine otherwise quiet (runs F and G). The commit after it adds the review rows W1 to W8, their names in tests/test_review_table.py, and the reports. Both ended in SIGNOFF OPEN with 874 tests passed, 7 listed misses and 3 of 3 faults caught. The stage times below come from the runs' logs, with a time on every line, and from signoff's own check times.
+
+| Stage | Share | Run F | Run G | 3bfcb55 |
+|---|---|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | 267 s (tables 68 s, sizing 198 s) | 269 s (tables 69 s, sizing 199 s) | 266 s |
+| Tests | 5 min | 73 s | 73 s | 377 s |
+| drc, lvs and pex | 6 min | 5 s, 2 s and 2 s | 4 s, 2 s and 2 s | 9 s |
+| spec at the three CI corners and 40 samples | 28 min | 276 s | 276 s | 510 s |
+| faults | 10 min | 128 s | 130 s | 725 s |
+| .ci/run in all | 60 min | 749 s | 755 s | 1892 s |
+
+drc, lvs and pex run beside the spec check, so the stages add to a little less than the whole. The tests' 73 s hold the six ngspice cross-checks (about 100 CPU s) on two workers. The build stage is unchanged at 4.5 minutes, most of it the sizing's serial load search.
+
+### 11.5 Counted runs
+
+The counted ngspice runs of one CI run are listed below against the CPU lines of the run budget.
+
+| Bench or fault | Runs | CPU | Line |
+|---|---|---|---|
+| Gain bench, 3 corners and 40 samples | 43 | 403 s (run G) and 407 s (run F), 8.6 to 11.2 s each | 8 min |
+| Decision bench, 3 corners | 3 | about 116 s | 2 min |
+| Fault doubled_ripple_pair, the corner row | 3 gain runs | 31 s | in the faults' 12 min |
+| Fault ripple_pair_sense, comparator_sense | 3 decision runs | about 116 s | in the faults' 12 min |
+| Faults check's clean copy, both rows | 3 gain and 3 decision runs | about 147 s | in the faults' 12 min |
+| Tests, ngspice cross-checks | 6 tests | about 100 s | in the tests' 5 min |
+
+### 11.6 Tests
+
+tests/test_spec.py checks that a record of the committed inputs is used, and that a record from another specification (vrefp_v edited), from another parasitics file, of another version (one below, one above, missing and a string), without its inputs section, missing one input's digest, missing, garbled, or whose input file cannot be read, is refused. tests/test_comparator_bench.py checks that the deck sets the time step and the cycle length once each. The StrongARM tests write their ngspice runs into pytest's temporary folders, one a worker (design review W8).
+
+### 11.7 Runs outside CI
+
+The runs outside CI were run E, the step study (41 gain bench runs at the CI corners and two samples, 13 at the release corners), three decision runs with the new read, one faults check on eight cores, and the whole-process timings of section 11.1 and section 3. A first pass of the step study without the sign-off run's ngspice settings (its .spiceinit) did not reproduce run E's figures at ss_cold, ff_hot and the samples, and was discarded.

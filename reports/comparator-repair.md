@@ -33,7 +33,7 @@ In the mirrored netlist every coupling equals that of its image within 0.01 fF, 
 
 ## 2. Decision bench
 
-benches/decision.sp runs every decision as one clock cycle from the reset state, read 4.5 ns after the clkc edge. Two runs at the ends of a ±32 mV range must decide low and high, and 15 bisection steps then leave a bracket of 1.953 uV. The bench then applies ±1 LSB to each of the six pairs about the trip point and the signal pair at ±1 mV, ±100 uV and ±10 uV. A run fails when a decision is unresolved at the read time, ready is high at the edge or low at the read, or the range does not bracket the trip point. The post script (tallysar/benches/decision.py) prints offset_mv, the sense of each pair and pairs_right, the eight delays from the clkc edge to ready, and the fit of t = t0 + τ·ln(1/Δv) over them (τ, t0, the delay at 1 LSB as the larger side, the delay extrapolated to 1 uV and the largest residual). It exits non-zero on a missing, garbled or repeated value, which voids the run.
+benches/decision.sp runs every decision as one clock cycle from the reset state, read 3.5 ns after the clkc edge (4.5 ns until the run-budget repair, section 11 of reports/comparator-gain.md). Two runs at the ends of a ±32 mV range must decide low and high, and 15 bisection steps then leave a bracket of 1.953 uV. The bench then applies ±1 LSB to each of the six pairs about the trip point and the signal pair at ±1 mV, ±100 uV and ±10 uV. A run fails when a decision is unresolved at the read time, ready is high at the edge or low at the read, or the range does not bracket the trip point. The post script (tallysar/benches/decision.py) prints offset_mv, the sense of each pair and pairs_right, the eight delays from the clkc edge to ready, and the fit of t = t0 + τ·ln(1/Δv) over them (τ, t0, the delay at 1 LSB as the larger side, the delay extrapolated to 1 uV and the largest residual). It exits non-zero on a missing, garbled or repeated value, which voids the run.
 
 The time step was studied once at tt on the mirrored layout's extracted netlist (`signoff sim signoff/sar10.toml decision --corner tt` in copies of the project with the step changed). The results are listed below.
 
