@@ -336,7 +336,7 @@ Run E was `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` on 2245455 on
 | faults | 10 min | 128 s | 130 s | 725 s |
 | .ci/run in all | 60 min | 749 s | 755 s | 1892 s |
 
-drc, lvs and pex run beside the spec check, so the stages add to a little less than the whole. The tests' 73 s hold the six ngspice cross-checks (about 100 CPU s) on two workers. The build stage is unchanged at 4.5 minutes, most of it the sizing's serial load search.
+The same run on a clean clone of 6f8c9f2, the commit after 114bb3e, took 803 s (run H): 261 s to build, 92 s of tests (874 passed, 7 listed misses), 6, 2 and 2 s for drc, lvs and pex, 298 s for the spec check and 147 s for the faults (3 of 3 caught), with the figures of runs F and G, and ended in SIGNOFF OPEN. The commit after 6f8c9f2 touches only this report. drc, lvs and pex run beside the spec check, so the stages add to a little less than the whole. The tests' 73 s hold the six ngspice cross-checks (about 100 CPU s) on two workers. The build stage is unchanged at 4.5 minutes, most of it the sizing's serial load search.
 
 ### 11.5 Counted runs
 
