@@ -6,13 +6,12 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, SPEC
 from tallysar.__main__ import main
 from tallysar.errors import KitError, ParameterError
 from tallysar.sizing.record import RECORD_VERSION, RecordError, input_files, load_record
 from tallysar.spec import load_corners, load_spec, main_bits
 
-SPEC   = ROOT / "specs" / "sar10.toml"
 LIMITS = ROOT / "signoff" / "sar10.limits.toml"
 RELEASE_LIMITS = ROOT / "signoff" / "sar10_release.limits.toml"
 DESIGN = ROOT / "signoff" / "sar10.design.toml"

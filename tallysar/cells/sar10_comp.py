@@ -10,7 +10,7 @@ from pathlib import Path
 from tallysar.errors import ParameterError
 from tallysar.kit import model_name, require_kit
 from tallysar.layout import placer
-from tallysar.tomlfile import read_toml
+from tallysar.tomlfile import read_json, read_toml
 
 CELL = "sar10_comp"
 PAIRS = 5
@@ -290,14 +290,7 @@ def schematic(params: dict) -> str:
 # ------------------------------------------------------------------
 def record_params(path: str | Path) -> dict:
     """The comparator's parameters in a sizing record, checked."""
-    import json
-
-    try:
-        record = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ParameterError(f"{path}: cannot read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"{path}: not valid JSON ({error})") from None
+    record = read_json(path)
     params = record.get("comparator", {}).get("cell") if isinstance(record, dict) else None
     if not isinstance(params, dict):
         raise ParameterError(f"{path}: no comparator.cell section")

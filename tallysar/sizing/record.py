@@ -11,11 +11,13 @@ from pathlib import Path
 
 from tallysar.benches.comparator import DesignError, read_design
 from tallysar.conversion import SarModel
+from tallysar.errors import TallysarError
 from tallysar.sizing import comparator, gmid, strongarm, unit_mismatch
 from tallysar.sizing.search import SizingError
 from tallysar.sizing.capacitors import capacitor_record, read_parasitics
 from tallysar.sizing.residue import residue_record
 from tallysar.spec import load_spec, main_bits
+from tallysar.tomlfile import read_json
 
 
 def default_parasitics(spec_path: str | Path, name: str) -> Path:
@@ -124,11 +126,9 @@ def fingerprint(files: dict[str, Path]) -> dict[str, str]:
 def load_record(path: str | Path, files: dict[str, Path]) -> dict:
     """A record written from exactly these inputs by this form of the sizer, or an error."""
     try:
-        record = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise RecordError(f"{path}: not valid JSON ({error})") from None
+        record = read_json(path)
+    except TallysarError as error:
+        raise RecordError(str(error)) from None
     if not isinstance(record, dict) or not isinstance(record.get("inputs"), dict):
         raise RecordError(f"{path}: no inputs section")
     if record.get("version") != RECORD_VERSION:
