@@ -336,7 +336,7 @@ Run E was `signoff run signoff/sar10.toml --only drc,lvs,pex,spec` on 2245455 on
 | faults | 10 min | 128 s | 130 s | 725 s |
 | .ci/run in all | 60 min | 749 s | 755 s | 1892 s |
 
-The same run on a clean clone of 6f8c9f2, the commit after 114bb3e, took 803 s (run H): 261 s to build, 92 s of tests (874 passed, 7 listed misses), 6, 2 and 2 s for drc, lvs and pex, 298 s for the spec check and 147 s for the faults (3 of 3 caught), with the figures of runs F and G, and ended in SIGNOFF OPEN. The commit after 6f8c9f2 touches only this report. drc, lvs and pex run beside the spec check, so the stages add to a little less than the whole. The tests' 73 s hold the six ngspice cross-checks (about 100 CPU s) on two workers. The build stage is unchanged at 4.5 minutes, most of it the sizing's serial load search.
+The same run on a clean clone of 6f8c9f2, the commit after 114bb3e, took 803 s (run H): 261 s to build, 92 s of tests (874 passed, 7 listed misses), 6, 2 and 2 s for drc, lvs and pex, 298 s for the spec check and 147 s for the faults (3 of 3 caught), with the figures of runs F and G, and ended in SIGNOFF OPEN. 047babf then gave the record check and the comparator's parameters one JSON reader (tallysar/tomlfile.py), which changes no run. `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 047babf took 1025 s (run I): 337 s to build (tables 71 s, sizing 266 s), 126 s of tests (874 passed, 7 listed misses), 7, 2 and 2 s for drc, lvs and pex, 378 s for the spec check and 177 s for the faults (3 of 3 caught), with the figures of runs F and G, and ended in SIGNOFF OPEN. Every stage took about 30 % longer than in runs F and G with the same work, because the shared host was slower at the time, and the build stage went over its 5-minute share. The commit after 047babf touches only this report. drc, lvs and pex run beside the spec check, so the stages add to a little less than the whole. The tests' 73 s hold the six ngspice cross-checks (about 100 CPU s) on two workers. The build stage is unchanged at 4.5 minutes, most of it the sizing's serial load search.
 
 ### 11.5 Counted runs
 
@@ -358,3 +358,11 @@ tests/test_spec.py checks that a record of the committed inputs is used, and tha
 ### 11.7 Runs outside CI
 
 The runs outside CI were run E, the step study (41 gain bench runs at the CI corners and two samples, 13 at the release corners), three decision runs with the new read, one faults check on eight cores, and the whole-process timings of section 11.1 and section 3. A first pass of the step study without the sign-off run's ngspice settings (its .spiceinit) did not reproduce run E's figures at ss_cold, ff_hot and the samples, and was discarded.
+
+### 11.8 Open points
+
+The points below are known and not mended in this repair.
+
+- The build stage has little room. It took 267 and 269 s in runs F and G and 337 s in run I on a slower host, against 300 s. Most of it is the sizing's load search, whose seven transients run one after the other; two candidates a round on two cores would shorten it.
+- The gain bench's 43 runs took 403 and 407 CPU s in runs F and G, and 551 CPU s (9.7 to 21.7 s a run) in run I, over the bench's 8 CPU minutes. The line holds on a quiet host with about 15 % to spare.
+- The findings W1 to W4 of the design review (release corners, the fs guard, the ss_cold guard margin at 20 ps, the record check's reach) are open.
