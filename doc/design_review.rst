@@ -1161,3 +1161,116 @@ run in reports/comparator-gain.md, sections 3 and 11.
        outside its temporary folder (searched in tests/). The suite passed with 2 and 8
        workers.
      - make test with JOBS=2 (CI) and JOBS=8
+
+15. Review of the switch sizing
+===============================
+
+The switch sizing (bottom-plate switches and drivers of the main DAC, the bootstrapped
+sampling switch, the vcm switches and the paths that the cancellation cells match) was read
+against its own schematic-level bench at ss_cold and against the findings L5, X2 and X5. The
+findings are listed below, each figure with its run in reports/switch-sizing.md.
+
+.. list-table:: Review of the switch sizing
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - D1
+     - The step asked for a switch that holds each main top plate at vcm during tracking. In
+       top-plate sampling the main top plates follow the input through the sampling switches
+       during tracking, and the vcm pin serves only the cancellation top plates (tallysar
+       architecture, sections 1.1 and 1.4). A vcm switch on a main top plate would short the
+       input to vcm while it is sampled.
+     - medium
+     - Built
+     - No vcm switch is sized on the main top plates. The vcm switches that the design holds
+       are the ten top-plate switches of the cancellation cells, and the sizer checks their
+       gate drive and states their overdrive and opening charge. The main DAC's second part
+       names "the vcm switches of the top plates" and must settle them with S1 there.
+     - tests/test_switches.py (overdrive just under the minimum, the short switch named in
+       both orders, the sized record's ten switches); step 6
+   * - D2
+     - The first hand estimate of the sampled SNDR took the tracking lag to first order,
+       R(v)·C·dv/dt, and read 89.1 dB (97.3 dB without kT/C) for two 2 um fingers, where the
+       schematic-level bench read 69.9 dB with a third harmonic of −70.0 dBc. The lag changes
+       the switch's own overdrive, (e/R)·(1 + e/(2·Vov)), and with the body effect that term
+       reaches the third harmonic in proportion to R², which the first-order form cannot see.
+       Four times the width raised the bench's figure by 20.5 dB.
+     - high
+     - Built
+     - The estimate integrates the tracking lag with the triode term and gives 73.0 dB, and a
+       closed form of both third-harmonic terms gives −74.4 dBc. The sizer's target is
+       70 dB, 10 dB above the row, because the estimate sits 3 dB above the bench and neither
+       sees the bootstrap circuit.
+     - tests/test_switches.py (closed form against the integration for curvature and triode
+       cases); switch bench run; the sampler bench on sar10_dac, step 6
+   * - D3
+     - Sized as a single pole at 7.66 time constants with the nominal metal, the B8 half's
+       pfet came near 12 um (X2). The pfet starts each step in saturation, and at ss_cold
+       the metal corner raises the array by 1.225, so the large-signal time of such a switch
+       exceeds the settling delay.
+     - medium
+     - Built
+     - Each half is sized on the swept large-signal current of its switch, with the
+       reference path and the metal factor of the corner, and the driver's share of the
+       delay taken out first. The B8 pfet came out at 24 um.
+     - tests/test_switches.py (a resistor's large-signal time equals the single pole, a load
+       just past the widest width fails); switch bench run at ss_cold
+   * - D4
+     - The kit's models are binned in W. At ss_cold a 2 um pfet finger has 6.08 kohm·um
+       against 5.15 at 1.5 um and 4.84 at 4 um, and a 0.42 um nfet 1.28 kohm·um against 0.86
+       at 1 um, so a switch of the wrong finger width is 20 to 50 % larger for its
+       resistance.
+     - low
+     - Built
+     - Each switch is searched over whole fingers of three finger widths, and the narrowest
+       total width that settles is kept.
+     - The width search tests in both orders; the sweep's resistance table in the record
+   * - D5
+     - A cancellation top-plate switch with its gate on vdd has an overdrive of −0.236 V at
+       ss_cold with its source at vcm (threshold 1.046 V at 0.9 V of source-bulk voltage), so
+       it does not hold the plate (L5). Bootstrapped from a shared line, a 0.42 um × 0.15 um
+       switch has 0.383 V and leaves 0.13 fC when it opens, which steps can_p0 by 1.04 mV,
+       above the figure near 0.3 mV that X5 sets.
+     - medium
+     - Partly built, listed
+     - The sizer fails a vcm switch whose overdrive at ss_cold is under 0.3 V and names it.
+       The opening step is left to the cancellation DAC's sizing (half-size dummies, C'u and
+       the switch), which X5 assigns there.
+     - tests/test_switches.py; listed as plan:case:vcm_switch_step, step 7
+   * - D6
+     - The sizing holds the rest of the top plate stiff while one half moves. In the whole
+       linear network the top plate settles faster than that for the large groups (B8 rise
+       1.27 ns against 1.99 ns as a single pole) and slower for the smallest (B0 rise 0.29 ns
+       against 0.12 ns), because the large branches redistribute the charge through their
+       own switches.
+     - low
+     - Built
+     - The record gives both times for every group, and the bench runs the whole array of
+       both sides with every switch. Every group met the delay in both.
+     - The record's ladder section; switch bench run at ss_cold
+   * - D7
+     - The settling figures rest on an ideal reference behind a stated 10 ohm path and on a
+       stated bottom-plate parasitic of 0.15 of the half. Neither is extracted yet, and a
+       "c" extraction would not show the wire resistance at all.
+     - medium
+     - Not built
+     - Both are first values in design/sar10/switches.toml. The main DAC's own settling row
+       on the extracted cell (steps 6 and 5) must replace them, with "rc" where its run
+       budget allows.
+     - Steps 5 and 6
+   * - D8
+     - The sampler bench of this step drives the switch's gate from a behavioural source that
+       follows the charge-sharing formula of the bootstrap, so it sees the switch's lag, body
+       effect and channel charge but no bootstrap circuit, no gate-node leakage and no gate
+       slew at the start of tracking.
+     - medium
+     - Not built
+     - The bootstrap circuit is drawn with sar10_dac, and the sampler bench runs on the
+       extracted cell at the CI corners.
+     - Step 6 (second part) and step 11

@@ -37,7 +37,7 @@ def _size(args) -> None:
 
     out = Path(args.out or f"build/sizing/{load_spec(args.spec)['name']}.json")
     record = size(args.spec, runs=out.parent / "runs", parasitics=args.parasitics, tables=args.tables,
-                  gmid_plan=args.gmid_plan)
+                  gmid_plan=args.gmid_plan, switch_plan=args.switches)
     write_record(record, out)
     for line in summary(record, out):
         print(line)
@@ -102,6 +102,7 @@ def main(argv: list[str] | None = None) -> int:
     sizer.add_argument("--parasitics", help="first parasitic values (default design/NAME/parasitics.toml)")
     sizer.add_argument("--tables", default=GMID_TABLES, help=f"gm/ID tables (default {GMID_TABLES})")
     sizer.add_argument("--gmid-plan", default=GMID_PLAN, help=f"sweep plan of the tables (default {GMID_PLAN})")
+    sizer.add_argument("--switches", help="switch sizing plan (default design/NAME/switches.toml)")
     sizer.set_defaults(run=_size)
 
     tables = commands.add_parser("gmid", help="sweep the gm/ID tables in ngspice")

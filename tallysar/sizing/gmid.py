@@ -238,19 +238,25 @@ def sweep_deck(plan: SweepPlan, device: Device, corner: dict, output: str) -> st
     # last operating point instead of the sweep. The saved vectors are
     # written as they are, since a let for each costs time that grows
     # with the square of their number.
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              *saves,
-              f"dc Vgs {s * grid[0]:.6g} {s * grid[-1]:.6g} {s * plan.vgs_step_v:.6g}",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=10",
-              f"wrdata {output} " + " ".join(vectors),
-              ".endc",
-              ".end",
-              ""]
+    lines += dc_control(saves, f"dc Vgs {s * grid[0]:.6g} {s * grid[-1]:.6g} {s * plan.vgs_step_v:.6g}",
+                        output, vectors)
     return "\n".join(lines)
+
+
+def dc_control(saves: list[str], sweep: str, output: str, vectors: list[str]) -> list[str]:
+    """Control block of a one-thread DC sweep that writes VECTORS with their names."""
+    return ["",
+            ".control",
+            "set num_threads=1",
+            *saves,
+            sweep,
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=10",
+            f"wrdata {output} " + " ".join(vectors),
+            ".endc",
+            ".end",
+            ""]
 
 
 def read_columns(text: str, source: str, names: list[str],

@@ -12,7 +12,7 @@ from pathlib import Path
 from tallysar.benches.comparator import DesignError, read_design
 from tallysar.conversion import SarModel
 from tallysar.errors import TallysarError
-from tallysar.sizing import comparator, gmid, strongarm, unit_mismatch
+from tallysar.sizing import comparator, gmid, strongarm, switches, unit_mismatch
 from tallysar.sizing.search import SizingError
 from tallysar.sizing.capacitors import capacitor_record, read_parasitics
 from tallysar.sizing.residue import residue_record
@@ -29,7 +29,7 @@ def default_parasitics(spec_path: str | Path, name: str) -> Path:
 TRAJECTORY_STOP_S = 3e-9
 
 # form of the record, raised whenever a section changes its keys or meaning
-RECORD_VERSION = 1
+RECORD_VERSION = 2
 
 # the gain bench's main unit may lag the sized Cu by its print rounding
 UNIT_TOLERANCE = 0.005
@@ -49,6 +49,25 @@ def check_bench_unit(parasitics: str | Path, cu_ff: float) -> None:
 def default_design(spec_path: str | Path, name: str) -> Path:
     """design/NAME/comparator.toml beside the specification's folder."""
     return Path(spec_path).resolve().parents[1] / "design" / name / "comparator.toml"
+
+
+def default_switches(spec_path: str | Path, name: str) -> Path:
+    """design/NAME/switches.toml beside the specification's folder."""
+    return Path(spec_path).resolve().parents[1] / "design" / name / "switches.toml"
+
+
+def switch_sizing(record: dict, spec: dict, model: SarModel, plan: switches.SwitchPlan, parasitics: Path,
+                  gmid_plan: str | Path, runs: Path) -> dict:
+    """The switches section, from the record's timing and capacitors."""
+    try:
+        design = read_design(parasitics)
+    except DesignError as error:
+        raise SizingError(str(error)) from None
+    corners = {c["name"]: c for c in gmid.read_plan(gmid_plan).corners}
+    values = {"cp_fraction": design.cp_fraction, "can_unit_ff": design.can_unit_ff,
+              "load_fraction": design.load_fraction, "top_switch_w": design.switch_w,
+              "top_switch_l": design.switch_l}
+    return switches.switch_record(record, spec, model, plan, corners, values, runs / "switches")
 
 
 def comparator_sizing(spec: dict, model: SarModel, design: Path, parasitics: Path, tables_path: str | Path,
@@ -97,7 +116,8 @@ class RecordError(SizingError):
 
 
 def input_files(spec_path: str | Path, parasitics: str | Path | None = None, design: str | Path | None = None,
-                gmid_plan: str | Path = "design/sar10/gmid.toml") -> dict[str, Path]:
+                gmid_plan: str | Path = "design/sar10/gmid.toml",
+                switch_plan: str | Path | None = None) -> dict[str, Path]:
     """Every file that the sizing reads, by its role."""
     spec = load_spec(spec_path)
     design = Path(design or default_design(spec_path, spec["name"]))
@@ -109,6 +129,7 @@ def input_files(spec_path: str | Path, parasitics: str | Path | None = None, des
         "measured":      Path(values["measured"]),
         "timing":        Path(values["timing"]),
         "gmid_plan":     Path(gmid_plan),
+        "switches":      Path(switch_plan or default_switches(spec_path, spec["name"])),
     }
 
 
@@ -145,18 +166,23 @@ def load_record(path: str | Path, files: dict[str, Path]) -> dict:
 # ------------------------------------------------------------------
 def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
          parasitics: str | Path | None = None, tables: str | Path = "build/gmid",
-         gmid_plan: str | Path = "design/sar10/gmid.toml", design: str | Path | None = None) -> dict:
+         gmid_plan: str | Path = "design/sar10/gmid.toml", design: str | Path | None = None,
+         switch_plan: str | Path | None = None) -> dict:
     """Every sizing step that is built, as one record."""
     spec = load_spec(spec_path)
     parasitics = parasitics or default_parasitics(spec_path, spec["name"])
     design = design or default_design(spec_path, spec["name"])
-    inputs = fingerprint(input_files(spec_path, parasitics, design, gmid_plan))
+    switch_plan = switch_plan or default_switches(spec_path, spec["name"])
+    inputs = fingerprint(input_files(spec_path, parasitics, design, gmid_plan, switch_plan))
+    plan = switches.read_plan(switch_plan)
     cp_fraction = read_parasitics(parasitics)
     residue = residue_record(main_bits(spec), spec["ripple"]["attenuation"])
     model = SarModel(residue["N"], residue["M"])
     capacitors = capacitor_record(spec, model, Path(runs), cp_fraction)
     check_bench_unit(parasitics, capacitors["cu_ff"])
     sections = comparator_sizing(spec, model, Path(design), Path(parasitics), tables, gmid_plan, Path(runs))
+    sections["switches"] = switch_sizing({"capacitors": capacitors, **sections}, spec, model, plan,
+                                         Path(parasitics), gmid_plan, Path(runs))
     return {
         "generator":  f"tallysar size {spec_path}",
         "note":       "generated file, rebuilt by make and never edited by hand",
@@ -235,4 +261,27 @@ def summary(record: dict, out: str | Path) -> list[str]:
                      f"ends at {row['end_ns']:.3f} ns")
     lines.append(f"tallysar size: timing at {budget['corner']}: DAC settling {budget['settling_ns']:.3f} ns a step, "
                  f"margin {budget['margin_ns']:.3f} ns")
+    lines.extend(switch_summary(record["switches"]))
+    return lines
+
+
+def switch_summary(section: dict) -> list[str]:
+    """The lines of the switches section."""
+    lines = [f"tallysar size: switches at {section['corner']}, to {section['error_lsb']:g} LSB in "
+             f"{section['settling_ns']:.3f} ns, the driver taking {100 * section['driver_share']:g} %"]
+    for g in section["groups"]:
+        p, n, d = g["pfet"], g["nfet"], g["driver"]
+        lines.append(f"tallysar size:   {g['name']:>2}: pfet {p['fingers']} x {p['finger_um']:g} um "
+                     f"{p['ron_ohm']:.0f} ohm, nfet {n['fingers']} x {n['finger_um']:g} um {n['ron_ohm']:.0f} ohm, "
+                     f"driver {d['fingers']} finger(s); rise {g['rise_ns']:.3f} ns, fall {g['fall_ns']:.3f} ns, "
+                     f"slack {g['slack_ns']:.3f} ns")
+    s = section["sampling"]
+    lines.append(f"tallysar size: sampling switch {s['fingers']} x {s['w_um'] / s['fingers']:g} um bootstrapped "
+                 f"with {s['bootstrap_ff']:.0f} fF: {s['ron_min_ohm']:.0f} to {s['ron_max_ohm']:.0f} ohm, "
+                 f"tracks in {s['track_ns']:.2f} of {s['available_ns']:.2f} ns, estimated SNDR "
+                 f"{s['estimate']['sndr_db']:.1f} dB (target {s['target_db']:g} dB)")
+    v = section["vcm"]
+    worst = min(v["switches"], key=lambda row: row["overdrive_v"])
+    lines.append(f"tallysar size: vcm switches: least overdrive {worst['overdrive_v']:.3f} V ({worst['name']}, "
+                 f"minimum {v['min_overdrive_v']:g} V), {worst['plain_overdrive_v']:.3f} V with the gate on vdd")
     return lines
