@@ -7,6 +7,7 @@ import hashlib
 import json
 import os
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tallysar.benches.comparator import DesignError, read_design
@@ -56,9 +57,8 @@ def default_switches(spec_path: str | Path, name: str) -> Path:
     return Path(spec_path).resolve().parents[1] / "design" / name / "switches.toml"
 
 
-def switch_sizing(record: dict, spec: dict, model: SarModel, plan: switches.SwitchPlan, parasitics: Path,
-                  gmid_plan: str | Path, runs: Path) -> dict:
-    """The switches section, from the record's timing and capacitors."""
+def switch_inputs(parasitics: Path, gmid_plan: str | Path) -> tuple[dict, dict]:
+    """Corners of the specification and the parasitic values that the switch sizing reads."""
     try:
         design = read_design(parasitics)
     except DesignError as error:
@@ -67,7 +67,14 @@ def switch_sizing(record: dict, spec: dict, model: SarModel, plan: switches.Swit
     values = {"cp_fraction": design.cp_fraction, "can_unit_ff": design.can_unit_ff,
               "load_fraction": design.load_fraction, "top_switch_w": design.switch_w,
               "top_switch_l": design.switch_l}
-    return switches.switch_record(record, spec, model, plan, corners, values, runs / "switches")
+    return corners, values
+
+
+def switch_sizing(record: dict, spec: dict, model: SarModel, plan: switches.SwitchPlan, parasitics: Path,
+                  gmid_plan: str | Path, runs: Path, sweeps: dict | None = None) -> dict:
+    """The switches section, from the record's timing and capacitors."""
+    corners, values = switch_inputs(parasitics, gmid_plan)
+    return switches.switch_record(record, spec, model, plan, corners, values, runs / "switches", sweeps=sweeps)
 
 
 def comparator_sizing(spec: dict, model: SarModel, design: Path, parasitics: Path, tables_path: str | Path,
@@ -180,9 +187,15 @@ def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
     model = SarModel(residue["N"], residue["M"])
     capacitors = capacitor_record(spec, model, Path(runs), cp_fraction)
     check_bench_unit(parasitics, capacitors["cu_ff"])
-    sections = comparator_sizing(spec, model, Path(design), Path(parasitics), tables, gmid_plan, Path(runs))
+
+    # the switch sweeps need nothing of the comparator, whose sizing leaves a core idle
+    corners, values = switch_inputs(Path(parasitics), gmid_plan)
+    with ThreadPoolExecutor(max_workers=1) as early:
+        sweeping = early.submit(switches.spec_sweeps, spec, plan, corners, values, Path(runs) / "switches", 1)
+        sections = comparator_sizing(spec, model, Path(design), Path(parasitics), tables, gmid_plan, Path(runs))
+        sweeps = sweeping.result()
     sections["switches"] = switch_sizing({"capacitors": capacitors, **sections}, spec, model, plan,
-                                         Path(parasitics), gmid_plan, Path(runs))
+                                         Path(parasitics), gmid_plan, Path(runs), sweeps)
     return {
         "generator":  f"tallysar size {spec_path}",
         "note":       "generated file, rebuilt by make and never edited by hand",

@@ -922,23 +922,35 @@ def check_driver_budget(groups: list[dict], budget_ff: float) -> None:
 # ------------------------------------------------------------------
 # Section of the record
 # ------------------------------------------------------------------
+def references(spec: dict) -> dict:
+    refs = spec["references"]
+    return {"vrefp": refs["vrefp_v"], "vrefn": refs["vrefn_v"], "vcm": refs["vcm_v"]}
+
+
+def spec_sweeps(spec: dict, plan: SwitchPlan, corners: dict[str, dict], parasitics: dict, runs: Path,
+                jobs: int = 2) -> dict[str, Sweep]:
+    """The plan's sweeps for a specification, which need nothing of the record."""
+    vcm_device = (parasitics["top_switch_w"], parasitics["top_switch_l"])
+    return run_sweeps(plan, corners, references(spec), vcm_device, runs, jobs)
+
+
 def switch_record(record: dict, spec: dict, model, plan: SwitchPlan, corners: dict[str, dict], parasitics: dict,
-                  runs: Path, jobs: int = 2) -> dict:
-    """The switches section, from the record's timing and capacitors."""
+                  runs: Path, jobs: int = 2, sweeps: dict[str, Sweep] | None = None) -> dict:
+    """The switches section, from the record's timing and capacitors and the plan's sweeps."""
     timing = record_part(record, "timing", ("settling_ns",))
     capacitors = record_part(record, "capacitors", ("cu_ff",))
     dac_path = timing.get("dac_path")
     if not isinstance(dac_path, list) or not dac_path or not isinstance(dac_path[-1], dict) \
             or "load_pf" not in dac_path[-1] or "output_transition_ns" not in dac_path[-1]:
         raise SizingError("sizing record: timing.dac_path holds no driver stage with its load and transition")
-    refs = {"vrefp": spec["references"]["vrefp_v"], "vrefn": spec["references"]["vrefn_v"],
-            "vcm": spec["references"]["vcm_v"]}
+    refs = references(spec)
     error_lsb = spec["settling"]["error_lsb"]
     settling_ns = timing["settling_ns"]
     cp_units = parasitics["cp_fraction"] * model.total_cu
     vcm_device = (parasitics["top_switch_w"], parasitics["top_switch_l"])
 
-    sweeps = run_sweeps(plan, corners, refs, vcm_device, runs, jobs)
+    if sweeps is None:
+        sweeps = spec_sweeps(spec, plan, corners, parasitics, runs, jobs)
     arrays = {name: Array(model.total_cu, cp_units, capacitors["cu_ff"] * 1e-15, corner_factor(plan.kit, corners[name]))
               for name in plan.corners}
     sizing, array = sweeps[plan.sizing], arrays[plan.sizing]
