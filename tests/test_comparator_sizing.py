@@ -478,6 +478,22 @@ def test_least_load_is_the_first_count_at_the_target(target):
     assert len(tried) <= 8
 
 
+@pytest.mark.parametrize("target", [0.2, 0.25, 0.31, 1.0, 0.11044])
+def test_least_load_in_pairs_finds_the_same_count(target):
+    noise = inverse_square(8.0, 0.37)
+    asked = []
+
+    def many(counts):
+        asked.append(list(counts))
+        return [noise(k) for k in counts]
+
+    serial, serial_tried = sizing.least_load(noise, target, 1, 200)
+    paired, paired_tried = sizing.least_load(noise, target, 1, 200, many)
+    assert paired == serial
+    assert {row["fingers"] for row in serial_tried} <= {row["fingers"] for row in paired_tried}
+    assert len(asked) <= len(serial_tried)
+
+
 def test_load_just_past_the_target_takes_one_more_finger():
     noise = inverse_square(8.0, 0.37)
     found, _ = sizing.least_load(noise, 0.2, 1, 200)

@@ -215,32 +215,39 @@ def with_clock_load(plan, load_pf: float):
 # ------------------------------------------------------------------
 # Drain-node load
 # ------------------------------------------------------------------
-def least_load(noise, target: float, first: int, last: int) -> tuple[int, list[dict]]:
+def least_load(noise, target: float, first: int, last: int, many=None) -> tuple[int, list[dict]]:
     """Least whole count in FIRST..LAST whose NOISE(count) is at most TARGET.
 
     NOISE falls as the load grows. Each guess is a secant step on
     1/noise², which the load raises nearly in proportion, inside the
-    bracket that the runs so far have left.
+    bracket that the runs so far have left. MANY, when given, evaluates
+    a list of counts at once; it is handed both ends of the range, and
+    each guess with the count below it, which the search may need next.
+    The counts chosen do not depend on it.
     """
     tried = {}
 
-    def value(count):
-        if count not in tried:
-            tried[count] = noise(count)
-        return tried[count]
+    def fill(counts):
+        todo = [c for c in dict.fromkeys(counts) if c not in tried]
+        if todo:
+            tried.update(zip(todo, many(todo) if many else [noise(c) for c in todo]))
 
-    if value(first) <= target:
-        return first, [{"fingers": k, "noise": v} for k, v in tried.items()]
-    if value(last) > target:
+    fill([first, last] if many else [first])
+    if tried[first] <= target:
+        return first, [{"fingers": k, "noise": v} for k, v in sorted(tried.items())]
+    fill([last])
+    if tried[last] > target:
         raise SizingError(f"drain load: {last} fingers still leave {tried[last]:.4g} against {target:g}")
     low, high = first, last
     while high - low > 1:
-        slope = (value(high) ** -2 - value(low) ** -2) / (high - low)
-        guess = low + math.ceil((target ** -2 - value(low) ** -2) / slope) if slope > 0 else (low + high) // 2
+        slope = (tried[high] ** -2 - tried[low] ** -2) / (high - low)
+        guess = low + math.ceil((target ** -2 - tried[low] ** -2) / slope) if slope > 0 else (low + high) // 2
         guess = min(max(guess, low + 1), high - 1)
-        if value(guess) <= target:
+        fill([guess, guess - 1] if many else [guess])
+        if tried[guess] <= target:
             high = guess
-            if value(guess - 1) > target:
+            fill([guess - 1])
+            if tried[guess - 1] > target:
                 low = guess - 1
         else:
             low = guess

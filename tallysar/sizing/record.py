@@ -106,7 +106,13 @@ def comparator_sizing(spec: dict, model: SarModel, design: Path, parasitics: Pat
                          "cpu_s": path["cpu_s"]})
             return figure.sigma_lsb
 
-        fingers, _ = comparator.least_load(noise, target, 1, fingers_max)
+        # two load runs at once, one a core
+        def many(counts):
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                return list(pool.map(noise, counts))
+
+        fingers, _ = comparator.least_load(noise, target, 1, fingers_max, many)
+        runs.sort(key=lambda run: run["fingers"])
         return {"target_lsb": target, "static_by_corner": static["corners"],
                 "worst": {"corner": worst, "sigma_lsb": next(r["noise_lsb"] for r in runs if r["fingers"] == fingers)},
                 "load_fingers": fingers, "load_runs": runs, "bias": bias}

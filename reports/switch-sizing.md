@@ -130,7 +130,20 @@ The settling figures rest on an ideal reference behind 10 Ω, on a bottom-plate 
 
 ## 10. Run budget
 
-The switch sizing adds three sweep runs to `tallysar size`, 1.38 CPU s each at two at once, and the search and the SNDR integration. Timed whole on two pinned cores with farm-bench (5 runs, median), a process that runs only the switch section on the record took 7.56 s wall and 9.83 CPU s, Python's start-up included, against the 300 s share of the build stage. The tests of this step (tests/test_switches.py, tests/test_switch_bench.py) run no ngspice apart from the nokit cases, which stop before a run. The switch bench is not run in CI. Its run S1 took 213 CPU s in 12 ngspice runs (15 to 20 s each, most of it loading the kit's whole library). The CI stage times are in section 11.
+The switch sizing adds three sweep runs to `tallysar size` (1.38 CPU s each in run Z), and the search and the SNDR integration. The sweeps need nothing of the comparator, so they run on one worker beside the comparator's serial sizing, which leaves the second core idle. Pinned to one core, the sweeps took 4.98 to 5.42 s and the rest of the section 1.32 to 1.48 s (three runs), so the section adds about 1.5 s to the build stage's critical path. Timed whole before that overlap, on two pinned cores with farm-bench (5 runs, median), a process that ran only the switch section took 7.56 s wall and 9.83 CPU s, Python's start-up included. The tests of this step (tests/test_switches.py, tests/test_switch_bench.py) run no ngspice, because the nokit cases stop before a run. The switch bench is not run in CI. Its run S1 took 213 CPU s in 12 ngspice runs (15 to 20 s each, most of it loading the kit's whole library).
+
+The stage times of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on clean clones are listed below. Run J is on the commit that added the switch sizing, and run K on the commit that overlaps the sweeps.
+
+| Stage | Share | Run J | Run K |
+|---|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | 356 s | K_BUILD |
+| Tests | 5 min | 108 s (931 passed, 7 listed misses) | K_TESTS |
+| drc, lvs and pex | 6 min | 12 s | K_CHECKS |
+| spec at the three CI corners and 40 samples | 28 min | 457 s | K_SPEC |
+| faults | 10 min | 182 s (3 of 3) | K_FAULTS |
+| .ci/run in all | 60 min | 1105 s, SIGNOFF OPEN | K_ALL |
+
+Run J was slow throughout, in stages that this step does not touch: the spec stage took 457 s against 276 s in run G of reports/comparator-gain.md and 298 s in run H, and faults 182 s against 128 to 147 s, with the same runs and figures. The comparator's own sizing runs in a separate `tallysar size` of the same inputs on cores 0 and 1 took 1.5 to 2 times the CPU seconds of an earlier run on this machine (its bias run 18.9 against 9.3 CPU s), so the host was slower than in runs F to H. In run J the build stage was over its 5 minute share, as it was in run I (337 s) before this step, and the switch section's part of it is the 1.5 s above.
 
 ## 11. Tests
 
