@@ -1274,3 +1274,15 @@ findings are listed below, each figure with its run in reports/switch-sizing.md.
      - The bootstrap circuit is drawn with sar10_dac, and the sampler bench runs on the
        extracted cell at the CI corners.
      - Step 6 (second part) and step 11
+   * - D9
+     - On clean-clone CI runs the build stage took 356 s (run J) and 399 s (run K) against its
+       5 minute share, as it took 337 s before this step (run I of the gain bench's report).
+       The comparator's drain-load search ran its seven trajectory runs (21 to 59 CPU s each)
+       one after another while the second core stood idle, and this step added three sweeps.
+     - medium
+     - Built
+     - The switch sweeps run beside the comparator's sizing, and the load search runs both
+       ends of its range, and each guess with the count below it, two at once. The count
+       found is unchanged (23 fingers, from the same seven loads).
+     - tests/test_comparator_sizing.py (the paired search finds the serial count at five
+       targets); CI run L in reports/switch-sizing.md

@@ -1,6 +1,6 @@
 # Switch sizing: bottom-plate switches, drivers, sampling switch and vcm switches of the main DAC
 
-`tallysar size specs/sar10.toml` sizes the switches of sar10_dac after the comparator and writes the section "switches" of the sizing record build/sizing/sar10.json. The sizing reads the record's timing budget (the DAC settling delay of 3.237 ns a step at ss_cold, and the last stage of the logic's DAC path), the record's Cu, the first parasitic values of design/sar10/parasitics.toml and its own design values in design/sar10/switches.toml. The switches are not signed off here, because they are signed off inside sar10_dac. A schematic-level switch bench (`python3 -m tallysar.benches.switches`) runs the sized switches at ss_cold outside CI. All runs were made on this machine with ngspice-45 and the sky130A kit, and every figure below names the run that made it. Run Z is `tallysar size` on this step's code (record of `make sizing`), and runs S1 to S4 are the switch bench on that record.
+`tallysar size specs/sar10.toml` sizes the switches of sar10_dac after the comparator and writes the section "switches" of the sizing record build/sizing/sar10.json. The sizing reads the record's timing budget (the DAC settling delay of 3.237 ns a step at ss_cold, and the last stage of the logic's DAC path), the record's Cu, the first parasitic values of design/sar10/parasitics.toml and its own design values in design/sar10/switches.toml. The switches are not signed off here, because they are signed off inside sar10_dac. A schematic-level switch bench (`python3 -m tallysar.benches.switches`) runs the sized switches at ss_cold outside CI. All runs were made on this machine with ngspice-45 and the sky130A kit, and every figure below names the run that made it. Run Z is `tallysar size` on this step's code (record of `make sizing`), and runs S1 to S4 are the switch bench on that record at ss_cold. Run S1 is `python3 -m tallysar.benches.switches --record build/sizing/sar10.json` with its defaults (settling step 2 ps, sampler step 20 ps, 64 samples of 31 cycles).
 
 ## 1. Switches
 
@@ -75,7 +75,7 @@ The sampling switch is two 2 um fingers (4 um × 0.15 um) with a bootstrap capac
 
 The sampled SNDR is estimated at a full-scale input of 31 cycles in 64 samples (4.84 MHz) from the tracking lag and the channel charge, with kT/C of both sides at −40 °C. The lag is integrated with the triode current (e/R)·(1 + e/(2·Vov)), R and Vov taken from the sweep at the input's voltage. The estimate is 73.0 dB (73.1 dB without kT/C), and a closed form of the third harmonic gives −74.4 dBc, almost all from the triode term (the curvature of R alone gives −104.8 dBc). A first estimate that took the lag to first order read 89.1 dB, and the bench showed it wrong (design review D2). The sizer takes the least width whose estimate reaches 70 dB, 10 dB above the sampler row.
 
-The bench (run S1) drives the sized switch on both plates from a behavioural gate that follows the bootstrap's charge sharing, with 0.1 ns gate edges, and reads the held differential plate in the middle of each hold. It gives 69.9 dB with a third harmonic of −70.0 dBc. The same record with four times the width gave 90.4 dB, and with gate edges of 0.02 ns and 0.5 ns 70.1 and 68.4 dB, so the lag dominates and the channel charge does not. The estimate sits 3 dB above the bench. Both lie 10 dB above the 60 dB row, which the sampler bench on the extracted sar10_dac will judge.
+The bench (run S1) drives the sized switch on both plates from a behavioural gate that follows the bootstrap's charge sharing, with 0.1 ns gate edges, and reads the held differential plate in the middle of each hold. It gives 69.9 dB with a third harmonic of −70.0 dBc. Single runs of the same sampler deck with one value changed gave 90.4 dB with four times the width, and 70.1 and 68.4 dB with gate edges of 0.02 ns and 0.5 ns, so the lag dominates and the channel charge does not. The estimate sits 3 dB above the bench. Both lie 10 dB above the 60 dB row, which the sampler bench on the extracted sar10_dac will judge.
 
 ## 6. vcm switches
 
@@ -132,18 +132,18 @@ The settling figures rest on an ideal reference behind 10 Ω, on a bottom-plate 
 
 The switch sizing adds three sweep runs to `tallysar size` (1.38 CPU s each in run Z), and the search and the SNDR integration. The sweeps need nothing of the comparator, so they run on one worker beside the comparator's serial sizing, which leaves the second core idle. Pinned to one core, the sweeps took 4.98 to 5.42 s and the rest of the section 1.32 to 1.48 s (three runs), so the section adds about 1.5 s to the build stage's critical path. Timed whole before that overlap, on two pinned cores with farm-bench (5 runs, median), a process that ran only the switch section took 7.56 s wall and 9.83 CPU s, Python's start-up included. The tests of this step (tests/test_switches.py, tests/test_switch_bench.py) run no ngspice, because the nokit cases stop before a run. The switch bench is not run in CI. Its run S1 took 213 CPU s in 12 ngspice runs (15 to 20 s each, most of it loading the kit's whole library).
 
-The stage times of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on clean clones are listed below. Run J is on the commit that added the switch sizing, and run K on the commit that overlaps the sweeps.
+The stage times of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on clean clones are listed below. Run J is on the commit that added the switch sizing, run K on the commit that runs the switch sweeps beside the comparator's sizing, and run L on the commit whose comparator sizing runs its drain-load search two runs at once (design review D9). Each ended in SIGNOFF OPEN with the same open rows.
 
-| Stage | Share | Run J | Run K |
-|---|---|---|---|
-| gm/ID tables, sizing, schematics, layouts | 5 min | 356 s | K_BUILD |
-| Tests | 5 min | 108 s (931 passed, 7 listed misses) | K_TESTS |
-| drc, lvs and pex | 6 min | 12 s | K_CHECKS |
-| spec at the three CI corners and 40 samples | 28 min | 457 s | K_SPEC |
-| faults | 10 min | 182 s (3 of 3) | K_FAULTS |
-| .ci/run in all | 60 min | 1105 s, SIGNOFF OPEN | K_ALL |
+| Stage | Share | Run J | Run K | Run L |
+|---|---|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | 357 s | 400 s | 276 s |
+| Tests | 5 min | 107 s (931 passed, 7 listed misses) | 109 s (931 passed, 7 listed misses) | 108 s (936 passed, 7 listed misses) |
+| drc, lvs and pex | 6 min | 9 s | 7 s | 6 s |
+| spec at the three CI corners and 40 samples | 28 min | 457 s | 345 s | 424 s |
+| faults | 10 min | 182 s (3 of 3) | 148 s (3 of 3) | 190 s (3 of 3) |
+| .ci/run in all | 60 min | 1105 s | 1003 s | 999 s |
 
-Run J was slow throughout, in stages that this step does not touch: the spec stage took 457 s against 276 s in run G of reports/comparator-gain.md and 298 s in run H, and faults 182 s against 128 to 147 s, with the same runs and figures. The comparator's own sizing runs in a separate `tallysar size` of the same inputs on cores 0 and 1 took 1.5 to 2 times the CPU seconds of an earlier run on this machine (its bias run 18.9 against 9.3 CPU s), so the host was slower than in runs F to H. In run J the build stage was over its 5 minute share, as it was in run I (337 s) before this step, and the switch section's part of it is the 1.5 s above.
+The host was slower in these runs than in runs F to H of reports/comparator-gain.md, in stages that this step does not touch: the spec stage took 345 to 457 s against 276 to 298 s there, and faults 148 to 190 s against 128 to 147 s, with the same runs and figures. The build stage was over its 5 minute share in runs J and K, as in run I (337 s) before this step, because the comparator's drain-load search ran its seven trajectory runs (21 to 59 CPU s each) one after another. With those runs two at once the build stage took 276 s in run L, and the load found was the same 23 fingers from the same seven runs. The switch section's own part of the build stage is the 1.5 s above. The tests of this step add about 3 s of the tests stage.
 
 ## 11. Tests
 
