@@ -1280,9 +1280,11 @@ findings are listed below, each figure with its run in reports/switch-sizing.md.
        The comparator's drain-load search ran its seven trajectory runs (21 to 59 CPU s each)
        one after another while the second core stood idle, and this step added three sweeps.
      - medium
-     - Built
+     - Partly built
      - The switch sweeps run beside the comparator's sizing, and the load search runs both
        ends of its range, and each guess with the count below it, two at once. The count
-       found is unchanged (23 fingers, from the same seven loads).
+       found is unchanged (23 fingers, from the same seven loads). The stage took 276 s in
+       run L and 388 s in run M on the same code, on a slower host, so the comparator's
+       other serial runs (unit candidates, bias runs) must also share the cores.
      - tests/test_comparator_sizing.py (the paired search finds the serial count at five
-       targets); CI run L in reports/switch-sizing.md
+       targets); CI runs L and M in reports/switch-sizing.md; the next step's CI runs
