@@ -119,6 +119,12 @@ def test_ladder_of_one_branch_is_a_single_pole():
     assert abs(switches.ladder_transfer(branch, 1e-12, 0, [corner])[0]) == pytest.approx(0.5 / math.sqrt(2))
 
 
+def test_ladder_transfer_at_dc_fails():
+    branch = [{"r_ohm": 1e3, "c_top_f": 1e-12, "c_ground_f": 0.0}]
+    with pytest.raises(SizingError, match="not above zero"):
+        switches.ladder_transfer(branch, 1e-12, 0, [1e6, 0.0])
+
+
 def test_ladder_shares_charge_by_capacitance():
     branches = [{"r_ohm": 100.0, "c_top_f": 3e-12, "c_ground_f": 0.0},
                 {"r_ohm": 700.0, "c_top_f": 1e-12, "c_ground_f": 0.5e-12}]

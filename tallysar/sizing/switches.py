@@ -382,14 +382,19 @@ def ladder_matrices(branches: list[dict], top_ground_f: float):
 
 
 def ladder_transfer(branches: list[dict], top_ground_f: float, driven: int, frequencies_hz) -> numpy.ndarray:
-    """Top-plate voltage over the reference voltage of branch DRIVEN, at each frequency."""
+    """Top-plate voltage over the reference voltage of branch DRIVEN, at each frequency.
+
+    The top plate has no path to ground at DC, so every frequency must be
+    above zero.
+    """
     g, c = ladder_matrices(branches, top_ground_f)
+    source = numpy.zeros(len(g), dtype=complex)
+    source[driven + 1] = 1 / branches[driven]["r_ohm"]
     out = []
     for f in frequencies_hz:
-        y = g + 2j * math.pi * f * c
-        source = numpy.zeros(len(g), dtype=complex)
-        source[driven + 1] = 1 / branches[driven]["r_ohm"]
-        out.append(numpy.linalg.solve(y, source)[0] if f > 0 else None)
+        if not f > 0:
+            raise SizingError(f"transfer: {f!r} Hz is not above zero, where the floating top plate has no value")
+        out.append(numpy.linalg.solve(g + 2j * math.pi * f * c, source)[0])
     return numpy.array(out)
 
 
