@@ -132,18 +132,18 @@ The settling figures rest on an ideal reference behind 10 Ω, on a bottom-plate 
 
 The switch sizing adds three sweep runs to `tallysar size` (1.38 CPU s each in run Z), and the search and the SNDR integration. The sweeps need nothing of the comparator, so they run on one worker beside the comparator's serial sizing, which leaves the second core idle. Pinned to one core, the sweeps took 4.98 to 5.42 s and the rest of the section 1.32 to 1.48 s (three runs), so the section adds about 1.5 s to the build stage's critical path. Timed whole before that overlap, on two pinned cores with farm-bench (5 runs, median), a process that ran only the switch section took 7.56 s wall and 9.83 CPU s, Python's start-up included. The tests of this step (tests/test_switches.py, tests/test_switch_bench.py) run no ngspice, because the nokit cases stop before a run. The switch bench is not run in CI. Its run S1 took 213 CPU s in 12 ngspice runs (15 to 20 s each, most of it loading the kit's whole library).
 
-The stage times of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on clean clones are listed below. Run J is on the commit that added the switch sizing, run K on the commit that runs the switch sweeps beside the comparator's sizing, run L on the commit whose comparator sizing runs its drain-load search two runs at once (design review D9), run M on the commit of this report's section 10 and the review row D9, which changes no code, and run N on the commit that adds run M here, which changes no code either. Each ended in SIGNOFF OPEN with the same open rows.
+The stage times of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on clean clones are listed below. Run J is on the commit that added the switch sizing, run K on the commit that runs the switch sweeps beside the comparator's sizing, run L on the commit whose comparator sizing runs its drain-load search two runs at once (design review D9), run M on the commit of this report's section 10 and the review row D9, which changes no code, run N on the commit that adds run M here, which changes no code either, and run O on the commit whose network transfer fails at DC instead of leaving an empty value. Each ended in SIGNOFF OPEN with the same open rows.
 
-| Stage | Share | Run J | Run K | Run L | Run M | Run N |
-|---|---|---|---|---|---|---|
-| gm/ID tables, sizing, schematics, layouts | 5 min | 357 s | 400 s | 276 s | 388 s | 261 s |
-| Tests | 5 min | 107 s (931 passed, 7 listed misses) | 109 s (931 passed, 7 listed misses) | 108 s (936 passed, 7 listed misses) | 143 s (936 passed, 7 listed misses) | 96 s (936 passed, 7 listed misses) |
-| drc, lvs and pex | 6 min | 9 s | 7 s | 6 s | 8 s | 5 s |
-| spec at the three CI corners and 40 samples | 28 min | 457 s | 345 s | 424 s | 462 s | 316 s |
-| faults | 10 min | 182 s (3 of 3) | 148 s (3 of 3) | 190 s (3 of 3) | 215 s (3 of 3) | 184 s (3 of 3) |
-| .ci/run in all | 60 min | 1105 s | 1003 s | 999 s | 1209 s | 857 s |
+| Stage | Share | Run J | Run K | Run L | Run M | Run N | Run O |
+|---|---|---|---|---|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | 357 s | 400 s | 276 s | 388 s | 261 s | 313 s |
+| Tests | 5 min | 107 s (931 passed, 7 listed misses) | 109 s (931 passed, 7 listed misses) | 108 s (936 passed, 7 listed misses) | 143 s (936 passed, 7 listed misses) | 96 s (936 passed, 7 listed misses) | 134 s (937 passed, 7 listed misses) |
+| drc, lvs and pex | 6 min | 9 s | 7 s | 6 s | 8 s | 5 s | 6 s |
+| spec at the three CI corners and 40 samples | 28 min | 457 s | 345 s | 424 s | 462 s | 316 s | 394 s |
+| faults | 10 min | 182 s (3 of 3) | 148 s (3 of 3) | 190 s (3 of 3) | 215 s (3 of 3) | 184 s (3 of 3) | 217 s (3 of 3) |
+| .ci/run in all | 60 min | 1105 s | 1003 s | 999 s | 1209 s | 857 s | 1059 s |
 
-The host was slower in these runs than in runs F to H of reports/comparator-gain.md, in stages that this step does not touch: the spec stage took 345 to 457 s against 276 to 298 s there, and faults 148 to 190 s against 128 to 147 s, with the same runs and figures. The build stage was over its 5 minute share in runs J and K, as in run I (337 s) before this step, because the comparator's drain-load search ran its seven trajectory runs (21 to 59 CPU s each) one after another. With those runs two at once the build stage took 276 s in run L, and the load found was the same 23 fingers from the same seven runs. In run M, on the same code, it took 388 s again (261 s in run N), with the gm/ID sweep at 166.8 CPU s against 139.2 s in run L and the tests at 143 s against 108 s, so on a slow host the stage is still over its share and the comparator's serial sizing needs more parallel runs (the unit candidates and the bias runs) or fewer. The switch section's own part of the build stage is the 1.5 s above. The tests of this step add about 3 s of the tests stage.
+The host was slower in these runs than in runs F to H of reports/comparator-gain.md, in stages that this step does not touch: the spec stage took 345 to 457 s against 276 to 298 s there, and faults 148 to 190 s against 128 to 147 s, with the same runs and figures. The build stage was over its 5 minute share in runs J and K, as in run I (337 s) before this step, because the comparator's drain-load search ran its seven trajectory runs (21 to 59 CPU s each) one after another. With those runs two at once the build stage took 276 s in run L, and the load found was the same 23 fingers from the same seven runs. In run M, on the same code, it took 388 s again (261 s in run N and 313 s in run O), with the gm/ID sweep at 166.8 CPU s against 139.2 s in run L and the tests at 143 s against 108 s, so on a slow host the stage is still over its share and the comparator's serial sizing needs more parallel runs (the unit candidates and the bias runs) or fewer. The switch section's own part of the build stage is the 1.5 s above. The tests of this step add about 3 s of the tests stage.
 
 ## 11. Tests
 
