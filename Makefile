@@ -8,6 +8,8 @@ SPEC           = specs/sar10.toml
 SIZING         = build/sizing/sar10.json
 COMP_SCHEMATIC = design/sar10/sar10_comp.spice
 COMP_GDS       = build/gds/sar10_comp.gds
+CU_SCHEMATIC   = design/sar10/sar10_cu_array.spice
+CU_GDS         = build/gds/sar10_cu_array.gds
 GMID_PLAN      = design/sar10/gmid.toml
 GMID_TABLES    = build/gmid
 
@@ -46,9 +48,11 @@ $(SIZING): | $(GMID_TABLES)/gmid.json
 # a test compares each committed schematic with its generator.
 schematics: | $(SIZING)
 	$(PYTHON) -m tallysar comp --record $(SIZING) --schematic $(COMP_SCHEMATIC)
+	$(PYTHON) -m tallysar cuarray --record $(SIZING) --schematic $(CU_SCHEMATIC)
 
 layouts: | $(SIZING)
 	$(PYTHON) -m tallysar comp --record $(SIZING) --gds $(COMP_GDS)
+	$(PYTHON) -m tallysar cuarray --record $(SIZING) --gds $(CU_GDS)
 
 # ------------------------------------------------------------------
 # Tests and sign-off

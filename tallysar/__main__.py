@@ -30,6 +30,19 @@ def _comp(args) -> None:
         comp_layout.write_gds(params, path)
 
 
+def _cuarray(args) -> None:
+    from tallysar.cells import sar10_cu_array
+
+    if args.schematic:
+        path = Path(args.schematic)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(sar10_cu_array.schematic())
+    if args.gds:
+        from tallysar.layout import sar10_cu_array as array_layout
+
+        array_layout.write_gds(sar10_cu_array.record_geometry(args.record), args.gds)
+
+
 def _size(args) -> None:
     from tallysar.sizing.record import size, summary, write_record
 
@@ -37,7 +50,7 @@ def _size(args) -> None:
 
     out = Path(args.out or f"build/sizing/{load_spec(args.spec)['name']}.json")
     record = size(args.spec, runs=out.parent / "runs", parasitics=args.parasitics, tables=args.tables,
-                  gmid_plan=args.gmid_plan, switch_plan=args.switches)
+                  gmid_plan=args.gmid_plan, switch_plan=args.switches, unit_plan=args.unit_plan)
     write_record(record, out)
     for line in summary(record, out):
         print(line)
@@ -96,6 +109,12 @@ def main(argv: list[str] | None = None) -> int:
     comp.add_argument("--gds", help="path of the GDS layout to write")
     comp.set_defaults(run=_comp)
 
+    array = commands.add_parser("cuarray", help="write the sar10_cu_array schematic and layout from the sizing record")
+    array.add_argument("--record", default=SIZING, help=f"sizing record (default {SIZING})")
+    array.add_argument("--schematic", help="path of the SPICE schematic to write")
+    array.add_argument("--gds", help="path of the GDS layout to write")
+    array.set_defaults(run=_cuarray)
+
     sizer = commands.add_parser("size", help="size a SAR from its specification")
     sizer.add_argument("spec", help="specification, for example specs/sar10.toml")
     sizer.add_argument("--out", help="sizing record to write (default build/sizing/NAME.json)")
@@ -103,6 +122,7 @@ def main(argv: list[str] | None = None) -> int:
     sizer.add_argument("--tables", default=GMID_TABLES, help=f"gm/ID tables (default {GMID_TABLES})")
     sizer.add_argument("--gmid-plan", default=GMID_PLAN, help=f"sweep plan of the tables (default {GMID_PLAN})")
     sizer.add_argument("--switches", help="switch sizing plan (default design/NAME/switches.toml)")
+    sizer.add_argument("--unit-plan", help="search plan of the half unit (default design/NAME/unit_cap.toml)")
     sizer.set_defaults(run=_size)
 
     tables = commands.add_parser("gmid", help="sweep the gm/ID tables in ngspice")

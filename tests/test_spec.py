@@ -141,6 +141,7 @@ def test_size_writes_the_residue_record(sized):
 PARASITICS = ROOT / "design" / "sar10" / "parasitics.toml"
 COMP       = ROOT / "design" / "sar10" / "comparator.toml"
 SWITCHES   = ROOT / "design" / "sar10" / "switches.toml"
+UNIT_PLAN  = ROOT / "design" / "sar10" / "unit_cap.toml"
 
 
 def handed(tmp_path, record, change=None):
@@ -156,12 +157,12 @@ def handed(tmp_path, record, change=None):
 def test_record_of_these_inputs_is_used(tmp_path, sized):
     record = load_record(handed(tmp_path, sized[0]), input_files(SPEC))
     assert record["comparator"]["cell"] == sized[0]["comparator"]["cell"]
-    assert record["version"] == RECORD_VERSION and len(record["inputs"]) == 7
+    assert record["version"] == RECORD_VERSION and len(record["inputs"]) == 8
 
 
 def test_record_of_another_specification_is_refused(tmp_path, sized):
     other = edited(tmp_path, "vrefp_v = 1.6", "vrefp_v = 1.5")
-    files = input_files(other, parasitics=PARASITICS, design=COMP, switch_plan=SWITCHES)
+    files = input_files(other, parasitics=PARASITICS, design=COMP, switch_plan=SWITCHES, unit_plan=UNIT_PLAN)
     with pytest.raises(RecordError, match="sized from another specification"):
         load_record(handed(tmp_path, sized[0]), files)
 
@@ -187,6 +188,14 @@ def test_record_without_its_inputs_is_refused(tmp_path, sized):
         del record["inputs"]
     with pytest.raises(RecordError, match="no inputs section"):
         load_record(handed(tmp_path, sized[0], change), input_files(SPEC))
+
+
+def test_record_of_another_unit_plan_is_refused(tmp_path, sized):
+    other = tmp_path / "unit_cap.toml"
+    other.write_text(UNIT_PLAN.read_text().replace("gap_um          = 0.28", "gap_um          = 0.30"))
+    files = input_files(SPEC, unit_plan=other)
+    with pytest.raises(RecordError, match="sized from another unit plan"):
+        load_record(handed(tmp_path, sized[0]), files)
 
 
 def test_record_of_another_switch_plan_is_refused(tmp_path, sized):

@@ -24,6 +24,7 @@ MCON_GAP   = nm("mcon_space")
 VIA        = nm("via_size")
 VIA_GAP    = nm("via_space")
 VIA2       = nm("via2_size")
+VIA3       = nm("via3_size")
 
 # diffusion column of a source or drain
 DIFF_END     = nm("licon_gate_space") + LICON + nm("licon_diff_enclosure")
@@ -33,6 +34,7 @@ STRIP_M1     = MCON + 2 * nm("m1_mcon_enclosure_end")          # source/drain me
 STUB_M1      = VIA + 2 * nm("m1_via_enclosure")                # gate met1 width
 TRACK_M2     = VIA2 + 2 * nm("m2_via2_enclosure")              # met2 track width
 TRUNK_M3     = VIA2 + 2 * nm("m3_via2_enclosure")              # met3 trunk width
+PAD_M4       = VIA3 + 2 * nm("m4_via3_enclosure")              # met4 pad width
 VIA_END      = VIA // 2 + nm("m1_via_enclosure_end")           # met1 past a via centre
 VIA2_END     = VIA2 // 2 + nm("m2_via2_enclosure_end")         # met2 past a via2 centre
 TRUNK_END    = VIA2 // 2 + nm("m3_via2_enclosure")             # met3 past a via2 centre
@@ -61,6 +63,11 @@ def snap(value: float) -> int:
 
 def snap_up(value: float) -> int:
     return -(-int(value) // GRID) * GRID
+
+
+def even(value: int) -> int:
+    """Up to a whole number of double grid steps, so that a centred shape keeps its edges on the grid."""
+    return -(-int(value) // (2 * GRID)) * 2 * GRID
 
 
 def length_for_area(area: str, width: int) -> int:
@@ -129,26 +136,28 @@ def cut_starts(low: int, high: int, size: int, gap: int) -> list[int]:
 # ------------------------------------------------------------------
 # Contacts and vias
 # ------------------------------------------------------------------
-STACK = ["li", "met1", "met2", "met3"]
+STACK = ["li", "met1", "met2", "met3", "met4"]
 PADS = {
     # pad (width, height) of each layer in a stack
     "li":   (LICON, LICON + 2 * nm("li_licon_enclosure_end")),
     "met1": (STUB_M1, VIA + 2 * nm("m1_via_enclosure_end")),
     "met2": (TRACK_M2, VIA2 + 2 * nm("m2_via2_enclosure_end")),
     "met3": (TRUNK_M3, length_for_area("m3_area", TRUNK_M3)),
+    "met4": (PAD_M4, length_for_area("m4_area", PAD_M4)),
 }
-AREAS = {"li": "li_area", "met1": "m1_area", "met2": "m2_area", "met3": "m3_area"}
-CUTS = {("li", "met1"): ("mcon", MCON), ("met1", "met2"): ("via", VIA), ("met2", "met3"): ("via2", VIA2)}
+AREAS = {"li": "li_area", "met1": "m1_area", "met2": "m2_area", "met3": "m3_area", "met4": "m4_area"}
+CUTS = {("li", "met1"): ("mcon", MCON), ("met1", "met2"): ("via", VIA), ("met2", "met3"): ("via2", VIA2),
+        ("met3", "met4"): ("via3", VIA3)}
 
 
 def via_stack(canvas: Canvas, x: int, y: int, bottom: str, top: str) -> None:
-    """Cuts and pads from bottom to top, centred on (x, y). bottom is li, met1 or met2."""
+    """Cuts and pads from bottom to top, centred on (x, y). bottom is li, met1, met2 or met3."""
     if bottom not in STACK[:-1] or top not in STACK or STACK.index(top) <= STACK.index(bottom):
         raise ParameterError(f"via_stack: no stack from {bottom!r} to {top!r}")
     layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
     for name in layers:
-        width, height = PADS[name]
-        height = max(height, length_for_area(AREAS[name], width))
+        width, height = (even(size) for size in PADS[name])
+        height = even(max(height, length_for_area(AREAS[name], width)))
         canvas.box(name, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
     for lower, upper in zip(layers, layers[1:]):
         cut, size = CUTS[(lower, upper)]
@@ -321,7 +330,7 @@ def guard_ring(canvas: Canvas, kind: str, x1: int, y1: int, x2: int, y2: int) ->
 # ------------------------------------------------------------------
 def merge_layers(canvas: Canvas) -> None:
     """Merge drawn shapes, and close implant and npc gaps below their spacing."""
-    for name in ("nwell", "diff", "tap", "poly", "li", "met1", "met2", "met3", "npc", "nsdm", "psdm"):
+    for name in ("nwell", "diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "npc", "nsdm", "psdm"):
         region = canvas.region(name).merged()
         if name in ("nsdm", "psdm"):
             half = nm("implant_space") // 2

@@ -39,13 +39,15 @@ LAYERS = {
     "met2":  (69, 20, ("deck", "m2_wildcard")),
     "via2":  (69, 44, ("deck", "via2_wildcard")),
     "met3":  (70, 20, ("deck", "m3_wildcard")),
+    "via3":  (70, 44, ("deck", "via3_wildcard")),
+    "met4":  (71, 20, ("deck", "m4_wildcard")),
     "vpp":   (82, 64, ("deck", "vpp")),
 }
 
 # Text and pin purposes of the routing layers, from the kit's layer map
 LABEL_DATATYPE = 5
 PIN_DATATYPE   = 16
-MAP_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
+MAP_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 
 # Layers that this project never draws
 FORBIDDEN = ("vpp",)
@@ -149,6 +151,15 @@ RULES = {
     "m3_width":                 Rule(0.30,   ("deck", "m3.1")),
     "m3_space":                 Rule(0.30,   ("deck", "m3.2")),
     "m3_area":                  Rule(0.24,   ("deck", "m3.6")),
+    # via3 and met4
+    "via3_size":                Rule(0.20,   ("deck", "via3.1_a")),
+    "via3_space":               Rule(0.20,   ("deck", "via3.2")),
+    "m3_via3_enclosure":        Rule(0.06,   ("deck", "via3.4")),
+    "m3_via3_enclosure_end":    Rule(0.09,   ("deck", "via3.5")),
+    "m4_via3_enclosure":        Rule(0.065,  ("deck", "m4.3")),
+    "m4_width":                 Rule(0.30,   ("deck", "m4.1")),
+    "m4_space":                 Rule(0.30,   ("deck", "m4.2")),
+    "m4_area":                  Rule(0.24,   ("deck", "m4.4a")),
     # latch-up and grid
     "latchup_distance":         Rule(15.0,   ("magic", "LU.2)", "cifmaxwidth", "ptap_missing")),
     "grid":                     Rule(0.005,  ("deck-grid", "diff")),

@@ -13,7 +13,7 @@ from pathlib import Path
 from tallysar.benches.comparator import DesignError, read_design
 from tallysar.conversion import SarModel
 from tallysar.errors import TallysarError
-from tallysar.sizing import comparator, gmid, strongarm, switches, unit_mismatch
+from tallysar.sizing import comparator, gmid, strongarm, switches, unit_cap, unit_mismatch
 from tallysar.sizing.search import SizingError
 from tallysar.sizing.capacitors import capacitor_record, read_parasitics
 from tallysar.sizing.residue import residue_record
@@ -30,7 +30,7 @@ def default_parasitics(spec_path: str | Path, name: str) -> Path:
 TRAJECTORY_STOP_S = 3e-9
 
 # form of the record, raised whenever a section changes its keys or meaning
-RECORD_VERSION = 2
+RECORD_VERSION = 3
 
 # the gain bench's main unit may lag the sized Cu by its print rounding
 UNIT_TOLERANCE = 0.005
@@ -55,6 +55,11 @@ def default_design(spec_path: str | Path, name: str) -> Path:
 def default_switches(spec_path: str | Path, name: str) -> Path:
     """design/NAME/switches.toml beside the specification's folder."""
     return Path(spec_path).resolve().parents[1] / "design" / name / "switches.toml"
+
+
+def default_unit_plan(spec_path: str | Path, name: str) -> Path:
+    """design/NAME/unit_cap.toml beside the specification's folder."""
+    return Path(spec_path).resolve().parents[1] / "design" / name / "unit_cap.toml"
 
 
 def switch_inputs(parasitics: Path, gmid_plan: str | Path) -> tuple[dict, dict]:
@@ -130,7 +135,7 @@ class RecordError(SizingError):
 
 def input_files(spec_path: str | Path, parasitics: str | Path | None = None, design: str | Path | None = None,
                 gmid_plan: str | Path = "design/sar10/gmid.toml",
-                switch_plan: str | Path | None = None) -> dict[str, Path]:
+                switch_plan: str | Path | None = None, unit_plan: str | Path | None = None) -> dict[str, Path]:
     """Every file that the sizing reads, by its role."""
     spec = load_spec(spec_path)
     design = Path(design or default_design(spec_path, spec["name"]))
@@ -143,6 +148,7 @@ def input_files(spec_path: str | Path, parasitics: str | Path | None = None, des
         "timing":        Path(values["timing"]),
         "gmid_plan":     Path(gmid_plan),
         "switches":      Path(switch_plan or default_switches(spec_path, spec["name"])),
+        "unit_plan":     Path(unit_plan or default_unit_plan(spec_path, spec["name"])),
     }
 
 
@@ -180,19 +186,21 @@ def load_record(path: str | Path, files: dict[str, Path]) -> dict:
 def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
          parasitics: str | Path | None = None, tables: str | Path = "build/gmid",
          gmid_plan: str | Path = "design/sar10/gmid.toml", design: str | Path | None = None,
-         switch_plan: str | Path | None = None) -> dict:
+         switch_plan: str | Path | None = None, unit_plan: str | Path | None = None) -> dict:
     """Every sizing step that is built, as one record."""
     spec = load_spec(spec_path)
     parasitics = parasitics or default_parasitics(spec_path, spec["name"])
     design = design or default_design(spec_path, spec["name"])
     switch_plan = switch_plan or default_switches(spec_path, spec["name"])
-    inputs = fingerprint(input_files(spec_path, parasitics, design, gmid_plan, switch_plan))
+    unit_plan = unit_plan or default_unit_plan(spec_path, spec["name"])
+    inputs = fingerprint(input_files(spec_path, parasitics, design, gmid_plan, switch_plan, unit_plan))
     plan = switches.read_plan(switch_plan)
     cp_fraction = read_parasitics(parasitics)
     residue = residue_record(main_bits(spec), spec["ripple"]["attenuation"])
     model = SarModel(residue["N"], residue["M"])
     capacitors = capacitor_record(spec, model, Path(runs), cp_fraction)
     check_bench_unit(parasitics, capacitors["cu_ff"])
+    half_unit = unit_cap.unit_record(capacitors["cu_ff"], unit_plan, parasitics, spec["kit"])
 
     # the switch sweeps need nothing of the comparator, whose sizing leaves a core idle
     corners, values = switch_inputs(Path(parasitics), gmid_plan)
@@ -211,6 +219,7 @@ def size(spec_path: str | Path, runs: str | Path = "build/sizing/runs",
         "kit":        spec["kit"],
         "residue":    residue,
         "capacitors": capacitors,
+        "unit_cap":   half_unit,
         **sections,
     }
 
@@ -281,6 +290,23 @@ def summary(record: dict, out: str | Path) -> list[str]:
     lines.append(f"tallysar size: timing at {budget['corner']}: DAC settling {budget['settling_ns']:.3f} ns a step, "
                  f"margin {budget['margin_ns']:.3f} ns")
     lines.extend(switch_summary(record["switches"]))
+    lines.extend(unit_summary(record["unit_cap"]))
+    return lines
+
+
+def unit_summary(section: dict) -> list[str]:
+    """The lines of the half unit's section."""
+    g, measured = section["geometry"], section["extracted"]
+    lines = [f"tallysar size: half unit {section['target_ff']:.3f} fF: {'+'.join(g['stack'])} fingers "
+             f"{g['width'] / 1000:g}/{g['space'] / 1000:g} um, {g['fingers']} top fingers of {g['length'] / 1000:g} um, "
+             f"{section['x_um']:.3f} x {section['y_um']:.3f} um, pitch {section['pitch_um'][0]:.3f} x "
+             f"{section['pitch_um'][1]:.3f} um, hand {section['hand_ff']:.3f} fF"]
+    lines.append(f"tallysar size: half unit extracted {measured['extracted_ff']:.3f} fF "
+                 f"({measured['error_pct']:+.2f} % of the sized value, {measured['hand_error_pct']:+.2f} % of the hand value), "
+                 f"top-plate parasitic {measured['top_parasitic_ff']:.3f} fF, bottom-plate parasitic "
+                 f"{measured['bottom_parasitic_ff']:.3f} fF; "
+                 + ("measured on this geometry" if measured["is_this_unit"]
+                    else "measured on another geometry, so these figures are not this unit's"))
     return lines
 
 
