@@ -1288,3 +1288,104 @@ findings are listed below, each figure with its run in reports/switch-sizing.md.
        other serial runs (unit candidates, bias runs) must also share the cores.
      - tests/test_comparator_sizing.py (the paired search finds the serial count at five
        targets); CI runs L and M in reports/switch-sizing.md; the next step's CI runs
+
+16. Review of the metal-finger unit capacitor
+=============================================
+
+The half unit, its test array sar10_cu_array and the unit bench were read against the
+extracted array at the CI corners (run A of reports/unit-capacitor.md), against a hand
+calculation from Magic's coefficients and against one extraction of the kit's own metal-finger
+layout (run K). The findings are listed below.
+
+.. list-table:: Review of the metal-finger unit capacitor
+   :header-rows: 1
+   :widths: 6 28 7 8 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Test, run or step
+   * - U1
+     - Magic extracts the kit's own sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1 layout
+       at 14.81 fF between its plates, where the kit's model gives 10.69 fF at typical
+       (+38.5 %), and its shield at 3.41 fF against the model's 1.84 fF. The unit capacitor
+       was sized from the model's mismatch in %·sqrt(fF) of the model's capacitance, and the
+       drawn half unit is judged on Magic's extraction. If the model holds for the drawn
+       geometry as well, the half unit holds about 3.46 fF, Cu about 6.92 fF, and sigma_u
+       about 0.547 % against the 0.4685 % that the midscale DNL budget allows.
+     - high
+     - Not built, listed
+     - None in this step. The drawn geometry differs from the kit's device (fingers on met1
+       and met2 between a poly and a met4 shield, where the kit's device has met1 to met3
+       over li), so the kit's error is not carried over as a factor. The array step must
+       either draw Cu for the model-referred value or take the mismatch from the drawn area.
+     - Run K (python3 -m tallysar.studies.vpp_extraction); listed as
+       plan:case:finger_extraction_error; step 6
+   * - U2
+     - The drawn half unit's top plate carries 0.429 fF to the shields, the substrate and the
+       neighbouring units, 8.9 % of the unit (run A). Over the 528 units of a side this
+       alone is nearly the 10 % of Ctot that design/sar10/parasitics.toml takes as the first
+       value of all of Cp, before the comparator's inputs, the sampling switch and the
+       top-plate routing. The noise row is referred to the input through (Ctot + Cp)/Ctot
+       (Y4), so a larger Cp costs it directly.
+     - medium
+     - Partly built, listed
+     - The top-plate fingers are framed by their own bottom plate on both layers, and the
+       shields are the poly below and met4 above, the farthest layers that the stack leaves
+       (an li and met3 shield gave 20 % in a trial extraction). The measured value is
+       recorded in design/sar10/parasitics.toml with its run. Cp is derived again from the
+       extracted arrays.
+     - The unit bench's top_parasitic_ff at the CI corners; listed as
+       plan:case:top_plate_parasitic; steps 6 and 7
+   * - U3
+     - The drawn half unit's bottom plate carries 2.357 fF, 0.49 of the unit, of which
+       0.488 fF to each neighbour in its row and 0.308 fF to each in its column (run A). The
+       switch sizing assumed a bottom-plate parasitic of 0.15 of the half (D7). Adjacent
+       units of other bits can switch in opposite senses, which doubles their share of the
+       load.
+     - high
+     - Not built, listed
+     - None in this step. The bottom-plate switches and drivers must be sized again on the
+       extracted sar10_dac, and a wider gap between units or a vss line between them traded
+       against its area.
+     - Unit bench bottom_parasitic_ff; listed as plan:case:bottom_plate_parasitic; step 6
+   * - U4
+     - signoff's lvs refuses a schematic that holds no device ("the schematic holds no
+       device"). The test array is plain metal by design, and its schematic holds no element
+       because a capacitor element fails LVS as an ideal element, so the cell cannot be
+       judged by lvs at all.
+     - medium
+     - Built, listed
+     - An own check stands in. tallysar.layout.connectivity extracts the nets of the drawn
+       layers with klayout and finds every port label's net. The cu_nets bench prints the
+       ports that lie on one net of their own in the GDS and touch an element of the
+       extracted netlist, and the rows cu_array_nets (129 ports) and cu_array_metal_only (no
+       diffusion, well or device marker) hold them. The lvs item stays open in
+       signoff/pending with a reason that starts with 'tool:'.
+     - tests/test_unit_cap.py (a live unit, a dummy, a drawn short, an open, a missing and a
+       stray label, a device layer, a missing layout); rows cu_array_nets and
+       cu_array_metal_only
+   * - U5
+     - Magic extracts every inner unit at exactly the same value (4.79176 fF in run A), so
+       the inner-spread row reads 0 % and can see only systematic differences of the drawn
+       surroundings. The random mismatch of the units is not in any extracted figure.
+     - low
+     - Built
+     - The random part comes from the kit's Monte Carlo of the vpp model (reports/
+       capacitors.md) and is drawn by the linearity bench. The row guards against a
+       generator that draws inner units unlike each other, and edge_dev_pct shows the
+       effect of the dummy ring.
+     - Unit bench inner_spread_pct and edge_dev_pct at the CI corners; step 12
+   * - U6
+     - The cap corners of the specification move every plain-metal capacitance by one
+       factor (0.775 and 1.225) in the benches, while Magic's own technology file holds
+       corner variants with other coefficients for each layer (sidewall and plate values
+       that are not in one ratio). The unit bench's figures at ss_cold and ff_hot therefore
+       rest on the factor alone.
+     - low
+     - Built
+     - The unit bench scales by the kit's factor for its nearest metal-finger device, as the
+       other benches do, and the sized value is judged at tt alone (row unit_cap_mean).
+     - Unit bench at the CI corners; the release sign-off, step 18

@@ -24,7 +24,8 @@ FINDINGS = ([f"O{n}" for n in range(1, 6)]
             + [f"Y{n}" for n in range(1, 6)]
             + [f"V{n}" for n in range(1, 5)]
             + [f"W{n}" for n in range(1, 9)]
-            + [f"D{n}" for n in range(1, 10)])
+            + [f"D{n}" for n in range(1, 10)]
+            + [f"U{n}" for n in range(1, 7)])
 
 SCALE_HEADER = ["Severity", "Meaning"]
 COLUMNS      = ["Finding", "Failing case", "Severity", "Status", "Fix", "Test, run or step"]

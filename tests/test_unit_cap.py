@@ -157,6 +157,7 @@ def test_record_section(sized):
     section = sized[0]["unit_cap"]
     assert section["target_ff"] == pytest.approx(sized[0]["capacitors"]["cu_ff"] / 2)
     assert section["extracted"]["is_this_unit"]
+    assert abs(section["extracted"]["hand_error_pct"]) < 25
     assert section["corner_factors"] == {"low": 0.775, "nominal": 1.0, "high": 1.225}
     assert "half unit extracted" in sized[1]
 

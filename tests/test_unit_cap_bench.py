@@ -80,6 +80,7 @@ def test_figures_of_a_clean_standin():
     assert got["top_parasitic_fraction"] == pytest.approx(got["top_parasitic_ff"] / SIZED)
     assert got["top_parasitic_max_ff"] == pytest.approx(TOP_VSS + 0.05)
     assert got["neighbour_ff"] == pytest.approx(0.05)
+    assert got["top_shield_ff"] == pytest.approx(TOP_VSS)
     assert got["bottom_parasitic_ff"] == pytest.approx(BOTTOM_VSS)
     assert got["bottom_parasitic_fraction"] == pytest.approx(BOTTOM_VSS / SIZED)
     assert got["substrate_untied"] == 0
@@ -194,7 +195,7 @@ def test_scaled_netlist_gives_internal_nodes_a_path():
     (standin(drop=("bot13",)), "touches bot13"),
     (standin(drop=("top63",)), "touches top63"),
     (standin().replace("Cw4 top1 vss 3.1e-16", "Cw4 top1 vss 3.1x-16"), r"line \d+: Cw4: value '3.1x-16'"),
-    (standin().replace("Cw4 top1 vss 3.1e-16", "Cw4 top1 vss -3.1e-16"), r"line \d+: Cw4: capacitance"),
+    (standin().replace("Cw4 top1 vss 3.1e-16", "Cw4 top1 vss -3.1e-16"), r"line \d+: Cw4: value -3.1e-16 is not positive"),
     (standin(extra=["L1 top0 vss 1n"]), r"line \d+: not read: 'L1 top0 vss 1n'"),
     (standin(extra=["Cw9x top0 vss 1e-15 m=2"]), "not read"),
     (standin(extra=["R1 top0 vss 1k"]), "not the substrate pair"),

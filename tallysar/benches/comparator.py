@@ -144,6 +144,17 @@ def spice_number(word: str) -> float:
     return value
 
 
+def positive_number(word: str, where: str) -> float:
+    """A positive SPICE value; an error names WHERE."""
+    try:
+        value = spice_number(word)
+    except BenchError as error:
+        raise BenchError(f"{where}: {error}") from None
+    if value <= 0:
+        raise BenchError(f"{where}: value {value:g} is not positive")
+    return value
+
+
 def base_net(node: str, nets=FLOATING) -> str | None:
     """The net of NETS a node belongs to; an "rc" extraction names its pieces NET__k."""
     for net in nets:
@@ -186,12 +197,7 @@ def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) ->
         if words[0][0].lower() != "c" or len(words) != 4:
             raise BenchError(f"netlist line {number}: not read: {line.strip()!r}")
         name, a, b, word = words
-        try:
-            value = spice_number(word)
-        except BenchError as error:
-            raise BenchError(f"netlist line {number}: {name}: {error}") from None
-        if value <= 0:
-            raise BenchError(f"netlist line {number}: {name}: capacitance {value:g} is not positive")
+        value = positive_number(word, f"netlist line {number}: {name}")
         if not (base_net(a, nets) or base_net(b, nets)):
             out.append(line)
             continue

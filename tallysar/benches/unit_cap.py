@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tallysar.benches.comparator import LINE, printed, spice_number
+from tallysar.benches.comparator import LINE, positive_number, printed
 from tallysar.benches.decision import BenchError, read_raw
 from tallysar.cells.sar10_cu_array import CELL, PORTS, UNITS, is_inner
 from tallysar.errors import TallysarError
@@ -94,14 +94,9 @@ def logical_lines(text: str) -> list[tuple[int, str]]:
     return joined
 
 
-def element(words: list[str], number: int, kind: str) -> Element:
+def element(words: list[str], number: int) -> Element:
     name, a, b, word = words
-    try:
-        value = spice_number(word)
-    except BenchError as error:
-        raise BenchError(f"netlist line {number}: {name}: {error}") from None
-    if value <= 0:
-        raise BenchError(f"netlist line {number}: {name}: {kind} {value:g} is not positive")
+    value = positive_number(word, f"netlist line {number}: {name}")
     if a == b:
         raise BenchError(f"netlist line {number}: {name}: both ends on {a}")
     return Element(name, a, b, value, number)
@@ -146,9 +141,9 @@ def read_array(text: str, cell: str = CELL) -> Array:
             inside = False
             continue
         if len(words) == 4 and words[0][0].lower() == "c":
-            capacitors.append(element(words, number, "capacitance"))
+            capacitors.append(element(words, number))
         elif len(words) == 4 and words[0][0].lower() == "r":
-            resistors.append(element(words, number, "resistance"))
+            resistors.append(element(words, number))
         else:
             raise BenchError(f"netlist line {number}: not read: {line.strip()!r}")
     if not found:
@@ -243,6 +238,7 @@ def array_figures(array: Array, cap_factor: float, sized_ff: float) -> dict[str,
         "top_parasitic_ff":           1e15 * top,
         "top_parasitic_fraction":     top / mean,
         "top_parasitic_max_ff":       1e15 * max(u.top for u in units),
+        "top_shield_ff":              1e15 * sum(u.top - u.neighbour for u in units) / UNITS,
         "neighbour_ff":               1e15 * max(u.neighbour for u in units),
         "bottom_parasitic_ff":        1e15 * bottom,
         "bottom_parasitic_fraction":  bottom / mean,

@@ -53,6 +53,17 @@ class Plan:
     gap_um:        float
 
 
+def table_value(path, table: dict, name: str, kind, low, high, unit=""):
+    """One checked number of a table; NAME is its key as the file writes it."""
+    key = name.split(".")[-1]
+    if key not in table:
+        raise SizingError(f"{path}: {name} is missing")
+    try:
+        return checked_value(f"{path}: {name}", table[key], kind, low, high, unit)
+    except TallysarError as error:
+        raise SizingError(str(error)) from None
+
+
 def read_plan(path: str | Path) -> Plan:
     """The search plan of the half unit; a missing or bad key names itself."""
     try:
@@ -61,12 +72,7 @@ def read_plan(path: str | Path) -> Plan:
         raise SizingError(str(error)) from None
 
     def value(key, kind, low, high, unit=""):
-        if key not in table:
-            raise SizingError(f"{path}: {key} is missing")
-        try:
-            return checked_value(f"{path}: {key}", table[key], kind, low, high, unit)
-        except TallysarError as error:
-            raise SizingError(str(error)) from None
+        return table_value(path, table, key, kind, low, high, unit)
 
     def layer(key, allowed):
         name = table.get(key)
@@ -356,14 +362,7 @@ def read_measured(path: str | Path) -> dict:
         raise SizingError(str(error)) from None
     if not isinstance(table, dict):
         raise SizingError(f"{path}: no table [unit]")
-    out = {}
-    for key, (kind, low, high, unit) in MEASURED.items():
-        if key not in table:
-            raise SizingError(f"{path}: unit.{key} is missing")
-        try:
-            out[key] = checked_value(f"{path}: unit.{key}", table[key], kind, low, high, unit)
-        except TallysarError as error:
-            raise SizingError(str(error)) from None
+    out = {key: table_value(path, table, f"unit.{key}", *rule) for key, rule in MEASURED.items()}
     stack, run = table.get("stack"), table.get("run")
     if not isinstance(stack, list) or not all(isinstance(name, str) for name in stack):
         raise SizingError(f"{path}: unit.stack must be a list of layers")

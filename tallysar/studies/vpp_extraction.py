@@ -14,7 +14,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from tallysar.benches.comparator import printed, spice_number
+from tallysar.benches.comparator import positive_number, printed
 from tallysar.errors import TallysarError
 from tallysar.kit import finger_cap_factor, kit_root, require_kit
 from tallysar.layout.tech import label_layer, layer, pin_layer
@@ -293,12 +293,9 @@ def parse_netlist(text: str, cell: str = CELL, source: str = "netlist") -> Extra
 
 def positive(word: str, what: str) -> float:
     try:
-        value = spice_number(word)
+        return positive_number(word, what)
     except TallysarError as error:
-        raise StudyError(f"{what}: {error}") from None
-    if value <= 0:
-        raise StudyError(f"{what}: value {value:g} is not positive")
-    return value
+        raise StudyError(str(error)) from None
 
 
 def read_netlist(path: Path, cell: str = CELL) -> Extracted:
