@@ -89,7 +89,7 @@ The cell passed drc in the kit's KLayout deck and Magic's rules and was extracte
 
 The unit bench (tallysar/benches/unit_cap.py, a command bench on the extracted sar10_cu_array) reads the extracted coupling elements. Every line of the cell must be a capacitor, a comment, the end or Magic's pair of resistors of an untied substrate, so that no element of another form is missed. Every capacitance is scaled by the kit's factor for sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1 at the corner's cap setting (0.775 at low, 1.225 at high), because Magic extracts plain metal at its nominal value at every corner. For every unit the capacitance between its top and bottom pins is the unit, every other capacitance of its top net is its top-plate parasitic (to vss, the substrate and other units, the last also printed as its neighbour coupling), and every other capacitance of its bottom net is its bottom-plate parasitic. One AC run at 1 MHz drives the top net of unit 27 and then its bottom net alone, with every other port at AC ground, and each source current must give the sum of the scaled elements on its net within 0.5 %.
 
-The figures at the CI corners are listed below (run A, and run B to the printed digits).
+The figures at the CI corners are listed below (run A, and run B to the printed digits). The row of the shields was printed by the bench of commit 4e8ea59 on run B's netlist at tt, and the other two corners are that value times the factor.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -100,6 +100,7 @@ The figures at the CI corners are listed below (run A, and run B to the printed 
 | Inner spread | 0 % | 0 % | 0 % |
 | Top-plate parasitic, mean and largest | 0.429 and 0.437 fF | 0.525 and 0.536 fF | 0.332 and 0.339 fF |
 | Top-plate parasitic over the unit | 8.95 % | 8.95 % | 8.95 % |
+| Top plate to the shields and substrate, mean | 0.400 fF | 0.490 fF | 0.310 fF |
 | Largest top-plate coupling to another unit | 0.033 fF | 0.040 fF | 0.025 fF |
 | Bottom-plate parasitic, mean | 2.357 fF | 2.887 fF | 1.827 fF |
 | AC check, top and bottom of unit 27 | 5.219 and 7.145 fF | 6.393 and 8.753 fF | 4.045 and 5.538 fF |
@@ -159,3 +160,29 @@ The tests of this step are listed below.
 | tests/test_unit_cap_bench.py | The bench's figures on generated 64-unit netlists: a unit just past each own row (5.01 and 4.99 %, 0.201 and 0.199 %), an inner and an edge unit exchanged, every largest pick in both orders, the AC tolerance just inside and outside, the corner factor at high and low, a missing net, a garbled or negative value, an unknown line, a stray resistor, a missing or doubled subcircuit, a wrong port order, a missing or garbled record, and one run in ngspice |
 | tests/test_vpp_study.py | The study's netlist reader on a good netlist, an untied substrate, unequal shield values in both orders, a cap_vpp line, a garbled value, a missing c1 and eleven other failing cases, the model's figures, and one run of the study |
 | tests/test_spec.py | A record of another unit plan is refused |
+
+## 9. Runs and CI time
+
+Run B on commit a0093b6 was green with SIGNOFF OPEN: 1068 tests passed with the 7 listed misses of the earlier steps, and faults passed 3 of 3. Its stage times on two cores are listed below against the shares of the run budget (tallysar architecture, section 5.7). The build and test times are read from the file times of the clone's build folder.
+
+| Stage | Share | Run B |
+|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | about 282 s |
+| Tests | 5 min | 95 s |
+| drc, lvs and pex | 6 min | 10 s (6, 2 and 2 s) |
+| spec at the three CI corners and 40 samples | 28 min | 332 s |
+| faults | 10 min | 142 s |
+| make check in all | | 852 s |
+
+The work that this step adds was timed on one pinned core with farm-bench (medians of five runs) or from the logs, as listed below. It comes to under 10 CPU s a CI run, against a spec stage of 28 minutes and a drc, lvs and pex stage of 6 minutes, so the step adds no stage time that the run budget has to make room for.
+
+| Work | Count a CI run | CPU s |
+|---|---|---|
+| Solving the half unit in `tallysar size` | 1 | under 0.1 |
+| Drawing sar10_cu_array (`tallysar cuarray --gds`) | 1, and 1 in each of 2 fault copies | 0.32 each |
+| drc, lvs and pex of sar10_cu_array | 1 | about 1 s of stage time (6, 2 and 2 s in run B against 5, 2 and 2 s with sar10_comp alone in runs F and G of reports/comparator-gain.md) |
+| Unit bench, with its AC run | 3 | 0.19 each |
+| cu_nets bench | 3 | 0.31 each |
+| tests/test_unit_cap.py, tests/test_unit_cap_bench.py and tests/test_vpp_study.py | 1 | 4.0 |
+
+signoff runs the cu_nets command at each of the three CI corners, although its figures do not depend on the corner, and its no_corners key did not change that in run B. The run budget's table holds no line of its own for the unit bench or the cu_nets bench, and both stay far inside the spec stage.
