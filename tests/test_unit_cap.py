@@ -112,6 +112,7 @@ def test_target_that_is_not_a_positive_number_fails(plan, coefficients, target):
 @pytest.mark.parametrize("old, new, message", [
     ("fingers_max     = 12", "", "fingers_max is missing"),
     ('stacks          = [["met1", "met2"],', 'stacks          = [["met1", "met3"],', "skips a layer"),
+    ('stacks          = [["met1", "met2"],', 'stacks          = [["met2"],', "has one layer"),
     ('shield_below    = "poly"', 'shield_below    = "met2"', "shield_below must be"),
     ('shield_above    = "met4"', 'shield_above    = "met3"', "is not above stack"),
     ("spaces_um       = [0.14, 0.20, 0.28]", 'spaces_um       = ["wide"]', "spaces_um"),

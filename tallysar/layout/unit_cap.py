@@ -10,7 +10,7 @@ import klayout.db as db
 from tallysar.layout import primitives as pr
 from tallysar.layout import tech
 from tallysar.layout.primitives import Canvas
-from tallysar.sizing.unit_cap import CUTS, ORDER, Geometry
+from tallysar.sizing.unit_cap import CUTS, ORDER, Geometry, end_enclosure
 
 
 @dataclass(frozen=True)
@@ -24,8 +24,7 @@ def _cut_row(canvas: Canvas, lower: str, upper: str, x1: int, x2: int, y_centre:
     """Cuts between two layers along a bus from x1 to x2."""
     size_rule, low_rule, high_rule = CUTS[(lower, upper)]
     size = tech.nm(size_rule)
-    end = max(tech.nm(rule + "_end") if rule + "_end" in tech.RULES else tech.nm(rule)
-              for rule in (low_rule, high_rule))
+    end = max(end_enclosure(low_rule), end_enclosure(high_rule))
     gap = tech.nm(size_rule.replace("_size", "_space"))
     name = {("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}[(lower, upper)]
     for x in pr.cut_starts(x1 + end, x2 - end, size, gap):

@@ -35,6 +35,19 @@ CUTS = {
 }
 
 
+
+
+def end_enclosure(rule: str) -> int:
+    """Enclosure of a cut at the end of a line, where the rules give one, in nm."""
+    return tech.nm(rule + "_end") if rule + "_end" in tech.RULES else tech.nm(rule)
+
+
+def cut_length(lower: str, upper: str) -> int:
+    """Shortest line of both layers that holds one cut between them, in nm."""
+    size, low_rule, high_rule = CUTS[(lower, upper)]
+    return tech.nm(size) + 2 * max(end_enclosure(low_rule), end_enclosure(high_rule))
+
+
 # ------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------
@@ -91,6 +104,8 @@ def read_plan(path: str | Path) -> Plan:
                               f"from the bottom up")
         if any(ORDER.index(b) - ORDER.index(a) != 1 for a, b in zip(stack, stack[1:])):
             raise SizingError(f"{path}: stack {stack!r} skips a layer")
+        if len(stack) < 2:
+            raise SizingError(f"{path}: stack {stack!r} has one layer, whose combs no cut would reach")
         checked.append(tuple(stack))
     spaces = table.get("spaces_um")
     if not isinstance(spaces, list) or not spaces:
@@ -262,13 +277,9 @@ def hand_capacitance_ff(g: Geometry, coefficients: Coefficients) -> dict:
     return {"sidewall_ff": side, "plate_ff": plate, "total_ff": sum(side.values()) + plate}
 
 
-def bus_height(stack: tuple[str, ...], shield_above: str, width: int) -> int:
-    """Buses hold the cuts between the stack's layers and the cut up from the last one."""
-    layers = list(stack)
-    pairs = list(zip(layers, layers[1:]))
-    above = ORDER[ORDER.index(stack[-1]) + 1]
-    if above in (shield_above, "met3", "met4") and (stack[-1], above) in CUTS:
-        pairs.append((stack[-1], above))
+def bus_height(stack: tuple[str, ...], width: int) -> int:
+    """Buses hold the cuts between the stack's layers and the cut up from the last one, which ties a dummy."""
+    pairs = list(zip(stack, stack[1:])) + [(stack[-1], ORDER[ORDER.index(stack[-1]) + 1])]
     height = width
     for lower, upper in pairs:
         size, low_rule, high_rule = CUTS[(lower, upper)]
@@ -293,7 +304,8 @@ def candidates(target_ff: float, plan: Plan, coefficients: Coefficients) -> tupl
     for stack in plan.stacks:
         width = max(tech.nm(WIDTH[layer]) for layer in stack)
         least_space = max(tech.nm(SPACE[layer]) for layer in stack)
-        bus = bus_height(stack, plan.shield_above, width)
+        bus = bus_height(stack, width)
+        least_bus = max(cut_length(*pair) for pair in zip(stack, stack[1:]))
         for space_um in plan.spaces_um:
             space = _nm(space_um)
             if space < least_space or space % GRID:
@@ -301,7 +313,7 @@ def candidates(target_ff: float, plan: Plan, coefficients: Coefficients) -> tupl
             for fingers in range(plan.fingers_min, plan.fingers_max + 1):
                 base = Geometry(stack, plan.shield_below, plan.shield_above, width, space, fingers, 0,
                                 bus, _nm(plan.exit_um), _nm(plan.gap_um))
-                if base.top_bus < tech.nm("via_size") + 2 * tech.nm("m1_via_enclosure_end"):
+                if base.top_bus < least_bus:
                     continue
                 fixed = hand_capacitance_ff(base, coefficients)["total_ff"]
                 longest = Geometry(**{**asdict(base), "length": _nm(plan.length_max_um)})
