@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -316,14 +316,13 @@ def candidates(target_ff: float, plan: Plan, coefficients: Coefficients) -> tupl
                 if base.top_bus < least_bus:
                     continue
                 fixed = hand_capacitance_ff(base, coefficients)["total_ff"]
-                longest = Geometry(**{**asdict(base), "length": _nm(plan.length_max_um)})
+                longest = replace(base, length=_nm(plan.length_max_um))
                 reach = max(reach, hand_capacitance_ff(longest, coefficients)["total_ff"])
-                per_nm = (hand_capacitance_ff(Geometry(**{**asdict(base), "length": 1000}), coefficients)["total_ff"]
-                          - fixed) / 1000
+                per_nm = (hand_capacitance_ff(replace(base, length=1000), coefficients)["total_ff"] - fixed) / 1000
                 length = round((target_ff - fixed) / per_nm / GRID) * GRID
                 if not _nm(plan.length_min_um) <= length <= _nm(plan.length_max_um):
                     continue
-                geometry = Geometry(**{**asdict(base), "length": length})
+                geometry = replace(base, length=length)
                 if geometry.aspect <= plan.aspect_max:
                     found.append(geometry)
     return found, reach
