@@ -58,9 +58,7 @@ def figures(gds: Path, cell: str, netlist: str | None = None) -> tuple[dict, lis
               + [f"port {p} has no label" for p in found.missing]
               + [f"label {s} names no port" for s in found.stray]
               + [f"{layer} drawn ({area:.3f} um2), which makes a device" for layer, area in found.devices.items()])
-    bad = {p for pair in found.shorted for p in pair} | set(found.opened) | set(found.missing)
-    matched = sum(1 for p in ports if p not in bad and p in extracted)
-    values = {"ports": len(ports), "ports_matched": matched,
+    values = {"ports": len(ports), "ports_matched": len(found.own_nets & extracted),
               "stray_labels": len(found.stray), "device_layers": len(found.devices)}
     return values, faults
 

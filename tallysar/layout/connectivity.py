@@ -35,9 +35,14 @@ class PortNets:
     devices:  dict             # device layer: drawn area in um2
 
     @property
-    def matched(self) -> int:
+    def own_nets(self) -> set[str]:
+        """Ports whose labels lie on one net that holds no other port."""
         bad = {p for pair in self.shorted for p in pair} | set(self.opened) | set(self.missing)
-        return sum(1 for port in self.ports if port not in bad)
+        return {port for port in self.ports if port not in bad}
+
+    @property
+    def matched(self) -> int:
+        return len(self.own_nets)
 
 
 def port_nets(gds: str | Path, cell: str, ports: list[str]) -> PortNets:

@@ -13,6 +13,10 @@ from tallysar.layout.primitives import Canvas
 from tallysar.sizing.unit_cap import CUTS, ORDER, Geometry, end_enclosure
 
 
+# drawn cut between two layers
+CUT_LAYERS = {("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+
 @dataclass(frozen=True)
 class Terminals:
     """Where a drawn unit's plates can be labelled or joined, in nm."""
@@ -26,7 +30,7 @@ def _cut_row(canvas: Canvas, lower: str, upper: str, x1: int, x2: int, y_centre:
     size = tech.nm(size_rule)
     end = max(end_enclosure(low_rule), end_enclosure(high_rule))
     gap = tech.nm(size_rule.replace("_size", "_space"))
-    name = {("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}[(lower, upper)]
+    name = CUT_LAYERS[(lower, upper)]
     for x in pr.cut_starts(x1 + end, x2 - end, size, gap):
         canvas.box(name, x, y_centre - size // 2, x + size, y_centre + size // 2)
 
@@ -37,7 +41,7 @@ def _tie_up(canvas: Canvas, g: Geometry, x: int, y: int) -> None:
     for lower, upper in zip(layers, layers[1:]):
         size_rule, _, high_rule = CUTS[(lower, upper)]
         size = tech.nm(size_rule)
-        name = {("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}[(lower, upper)]
+        name = CUT_LAYERS[(lower, upper)]
         canvas.box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
         if upper != g.shield_above:
             across = pr.even(size + 2 * tech.nm(high_rule))
