@@ -9,7 +9,8 @@ The runs of this report are listed below. Every figure names the run that made i
 | Z | `tallysar size specs/sar10.toml` on this step's code | working tree |
 | A | `signoff run signoff/sar10.toml`, the first extraction and bench runs of the array | working tree before commit a0093b6 |
 | B | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` | clean clone of a0093b6 |
-| C | the same | clean clone of 4954a9f, the last commit that touches code |
+| C | the same | clean clone of 4954a9f |
+| E | the same | clean clone of e9af7c6, the last commit that touches code |
 | K | `python3 -m tallysar.studies.vpp_extraction` (the kit's finger capacitor, section 6.3) | working tree, outside CI |
 | T | `signoff extract` of single trial units with other shields (section 1.2) | scratch folder outside the project, not committed |
 
@@ -164,16 +165,16 @@ The tests of this step are listed below.
 
 ## 9. Runs and CI time
 
-Run B on commit a0093b6 was green with SIGNOFF OPEN: 1068 tests passed with the 7 listed misses of the earlier steps, and faults passed 3 of 3. Run C on commit 4954a9f was green with SIGNOFF OPEN as well, with 1069 tests passed, the same 7 listed misses, faults 3 of 3 and the same figures of the unit bench. Their stage times on two cores are listed below against the shares of the run budget (tallysar architecture, section 5.7). The build times are read from the file times of the clone's build folder and include the install of the Python packages.
+Run B on commit a0093b6 was green with SIGNOFF OPEN: 1068 tests passed with the 7 listed misses of the earlier steps, and faults passed 3 of 3. Run C on commit 4954a9f was green with SIGNOFF OPEN as well, with 1069 tests passed, the same 7 listed misses, faults 3 of 3 and the same figures of the unit bench. Run E on commit e9af7c6 (one set of own-net ports for the check and its bench, one table of drawn cuts, the same layout) gave the same counts and figures on a slower host. Their stage times on two cores are listed below against the shares of the run budget (tallysar architecture, section 5.7). The build times are read from the file times of the clone's build folder and include the install of the Python packages.
 
-| Stage | Share | Run B | Run C |
-|---|---|---|---|
-| gm/ID tables, sizing, schematics, layouts | 5 min | about 282 s | about 230 s |
-| Tests | 5 min | 95 s | 85 s |
-| drc, lvs and pex | 6 min | 10 s (6, 2 and 2 s) | 10 s (6, 2 and 2 s) |
-| spec at the three CI corners and 40 samples | 28 min | 332 s | 298 s |
-| faults | 10 min | 142 s | 165 s |
-| make check in all | | 852 s | 779 s |
+| Stage | Share | Run B | Run C | Run E |
+|---|---|---|---|---|
+| gm/ID tables, sizing, schematics, layouts | 5 min | about 282 s | about 230 s | about 281 s |
+| Tests | 5 min | 95 s | 85 s | 98 s |
+| drc, lvs and pex | 6 min | 10 s (6, 2 and 2 s) | 10 s (6, 2 and 2 s) | 10 s (6, 2 and 2 s) |
+| spec at the three CI corners and 40 samples | 28 min | 332 s | 298 s | 420 s |
+| faults | 10 min | 142 s | 165 s | 198 s |
+| make check in all | | 852 s | 779 s | 1007 s |
 
 The work that this step adds was timed on one pinned core with farm-bench (medians of five runs) or from the logs, as listed below. It comes to under 10 CPU s a CI run, against a spec stage of 28 minutes and a drc, lvs and pex stage of 6 minutes, so the step adds no stage time that the run budget has to make room for.
 
