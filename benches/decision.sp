@@ -26,6 +26,11 @@ sar10_comp decision bench
 .csparam supply = {vdd}
 .csparam vhalf  = {vdd/2}
 
+* The reset ends when dp, dn, lp and ln are all within reset_level of
+* vdd and each pair within reset_match of its twin.
+.csparam reset_level = 10m
+.csparam reset_match = 1m
+
 * ------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------
@@ -72,7 +77,7 @@ Crd   ready  0  10f
 .control
 set num_threads=1
 option noinit
-save clkc outp outn ready
+save clkc outp outn ready v(xdut.dp) v(xdut.dn) v(xdut.lp) v(xdut.ln)
 
 * Every run below is one clock cycle that starts from the reset state
 * of the operating point and ends in the clkc-high phase, so each
@@ -197,11 +202,22 @@ end
 * Reset
 * ------------------------------------------------------------------
 * One cycle at +1 LSB through the clock's falling edge: the time from
-* clkc falling to ready falling, which the timing budget spends.
+* clkc falling to ready falling, and to the last time that a drain or
+* latch node is short of vdd or apart from its twin. The timing budget
+* spends the longer.
 alter vsig dc = lsb
 tran $&tstep $&treset
 meas tran reset trig v(clkc) val=$&vhalf fall=1 targ v(ready) val=$&vhalf fall=1
-print reset
+let drains = (v(xdut.dp) + v(xdut.dn) - abs(v(xdut.dp) - v(xdut.dn))) / 2
+let latches = (v(xdut.lp) + v(xdut.ln) - abs(v(xdut.lp) - v(xdut.ln))) / 2
+let lowest = (drains + latches - abs(drains - latches)) / 2
+let short = (supply - lowest) / reset_level
+let apart_d = abs(v(xdut.dp) - v(xdut.dn)) / reset_match
+let apart_l = abs(v(xdut.lp) - v(xdut.ln)) / reset_match
+let apart = (apart_d + apart_l + abs(apart_d - apart_l)) / 2
+let unset = (short + apart + abs(short - apart)) / 2
+meas tran reset_nodes trig v(clkc) val=$&vhalf fall=1 targ unset val=1 fall=last
+print reset reset_nodes
 .endc
 
 .end

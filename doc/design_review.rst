@@ -938,6 +938,13 @@ in its own row. The findings are listed below.
        and +0.16 % for pair 0.
      - python3 -m tallysar.benches.comparator_trip on the extracted third and fourth sizings,
        reports/comparator-sizing.md, reports/comparator-gain.md
+   * - N11
+     - dp and dn recovered 94 mV short in the low phase at ss_cold, so 0.5 LSB after full
+       scale was decided wrong.
+     - high
+     - Built
+     - Drain reset sized on the node (12 pfets a side).
+     - Row comparator_sequence, fault unsized_drain_reset
 
 13. Review of the metal-corner repair
 =====================================

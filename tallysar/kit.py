@@ -17,6 +17,7 @@ KITS = {
         "finger_cap":    "sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1",
         "mim_cap":       "sky130_fd_pr__cap_mim_m3_1",
         "library":       "libs.tech/ngspice/sky130.lib.spice",
+        "cell_library":  "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         "mismatch_lib":  "tt_mm",
         "model_folder":  "libs.ref/sky130_fd_pr/spice",
         "processes":     ("tt", "ss", "ff", "sf", "fs"),
@@ -38,6 +39,14 @@ def require_kit(name) -> dict:
 
 def model_name(kit: str, kind: str) -> str:
     return require_kit(kit)[kind]
+
+
+def cell_library(kit: str) -> Path:
+    """SPICE netlists of the kit's standard cells, which benches use as drivers and loads."""
+    path = kit_root(kit) / require_kit(kit)["cell_library"]
+    if not path.is_file():
+        raise KitError(f"{path}: missing kit file")
+    return path
 
 
 def kit_root(kit: str) -> Path:

@@ -12,6 +12,7 @@ from conftest import ROOT
 from tallysar.__main__ import main
 from tallysar.cells import sar10_comp
 from tallysar.errors import KitError, ParameterError
+from tallysar.kit import model_name
 
 
 # ------------------------------------------------------------------
@@ -171,3 +172,99 @@ def test_command_writes_the_schematic(tmp_path, comp_params):
     out = tmp_path / "out.spice"
     assert main(["comp", "--record", str(record), "--schematic", str(out)]) == 0
     assert out.read_text() == sar10_comp.schematic(comp_params)
+
+
+# ------------------------------------------------------------------
+# Reset pfets
+# ------------------------------------------------------------------
+def small_params():
+    """A small comparator of eight units a side, independent of the sizing record."""
+    return {
+        "kit":         "sky130",
+        "input":       {"unit_w": 1.0, "unit_l": 0.5, "unit_fingers": 1, "signal": 2, "ripple": [1, 1, 1, 1, 2]},
+        "tail":        {"w": 2.0, "l": 0.15, "fingers": 2},
+        "latch_n":     {"w": 1.0, "l": 0.15, "fingers": 2},
+        "latch_p":     {"w": 1.0, "l": 0.15, "fingers": 2},
+        "reset":       {"w": 1.0, "l": 0.15, "fingers": 4},
+        "drain_reset": {"w": 1.5, "l": 0.15, "fingers": 12},
+        "load":        {"w": 1.0, "l": 1.0,  "fingers": 3},
+        "logic":       {"l": 0.15, "wn": 0.5, "wp": 1.0},
+        "buffer":      {"l": 0.15, "wn": 1.0, "wp": 2.0},
+        "ready":       {"l": 0.15, "wn": 0.5, "wp": 1.0},
+    }
+
+
+def reset_devices(params):
+    return [d for d in sar10_comp.devices(params) if d.name.startswith("rst")]
+
+
+def test_drain_and_latch_nodes_take_their_own_reset():
+    devs = reset_devices(small_params())
+    counts = Counter(d.name.split("_")[0] for d in devs)
+    assert counts == {"rstdp": 12, "rstdn": 12, "rstlp": 4, "rstln": 4}
+    for d in devs:
+        node = d.name[3:5]
+        assert (d.kind, d.drain, d.gate, d.source, d.body, d.group) == ("pfet", node, "clkc", "vdd", "vdd", "reset")
+        assert (d.w, d.l) == ((1.5, 0.15) if node in ("dp", "dn") else (1.0, 0.15))
+
+
+def test_every_node_takes_the_reset_without_a_drain_reset():
+    params = small_params()
+    del params["drain_reset"]
+    devs = reset_devices(params)
+    assert Counter(d.name.split("_")[0] for d in devs) == {"rstdp": 4, "rstdn": 4, "rstlp": 4, "rstln": 4}
+    assert {(d.kind, d.w, d.l, d.gate, d.source) for d in devs} == {("pfet", 1.0, 0.15, "clkc", "vdd")}
+    assert sar10_comp.check_params(params)["drain_reset"] == params["reset"]
+
+
+def test_drain_reset_lines_of_the_schematic():
+    text = sar10_comp.schematic(small_params())
+    pfet = model_name("sky130", "pfet")
+    assert re.search(rf"^Xrstdp_11 dp clkc vdd vdd {pfet} w=1.5 l=0.15$", text, re.MULTILINE)
+    assert re.search(rf"^Xrstdn_11 dn clkc vdd vdd {pfet} w=1.5 l=0.15$", text, re.MULTILINE)
+    assert not re.search(r"^Xrstdp_12 ", text, re.MULTILINE)
+    assert not re.search(r"^Xrstlp_4 ", text, re.MULTILINE)
+
+
+def test_reset_halves_are_mirror_images():
+    devs = reset_devices(small_params())
+    key = Counter((d.w, d.l, d.drain) for d in devs)
+    assert key == Counter((w, l, sar10_comp.mirror(drain)) for (w, l, drain), n in key.items() for _ in range(n))
+
+
+def test_drain_reset_width_just_under_the_minimum():
+    params = small_params()
+    params["drain_reset"]["w"] = 0.42
+    sar10_comp.devices(params)
+    params["drain_reset"]["w"] = 0.41
+    with pytest.raises(ParameterError, match=r"drain_reset\.w: 0.41 um is below"):
+        sar10_comp.devices(params)
+
+
+@pytest.mark.parametrize("key,value", [("fingers", 0), ("fingers", 2.5), ("l", 0.14), ("w", "wide")])
+def test_garbled_drain_reset_is_named(key, value):
+    params = small_params()
+    params["drain_reset"][key] = value
+    with pytest.raises(ParameterError, match=rf"drain_reset\.{key}"):
+        sar10_comp.devices(params)
+
+
+def test_drain_reset_without_a_count_is_named():
+    params = small_params()
+    del params["drain_reset"]["fingers"]
+    with pytest.raises(ParameterError, match=r"drain_reset\.fingers: missing"):
+        sar10_comp.devices(params)
+
+
+def test_unknown_drain_reset_key_is_named():
+    params = small_params()
+    params["drain_reset"]["width"] = 1.5
+    with pytest.raises(ParameterError, match=r"drain_reset\.width: unknown key"):
+        sar10_comp.devices(params)
+
+
+def test_record_reset_counts(comp_params):
+    devs = reset_devices(comp_params)
+    counts = Counter(d.name.split("_")[0] for d in devs)
+    assert counts["rstdp"] == counts["rstdn"] == comp_params["drain_reset"]["fingers"]
+    assert counts["rstlp"] == counts["rstln"] == comp_params["reset"]["fingers"]

@@ -514,3 +514,105 @@ def test_no_load_needed_takes_one_finger():
 def test_clock_load_by_hand():
     core = {"tail": {"w": 2.0, "l": 0.15, "fingers": 20}, "reset": {"w": 1.0, "l": 0.15, "fingers": 3}}
     assert sizing.clock_load_pf(core, {"tail": 1.5, "reset": 2.0}) == pytest.approx((40 * 1.5 + 12 * 2.0) / 1e3)
+
+
+def test_clock_load_with_a_drain_reset_by_hand():
+    core = {"tail": {"w": 2.0, "l": 0.15, "fingers": 20}, "reset": {"w": 1.0, "l": 0.15, "fingers": 3}}
+    drain = {"w": 0.84, "l": 0.15, "fingers": 12}
+    hand = (40 * 1.5 + 2 * (3 * 1.0 + 12 * 0.84) * 2.0) / 1e3
+    assert sizing.clock_load_pf(core, {"tail": 1.5, "reset": 2.0}, drain) == pytest.approx(hand, rel=1e-12)
+    without = (40 * 1.5 + 2 * (3 + 3) * 2.0) / 1e3
+    assert sizing.clock_load_pf(core, {"tail": 1.5, "reset": 2.0}, None) == pytest.approx(without, rel=1e-12)
+
+
+def test_clock_load_takes_the_design_reset_table_with_a_count():
+    design = sizing.read_design(DESIGN)
+    core = design["core"]
+    drain = {**design["reset"], "fingers": 12}
+    hand = (core["tail"]["w"] * core["tail"]["fingers"] * 1.5
+            + 2 * (core["reset"]["w"] * core["reset"]["fingers"] + design["reset"]["w"] * 12) * 2.0) / 1e3
+    assert sizing.clock_load_pf(core, {"tail": 1.5, "reset": 2.0}, drain) == pytest.approx(hand, rel=1e-12)
+
+
+def test_clock_load_with_a_drain_reset_of_another_length_fails():
+    core = {"tail": {"w": 2.0, "l": 0.15, "fingers": 20}, "reset": {"w": 1.0, "l": 0.15, "fingers": 3}}
+    with pytest.raises(SizingError, match="drain reset length 0.3 um differs from the latch reset's 0.15 um"):
+        sizing.clock_load_pf(core, {"tail": 1.5, "reset": 2.0}, {"w": 1.0, "l": 0.3, "fingers": 12})
+
+
+# ------------------------------------------------------------------
+# Drain reset in the design file and the cell
+# ------------------------------------------------------------------
+def design_with_line(tmp_path, section, key, value):
+    """The committed design file with KEY of [SECTION] replaced by VALUE, or left out for None."""
+    kept, inside, found = [], False, False
+    for line in DESIGN.read_text().splitlines():
+        if line.startswith("["):
+            inside = line.strip() == f"[{section}]"
+        if inside and line.split("=")[0].strip() == key:
+            found = True
+            if value is None:
+                continue
+            line = f"{key} = {value}"
+        kept.append(line)
+    assert found, f"[{section}] {key} is not in the committed design file"
+    path = tmp_path / "comparator.toml"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_design_reset_table_is_read():
+    drain = sizing.read_design(DESIGN)["reset"]
+    assert set(drain) == {"w", "l", "threshold_mv", "margin", "fingers_max", "wiring_ff_per_unit"}
+    assert 0 < drain["threshold_mv"] < 100 and drain["margin"] >= 1 and drain["fingers_max"] >= 1
+
+
+@pytest.mark.parametrize("key", ["w", "l", "threshold_mv", "margin", "fingers_max", "wiring_ff_per_unit"])
+def test_missing_reset_value_is_named(tmp_path, key):
+    path = design_with_line(tmp_path, "reset", key, None)
+    with pytest.raises(SizingError, match=f"reset.{key}: missing"):
+        sizing.read_design(path)
+
+
+@pytest.mark.parametrize("key,value,message", [
+    ("threshold_mv", '"ten"', r"reset\.threshold_mv: expected a number in mV, got 'ten'"),
+    ("threshold_mv", "100.0", r"reset\.threshold_mv: 100.0 mV is outside"),
+    ("threshold_mv", "0.0", r"reset\.threshold_mv: 0.0 mV is outside"),
+    ("margin", "0.9", r"reset\.margin: 0.9 is outside"),
+    ("fingers_max", "6.5", r"reset\.fingers_max: expected a whole number"),
+    ("w", "0.41", r"reset\.w: 0.41 um is outside"),
+])
+def test_garbled_reset_value_is_named(tmp_path, key, value, message):
+    path = design_with_line(tmp_path, "reset", key, value)
+    with pytest.raises(SizingError, match=message):
+        sizing.read_design(path)
+
+
+def test_design_without_a_reset_table_fails(tmp_path):
+    text = DESIGN.read_text()
+    cut = text.replace("\n[reset]\n", "\n[reset_unused]\n")
+    assert cut != text
+    path = tmp_path / "comparator.toml"
+    path.write_text(cut)
+    with pytest.raises(SizingError, match=r"no table \[reset\]"):
+        sizing.read_design(path)
+
+
+def test_cell_parameters_carry_the_drain_reset():
+    from types import SimpleNamespace
+
+    from tallysar.cells import sar10_comp
+
+    design = sizing.read_design(DESIGN)
+    unit = {"w_um": 1.0, "l_um": 0.5, "fingers": 1}
+    point = SimpleNamespace(signal=2, counts=(1, 1, 1, 1, 2))
+    core = {"tail": {"w": 2.0, "l": 0.15, "fingers": 2}, "latch_n": {"w": 1.0, "l": 0.15, "fingers": 2},
+            "latch_p": {"w": 1.0, "l": 0.15, "fingers": 2}, "reset": {"w": 1.0, "l": 0.15, "fingers": 4}}
+    drain = {"w": 1.5, "l": 0.15, "fingers": 12}
+    sized = sizing.cell_params(design, unit, point, core, drain_reset=drain)
+    assert sized["drain_reset"] == drain and sized["drain_reset"] is not drain
+    assert sized["reset"] == core["reset"]
+    assert sar10_comp.check_params(sized)["drain_reset"]["fingers"] == 12
+
+    plain = sizing.cell_params(design, unit, point, core)
+    assert plain["drain_reset"] == core["reset"] and plain["drain_reset"] is not core["reset"]

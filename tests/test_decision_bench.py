@@ -26,7 +26,7 @@ STANDIN_DEFAULTS = {
     "trip": 154 * GRID, "t0": 0.2, "tau": 0.05, "sig": 1.0,
     **{f"g{i}": 2 ** i / 33 for i in range(5)},
     "band": 0.0, "deaf": 0.0, "skew": 0.0, "swing": 1.0, "faint": 0.0, "ready": 1, "idle": 0,
-    "reset": 0.3,
+    "reset": 0.3, "nodes": 0.2, "apart": 0.0,
 }
 
 
@@ -81,6 +81,28 @@ def test_offset_just_past_the_limit_is_reported(tmp_path, trip):
 def test_reset_time_is_the_stand_in_s(tmp_path, reset):
     figures, _ = figures_of(tmp_path, reset=reset)
     assert figures["reset_ns"] == pytest.approx(reset, abs=0.03)
+
+
+# The nodes' return is read where the last node comes within 10 mV of
+# vdd, 0.01 ns after the stand-in's time, and up to a 20 ps time step
+# later, since the stand-in's nodes rise in 20 ps.
+@pytest.mark.parametrize("reset,nodes", [(0.3, 0.62), (0.62, 0.3)])
+def test_reset_time_is_the_later_of_ready_and_the_nodes(tmp_path, reset, nodes):
+    figures, _ = figures_of(tmp_path, reset=reset, nodes=nodes)
+    assert figures["ready_reset_ns"] == pytest.approx(reset, abs=0.03)
+    assert figures["node_reset_ns"] == pytest.approx(nodes + 0.02, abs=0.02)
+    assert figures["reset_ns"] == pytest.approx(max(reset, nodes + 0.02), abs=0.03)
+
+
+def test_drain_nodes_apart_just_inside_their_match_reset(tmp_path):
+    figures, _ = figures_of(tmp_path, apart=0.9e-3)
+    assert figures["node_reset_ns"] == pytest.approx(0.22, abs=0.02)
+
+
+def test_drain_nodes_apart_just_past_their_match_fail(tmp_path):
+    run_deck(tmp_path, apart=1.1e-3)
+    with pytest.raises(BenchError, match="no value for reset_nodes"):
+        decision.read_raw((tmp_path / "run.log").read_text())
 
 
 def test_final_bracket_is_within_two_microvolts(tmp_path):
@@ -183,7 +205,8 @@ def test_search_run_without_a_clean_decision_fails(tmp_path, fault, message):
 # ------------------------------------------------------------------
 def raw_values(t0=0.2e-9, tau=50e-12, trip=-6.6e-3, **changes):
     """Raw values of a run with right decisions and delays on a line."""
-    raw = {"supply": 1.8, "trip_low_v": trip - 0.9e-6, "trip_high_v": trip + 0.9e-6, "reset": 0.3e-9}
+    raw = {"supply": 1.8, "trip_low_v": trip - 0.9e-6, "trip_high_v": trip + 0.9e-6, "reset": 0.3e-9,
+           "reset_nodes": 0.2e-9}
     for name in decision.CYCLES:
         pair, rest = name.split("_")
         high = decision.expected_high(pair, rest[0]) if rest.endswith("lsb") else rest[0] == "p"
@@ -233,6 +256,12 @@ def test_figures_of_a_right_run():
     assert figures["delay_1uv_ns"] == pytest.approx(0.2 + 0.05 * math.log(1e6))
 
 
+@pytest.mark.parametrize("ready,nodes", [(0.6e-9, 0.5e-9), (0.5e-9, 0.6e-9)])
+def test_later_of_made_up_reset_times(ready, nodes):
+    figures = decision.figures(decision.read_raw(log_text(raw_values(reset=ready, reset_nodes=nodes))))
+    assert figures["reset_ns"] == pytest.approx(0.6)
+
+
 @pytest.mark.parametrize("plus,minus", [(0.6e-9, 0.5e-9), (0.5e-9, 0.6e-9)])
 def test_larger_side_of_made_up_delays(plus, minus):
     raw = raw_values(delay_sig_plsb=plus, delay_sig_nlsb=minus)
@@ -263,13 +292,16 @@ def test_one_wrong_decision_names_its_pair(changes, pair):
     ({"trip_high_v": -6.6e-3 - 1.2e-6},              "not within 2 uV"),
     ({"reset": 0.0},                                 "reset time 0 s is outside"),
     ({"reset": 5.001e-9},                            "reset time 5.001e-09 s is outside"),
+    ({"reset_nodes": 0.0},                           "node reset time 0 s is outside"),
+    ({"reset_nodes": 5.001e-9},                      "node reset time 5.001e-09 s is outside"),
 ])
 def test_value_out_of_range_fails(changes, message):
     with pytest.raises(BenchError, match=message):
         decision.figures(decision.read_raw(log_text(raw_values(**changes))))
 
 
-@pytest.mark.parametrize("name", ["supply", "trip_low_v", "outn_rip3_nlsb", "delay_sig_p10u", "reset"])
+@pytest.mark.parametrize("name", ["supply", "trip_low_v", "outn_rip3_nlsb", "delay_sig_p10u", "reset",
+                                  "reset_nodes"])
 def test_missing_raw_value_fails(name):
     raw = raw_values()
     del raw[name]

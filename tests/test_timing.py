@@ -252,6 +252,9 @@ def test_unsupported_kit_fails(tmp_path):
     ('pin = "Q", load_pf',            'load_pf',                      r"paths.dac\[1\].pin: expected a plain name"),
     ("sky130_fd_sc_hd__nand2_1",      "sky130_fd_sc_hd__nand2_9",     "no cell sky130_fd_sc_hd__nand2_9"),
     ('liberty_corner = "ss_n40C_1v60"', 'liberty_corner = "ss_n40C_1v61"', "cannot read Liberty file"),
+    ('ff_hot  = "ff_100C_1v95"',       'ff_hot  = "ff_100C_1v96"',       "ff_100C_1v96.lib: cannot read Liberty file"),
+    ('tt      = "tt_025C_1v80"',       'tt      = 25',                    "corners.tt: expected a plain name"),
+    ("[corners]",                      "[corner_list]",                  "corner_list: unknown key"),
 ])
 def test_malformed_plan_names_the_key(tmp_path, old, new, message):
     with pytest.raises(SizingError, match=message):
@@ -339,7 +342,46 @@ def test_decision_count_is_checked(plan):
 
 def test_fake_path_in_the_budget(tmp_path, plan):
     stage = timing.Stage("fake_inv", "A", "Y", 0.03)
-    small = dataclasses.replace(plan, liberty=fake(tmp_path), dac_path=(stage,), clock_path=(stage,))
+    small = dataclasses.replace(plan, liberty=fake(tmp_path), dac_path=(stage,), clock_path=(stage,),
+                                corners=(("ss_cold", fake(tmp_path)),))
     result = timing.budget(small, PRESENT, CONVERSION, DECISIONS)
     assert result["logic_ns"] == pytest.approx(0.35), "centre of the fake table, slower edge"
     assert result["clock_ns"] == pytest.approx(0.35)
+
+
+# ------------------------------------------------------------------
+# Clock phases at the corners
+# ------------------------------------------------------------------
+def fake_phases(tmp_path, plan, comparator, settling):
+    stage = timing.Stage("fake_inv", "A", "Y", 0.03)
+    small = dataclasses.replace(plan, dac_path=(stage,), clock_path=(stage,),
+                                corners=(("slow", fake(tmp_path)),))
+    return timing.phases(small, comparator, settling)["slow"]
+
+
+def test_phases_of_the_fake_path_are_the_hand_values(tmp_path, plan):
+    # each fake stage takes 0.35 ns at the centre of its table
+    got = fake_phases(tmp_path, plan, {"delay_1lsb_ns": 1.9, "delay_10uv_ns": 2.8, "reset_ns": 2.5}, 3.0)
+    assert got["logic_ns"] == pytest.approx(0.35)
+    assert got["clock_ns"] == pytest.approx(0.35)
+    assert got["low_ns"] == pytest.approx(0.35 + 3.0 - 0.35), "clkc rises after logic and settling"
+    assert got["high_ns"] == pytest.approx(1.9 + 0.35), "high for the 1 LSB delay and the clock path"
+
+
+# logic and settling take 3.35 ns after ready, the clock path 0.35 ns
+@pytest.mark.parametrize("reset,low", [(2.99, 3.0), (3.01, 3.01)])
+def test_longer_reset_path_sets_the_low_phase(tmp_path, plan, reset, low):
+    got = fake_phases(tmp_path, plan, {"delay_1lsb_ns": 1.9, "delay_10uv_ns": 2.8, "reset_ns": reset}, 3.0)
+    assert got["low_ns"] == pytest.approx(low)
+
+
+def test_committed_plan_gives_every_corner_its_phases(plan, present):
+    names = {name for name, _ in plan.corners}
+    assert names == {"tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold", "sf_cold", "sf_hot", "fs_cold", "fs_hot"}
+    phases = present["phases"]
+    assert set(phases) == names
+    home = phases[plan.corner]
+    assert home["logic_ns"] == pytest.approx(present["logic_ns"])
+    assert home["clock_ns"] == pytest.approx(present["clock_ns"])
+    assert home["low_ns"] == pytest.approx(present["logic_ns"] + present["settling_ns"] - present["clock_ns"])
+    assert phases["ff_hot"]["clock_ns"] < phases["tt"]["clock_ns"] < phases["ss_cold"]["clock_ns"]

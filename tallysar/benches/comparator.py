@@ -163,8 +163,9 @@ def base_net(node: str, nets=FLOATING) -> str | None:
     return None
 
 
-def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) -> Wiring:
-    """Every capacitor of CELL that touches one of NETS, times FACTOR.
+def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING, every: bool = False) -> Wiring:
+    """Every capacitor of CELL that touches one of NETS, or with EVERY each
+    capacitor of CELL, times FACTOR.
 
     Each line of the cell must be a device, a capacitor, a comment or
     its end, so that no capacitor of another form is missed.
@@ -198,7 +199,7 @@ def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) ->
             raise BenchError(f"netlist line {number}: not read: {line.strip()!r}")
         name, a, b, word = words
         value = positive_number(word, f"netlist line {number}: {name}")
-        if not (base_net(a, nets) or base_net(b, nets)):
+        if not (every or base_net(a, nets) or base_net(b, nets)):
             out.append(line)
             continue
         for net, other in ((base_net(a, nets), b), (base_net(b, nets), a)):
@@ -215,9 +216,9 @@ def scaled_netlist(text: str, factor: float, cell: str = CELL, nets=FLOATING) ->
     return Wiring("\n".join(out) + "\n", factor, tuple(scaled), total, clock)
 
 
-def write_scaled(netlist: Path, factor: float, folder: Path) -> tuple[Wiring, Path]:
+def write_scaled(netlist: Path, factor: float, folder: Path, every: bool = False) -> tuple[Wiring, Path]:
     """The scaled netlist of NETLIST, written into FOLDER for a deck to include."""
-    wiring = scaled_netlist(Path(netlist).read_text(errors="replace"), factor)
+    wiring = scaled_netlist(Path(netlist).read_text(errors="replace"), factor, every=every)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "netlist_scaled.spice"
     path.write_text(wiring.text)

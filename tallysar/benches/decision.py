@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tallysar.errors import TallysarError
+from tallysar.sizing.search import greatest
 
 LSB        = 2.652e-3
 RESOLUTION = 2e-6
@@ -46,7 +47,7 @@ SENSE_CYCLES = [cycle(pair, side, "lsb") for pair in PAIRS for side in SIDES]
 DELAY_CYCLES = [cycle("sig", side, size) for size in SIZES for side in SIDES]
 CYCLES       = list(dict.fromkeys(SENSE_CYCLES + DELAY_CYCLES))
 
-RAW_NAMES = (["supply", "trip_low_v", "trip_high_v", "reset"]
+RAW_NAMES = (["supply", "trip_low_v", "trip_high_v", "reset", "reset_nodes"]
              + [f"{level}_{name}" for name in CYCLES for level in ("outp", "outn")]
              + [f"delay_{name}" for name in DELAY_CYCLES])
 
@@ -199,9 +200,12 @@ def figures(raw: dict[str, float]) -> dict[str, float]:
     out["delay_10uv_ns"]   = 1e9 * max(measured["p", "10u"], measured["n", "10u"])
     out["delay_1uv_ns"]    = 1e9 * fit.delay(ONE_UV)
     out["fit_residual_ps"] = 1e12 * fit.residual
-    if not 0 < raw["reset"] < 5e-9:
-        raise BenchError(f"reset time {raw['reset']:g} s is outside 0 to 5 ns")
-    out["reset_ns"]        = 1e9 * raw["reset"]
+    for name, what in (("reset", "reset time"), ("reset_nodes", "node reset time")):
+        if not 0 < raw[name] < 5e-9:
+            raise BenchError(f"{what} {raw[name]:g} s is outside 0 to 5 ns")
+    out["ready_reset_ns"]  = 1e9 * raw["reset"]
+    out["node_reset_ns"]   = 1e9 * raw["reset_nodes"]
+    out["reset_ns"]        = 1e9 * greatest((raw["reset"], raw["reset_nodes"]), what="reset time")
     return out
 
 

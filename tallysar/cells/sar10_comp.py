@@ -65,6 +65,7 @@ SECTIONS = {
     "latch_n": {"w": float, "l": float, "fingers": int},
     "latch_p": {"w": float, "l": float, "fingers": int},
     "reset":   {"w": float, "l": float, "fingers": int},
+    "drain_reset": {"w": float, "l": float, "fingers": int},
     "load":    {"w": float, "l": float, "fingers": int},
     "logic":   {"l": float, "wn": float, "wp": float},
     "buffer":  {"l": float, "wn": float, "wp": float},
@@ -77,6 +78,10 @@ MIN_L = 0.15
 
 # a comparator may be drawn without its drain-node load
 MAY_BE_NONE = ("load.fingers",)
+
+# A cell of an earlier sizing has one reset size on all four nodes, so
+# its drain nodes take the latch nodes' reset.
+DEFAULTS = {"drain_reset": "reset"}
 
 
 def _number(value, kind, key):
@@ -98,6 +103,8 @@ def check_params(params: dict) -> dict:
     checked = {"kit": params["kit"]}
     for section, keys in SECTIONS.items():
         table = params.get(section)
+        if table is None and section in DEFAULTS:
+            table = params.get(DEFAULTS[section])
         if not isinstance(table, dict):
             raise ParameterError(f"{section}: missing table")
         out = {}
@@ -203,9 +210,9 @@ def devices(params: dict) -> list[Device]:
         add(f"latpp_{k}", "pfet", q["w"], q["l"], "lp", "ln", "vdd", "latch")
         add(f"latpn_{k}", "pfet", q["w"], q["l"], "ln", "lp", "vdd", "latch")
 
-    # reset
-    r = p["reset"]
-    for node in ("lp", "ln", "dp", "dn"):
+    # reset of the latch and drain nodes
+    for node, section in (("lp", "reset"), ("ln", "reset"), ("dp", "drain_reset"), ("dn", "drain_reset")):
+        r = p[section]
         for k in range(r["fingers"]):
             add(f"rst{node}_{k}", "pfet", r["w"], r["l"], node, "clkc", "vdd", "reset")
 

@@ -192,7 +192,11 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
     def pick(*names):
         return [devices[name] for name in names]
 
-    fingers = {section: params[section]["fingers"] for section in ("tail", "latch_n", "latch_p", "reset", "load")}
+    fingers = {section: params[section]["fingers"] for section in ("tail", "latch_n", "latch_p", "load")}
+
+    # the reset pfets of each node, as many as the schematic holds
+    for node in ("dp", "lp"):
+        fingers[f"reset_{node}"] = sum(1 for name in devices if name.startswith(f"rst{node}_"))
     unit_w, unit_l = params["input"]["unit_w"], params["input"]["unit_l"]
 
     # tail
@@ -238,8 +242,8 @@ def floor_plan(params: dict) -> tuple[list[Row], list[Row]]:
     place_columns(logic_n, logic_p, columns, (norr_n, norr_p))
 
     # reset and latch pfets
-    reset = Row("pfet", chain(pick(*[f"rstdp_{k}" for k in range(fingers["reset"])],
-                                   *[f"rstlp_{k}" for k in range(fingers["reset"])],
+    reset = Row("pfet", chain(pick(*[f"rstdp_{k}" for k in range(fingers["reset_dp"])],
+                                   *[f"rstlp_{k}" for k in range(fingers["reset_lp"])],
                                    *[f"latpp_{k}" for k in range(fingers["latch_p"])])), name="reset")
     place_row(reset)
 

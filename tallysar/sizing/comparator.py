@@ -11,7 +11,7 @@ from tallysar.benches.comparator import DesignError, read_design as read_bench_d
 from tallysar.conversion import SAR10, SarModel
 from tallysar.errors import TallysarError
 from tallysar.kit import finger_cap_factor
-from tallysar.sizing import pairs, timing
+from tallysar.sizing import pairs, reset, timing
 from tallysar.sizing.measured import load as load_measured
 from tallysar.sizing.search import SizingError, greatest, least
 from tallysar.spec import checked_value
@@ -86,6 +86,14 @@ def read_design(path: str | Path) -> dict:
         out["core"][part] = {"w": _value(table, "w", f"{where}: core.{part}", float, 0.42, 100.0, "um"),
                              "l": _value(table, "l", f"{where}: core.{part}", float, 0.15, 10.0, "um"),
                              "fingers": _value(table, "fingers", f"{where}: core.{part}", int, 1, 1000)}
+    drain = _table(raw, "reset", where)
+    out["reset"] = {"w": _value(drain, "w", f"{where}: reset", float, 0.42, 100.0, "um"),
+                    "l": _value(drain, "l", f"{where}: reset", float, 0.15, 10.0, "um"),
+                    "threshold_mv": _value(drain, "threshold_mv", f"{where}: reset", float, 0.01, 99.0, "mV"),
+                    "margin": _value(drain, "margin", f"{where}: reset", float, 1.0, 10.0),
+                    "fingers_max": _value(drain, "fingers_max", f"{where}: reset", int, 1, 1000),
+                    "wiring_ff_per_unit": _value(drain, "wiring_ff_per_unit", f"{where}: reset", float,
+                                                 0.0, 100.0, "fF")}
     load = _table(raw, "load", where)
     out["load"] = {"w": _value(load, "w", f"{where}: load", float, 0.42, 100.0, "um"),
                    "l": _value(load, "l", f"{where}: load", float, 0.15, 10.0, "um"),
@@ -189,7 +197,7 @@ def scaled_core(core: dict, units: int) -> dict:
 
 
 def clock_gate_ff(tables, core: dict, vdd: float) -> dict:
-    """Gate capacitance a um of the tail nfet and the reset pfets, switched on, at tt."""
+    """Gate capacitance a um of the tail nfet and the latch nodes' reset pfets, switched on, at tt."""
     out = {}
     for part, kind in (("tail", "nfet"), ("reset", "pfet")):
         row = tables.lookup(kind, "tt", core[part]["l"], 0.1, 0.0, vgs=vdd)
@@ -197,10 +205,19 @@ def clock_gate_ff(tables, core: dict, vdd: float) -> dict:
     return out
 
 
-def clock_load_pf(core: dict, per_um_ff: dict) -> float:
-    """Gate load of clkc: the tail and the four reset groups."""
+def clock_load_pf(core: dict, per_um_ff: dict, drain_reset: dict | None = None) -> float:
+    """Gate load of clkc: the tail and the reset pfets of the latch and drain nodes.
+
+    Without DRAIN_RESET the drain nodes take the latch nodes' reset. The
+    drain nodes' pfets share the length of the latch nodes' ones, whose
+    gate capacitance a um they take.
+    """
+    drain = core["reset"] if drain_reset is None else drain_reset
+    if drain["l"] != core["reset"]["l"]:
+        raise SizingError(f"clock load: drain reset length {drain['l']} um differs from "
+                          f"the latch reset's {core['reset']['l']} um")
     tail = core["tail"]["w"] * core["tail"]["fingers"] * per_um_ff["tail"]
-    reset = 4 * core["reset"]["w"] * core["reset"]["fingers"] * per_um_ff["reset"]
+    reset = 2 * (core["reset"]["w"] * core["reset"]["fingers"] + drain["w"] * drain["fingers"]) * per_um_ff["reset"]
     return (tail + reset) / 1e3
 
 
@@ -350,12 +367,31 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
     # core, noise and timing
     units = point.total_units * design["unit"]["fingers"]
     core = scaled_core(design["core"], units)
-    params = cell_params(design, unit, point, core)
+    params = cell_params(design, unit, point, core, drain_reset=core["reset"])
+    plan = timing.read_plan(design["timing"])
+    gate_ff = clock_gate_ff(tables, core, spec_corner(corners_list, "tt")["vdd"])
+
+    # The drain-node load is sized with the core's reset on the drain
+    # nodes. The drain nodes carry that load, which the core's scaled
+    # reset does not count, so their reset is then sized on the node; its
+    # larger junctions only add to the node and lower the noise.
     noise = noise_run(params, bias, folder / "noise", design["load"]["fingers_max"])
     params["load"]["fingers"] = noise["load_fingers"]
     delays = check_delays(design["delay"], measured_file)
-    plan = timing.read_plan(design["timing"])
-    clock_pf = clock_load_pf(core, clock_gate_ff(tables, core, spec_corner(corners_list, "tt")["vdd"]))
+
+    def clock_edge(fingers):
+        pf = clock_load_pf(core, gate_ff, {**design["reset"], "fingers": fingers})
+        stages = timing.stage_delays(timing.read_liberty(plan.liberty), with_clock_load(plan, pf).clock_path,
+                                     plan.input_transition_ns)
+        return stages[-1]["fall_transition_ns"]
+
+    reset_corners = [{"name": c["name"], "vdd": c["vdd"],
+                      "metal_factor": finger_cap_factor(kit, c["cap"], c["res"])[0]}
+                     for c in corners_list]
+    sized_reset = reset.size(tables, reset_corners, params, design["reset"], design["delay"]["reset_ns"],
+                             clock_edge)
+    params["drain_reset"] = {"w": sized_reset["w"], "l": sized_reset["l"], "fingers": sized_reset["fingers"]}
+    clock_pf = clock_load_pf(core, gate_ff, params["drain_reset"])
     plan = with_clock_load(plan, clock_pf)
     budget = timing.budget(plan, {"delay_1lsb_ns": design["delay"]["lsb_ns"],
                                   "delay_10uv_ns": design["delay"]["near_ns"],
@@ -402,6 +438,7 @@ def comparator_record(spec: dict, corners_list: list[dict], design_path: str | P
             "gain_sensitivity_per_v": gains,
             "search_tried":     len(tried),
             "core":             core,
+            "drain_reset":      sized_reset,
             "clock_load_pf":    clock_pf,
             "noise":            noise,
             "delays_measured":  delays,
@@ -478,13 +515,15 @@ def same_cell(built, params: dict) -> bool:
         return False
 
 
-def cell_params(design: dict, unit: dict, point: pairs.Point, core: dict, load_fingers: int = 1) -> dict:
-    """Parameters of the sar10_comp generator."""
+def cell_params(design: dict, unit: dict, point: pairs.Point, core: dict, load_fingers: int = 1,
+                drain_reset: dict | None = None) -> dict:
+    """Parameters of the sar10_comp generator; without DRAIN_RESET the drain nodes take the core's reset."""
     return {
         "kit":     design["kit"],
         "input":   {"unit_w": unit["w_um"], "unit_l": unit["l_um"], "unit_fingers": unit["fingers"],
                     "signal": point.signal, "ripple": list(point.counts)},
         **{part: dict(core[part]) for part in ("tail", "latch_n", "latch_p", "reset")},
+        "drain_reset": dict(core["reset"] if drain_reset is None else drain_reset),
         "load":    {"w": design["load"]["w"], "l": design["load"]["l"], "fingers": load_fingers},
         "logic":   dict(design["logic"]),
         "buffer":  dict(design["buffer"]),

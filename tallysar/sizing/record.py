@@ -280,6 +280,11 @@ def summary(record: dict, out: str | Path) -> list[str]:
     noise = comp["noise"]
     lines.append(f"tallysar size: comparator noise {noise['worst']['sigma_lsb']:.3f} LSB at {noise['worst']['corner']} "
                  f"(target {noise['target_lsb']:g} LSB) with a drain load of {noise['load_fingers']} fingers a side")
+    reset = comp["drain_reset"]
+    lines.append(f"tallysar size: drain reset {reset['fingers']} pfets of {reset['w']:g} x {reset['l']:g} um on each "
+                 f"of dp and dn: {reset['worst']['node_ff']:.0f} fF back within {reset['threshold_mv']:g} mV of vdd "
+                 f"in {reset['worst']['recovery_ns']:.3f} ns at {reset['worst']['corner']}, "
+                 f"{reset['needed_ns']:.3f} ns with margin and clkc fall (allowance {reset['allowance_ns']:g} ns)")
     for path in ("dac_path", "clock_path"):
         lines.append(f"tallysar size:   {path.replace('_', ' ')}: " + ", ".join(
                    f"{stage['cell']} {stage['delay_ns']:.3f} ns" for stage in budget[path]))
@@ -289,6 +294,8 @@ def summary(record: dict, out: str | Path) -> list[str]:
                      f"ends at {row['end_ns']:.3f} ns")
     lines.append(f"tallysar size: timing at {budget['corner']}: DAC settling {budget['settling_ns']:.3f} ns a step, "
                  f"margin {budget['margin_ns']:.3f} ns")
+    lines.append("tallysar size: clkc low and high, ns: " + ", ".join(
+               f"{name} {phase['low_ns']:.3f}/{phase['high_ns']:.3f}" for name, phase in budget["phases"].items()))
     lines.extend(switch_summary(record["switches"]))
     lines.extend(unit_summary(record["unit_cap"]))
     return lines

@@ -338,6 +338,7 @@ class TimingPlan:
     resolution_ns:        float
     min_settling_ns:      float
     source:               str = ""
+    corners:              tuple[tuple[str, Path], ...] = ()
 
 
 def _word(table, key, where) -> str:
@@ -389,7 +390,7 @@ def read_plan(path: str | Path) -> TimingPlan:
     """The timing plan, with every key and every cell's arc checked."""
     raw = read_toml(path)
     where = f"{path}: "
-    unknown = sorted(set(raw) - {"kit", "library", "liberty_corner", "corner", "budget", "paths"})
+    unknown = sorted(set(raw) - {"kit", "library", "liberty_corner", "corner", "budget", "paths", "corners"})
     if unknown:
         raise SizingError(f"{where}{unknown[0]}: unknown key")
     kit = raw.get("kit")
@@ -414,12 +415,23 @@ def read_plan(path: str | Path) -> TimingPlan:
         near_balanced=near,
         resolution_ns=_number(budget, "resolution_ns", f"{where}budget.", 1e-6, 0.1),
         min_settling_ns=_number(budget, "min_settling_ns", f"{where}budget.", 0.0, 1e3),
-        source=str(path))
+        source=str(path), corners=_corners(raw, kit, library, where))
 
-    cells = read_liberty(liberty)
-    for stage in plan.dac_path + plan.clock_path:
-        cells.arc(stage.cell, stage.related_pin, stage.pin)
+    for file in [liberty] + [file for _, file in plan.corners]:
+        cells = read_liberty(file)
+        for stage in plan.dac_path + plan.clock_path:
+            cells.arc(stage.cell, stage.related_pin, stage.pin)
     return plan
+
+
+def _corners(raw, kit, library, where) -> tuple[tuple[str, Path], ...]:
+    """(specification corner, Liberty file) of each corner whose clock phases are wanted."""
+    table = raw.get("corners")
+    if not isinstance(table, dict) or not table:
+        raise SizingError(f"{where}corners: expected a table of corner = Liberty corner")
+    return tuple((name, kit_root(kit) / LIBERTY[kit].format(library=library,
+                                                            corner=_word(table, name, f"{where}corners.")))
+                 for name in table)
 
 
 # ------------------------------------------------------------------
@@ -515,6 +527,7 @@ def budget(plan: TimingPlan, comparator: dict, conversion_ns: float, decisions: 
                      "cycle_ns": cycle, "end_ns": end})
 
     return {
+        "phases": phases(plan, figures, settling),
         "kit": plan.kit, "library": plan.library, "liberty_corner": plan.liberty_corner,
         "corner": plan.corner, "liberty": str(plan.liberty),
         "conversion_ns": conversion_ns, "decisions": decisions, "near_balanced": plan.near_balanced,
@@ -527,3 +540,27 @@ def budget(plan: TimingPlan, comparator: dict, conversion_ns: float, decisions: 
         "resolution_ns": resolution, "total_ns": end, "spare_ns": conversion_ns - end,
         "rows": rows,
     }
+
+
+# ------------------------------------------------------------------
+# Clock phases at each corner
+# ------------------------------------------------------------------
+def phases(plan: TimingPlan, comparator: dict, settling_ns: float) -> dict[str, dict]:
+    """clkc high and low at each corner of the plan.
+
+    The logic inserts the sized settling delay at every corner, while
+    the path cells take the delays of the corner's Liberty file. clkc
+    falls a clock path after ready and rises when logic and settling
+    have passed, or the reset path if that is longer; it is high for
+    the comparator's allowance at 1 LSB and the clock path.
+    """
+    figures = _comparator(comparator)
+    out = {}
+    for name, file in plan.corners:
+        liberty = read_liberty(file)
+        logic = sum(row["delay_ns"] for row in stage_delays(liberty, plan.dac_path, plan.input_transition_ns))
+        clock = sum(row["delay_ns"] for row in stage_delays(liberty, plan.clock_path, plan.input_transition_ns))
+        after_ready = greatest((logic + settling_ns, clock + figures["reset_ns"]), what=f"cycle after ready at {name}")
+        out[name] = {"liberty": str(file), "logic_ns": logic, "clock_ns": clock, "settling_ns": settling_ns,
+                     "low_ns": after_ready - clock, "high_ns": figures["delay_1lsb_ns"] + clock}
+    return out

@@ -7,9 +7,11 @@
 * deaf input (V) at which ready stays low, an extra delay (ns) of high
 * decisions when positive or of low ones when negative, the output
 * swing as a fraction of vdd, a faint input (V) at which that swing
-* halves, ready on or off, ready held high, and the reset time (ns)
-* from clkc falling to ready falling. An input of exactly 0 V also
-* halves the swing, as in a symmetric comparator.
+* halves, ready on or off, ready held high, the reset time (ns)
+* from clkc falling to ready falling, the time (ns) from clkc falling
+* to the drain and latch nodes' return to vdd, and a lasting offset (V)
+* of dn below dp. An input of exactly 0 V also halves the swing, as in
+* a symmetric comparator.
 .subckt sar10_comp dacp dacn can_p0 can_p1 can_p2 can_p3 can_p4 can_n0 can_n1 can_n2 can_n3 can_n4
 + clkc outp outn ready vdd vss
 
@@ -33,6 +35,13 @@ Bfall vss   fall i = 1 - v(clkc)/v(vdd) - 100*v(fall)*v(clkc)/v(vdd)
 Cfall fall  vss  1n
 Rfall fall  vss  1e12
 Bkeep keep  vss  v = min(max(({standin_reset} - v(fall))/0.02 + 0.5, 0), 1)
+
+* drain and latch nodes, low until their return after clkc falls
+Bhold hold  vss  v = min(max(({standin_nodes} - v(fall))/0.02 + 0.5, 0), 1)
+Bdp   dp    vss  v = v(vdd)*(1 - v(hold))
+Bdn   dn    vss  v = v(vdd)*(1 - v(hold)) - {standin_apart}
+Blp   lp    vss  v = v(vdd)*(1 - v(hold))
+Bln   ln    vss  v = v(vdd)*(1 - v(hold))
 
 * ready delay in ns, and the fraction of the output swing
 Bwait wait  vss  v = {standin_t0} + {standin_tau}*ln(1/max(abs(v(in)), 1e-12))

@@ -2,7 +2,7 @@
 
 tallysar is a Python tool that sizes, draws and verifies SAR ADCs on the SKY130 process. It is proved on the SAR10 core, a 10-bit 10 MS/s differential SAR ADC core with one redundant decision and reference ripple cancellation. The core is built from four cells (sar10_comp, sar10_dac, sar10_rdac and sar10_core). Each cell has a generated schematic, a layout drawn by the tool's own klayout.db primitives, and benches that run on its extracted netlist at every corner of the specification.
 
-The first cell built is sar10_comp, the six-pair StrongARM comparator. The sizer sizes it (reports/comparator-sizing.md): the input unit from the gm/ID tables and a fixed-seed kit Monte Carlo of its gm, the pair counts from the gain bench's measured path gains of the comparator as built (design/sar10/comparator_measured.toml, written by `python3 -m tallysar.sizing.measured` from a sign-off run), each centred between the gains measured at the CI corners, a drain-node load from a closed form of the integration noise, and a timing budget of the conversion from the kit's standard-cell Liberty file. Its schematic and layout are generated from the sizing record (`tallysar comp --record`). Its layout is drawn as two mirror images about the axis between its P and N halves. Its input array takes any unit counts, which a common-centroid placer (tallysar/layout/placer.py) arranges with an off dummy at the outer end of every row, and a channel router (tallysar/layout/router.py) wires the rows. Its decision bench (benches/decision.sp) finds the trip point by bisection and refers every decision to it (reports/comparator-repair.md). The sizer reads the specification specs/sar10.toml. Its first step derives the residue bound of the ripple cancellation, checks it against a brute force over every decision pattern and chooses the number of cancelled bits (reports/residue.md). The one output code function of the project is tallysar.conversion.output_code. The sizer's second step sizes the unit capacitor from the mismatch of the kit's metal-finger capacitor model, found by a fixed-seed ngspice Monte Carlo and checked against the model's own expression, and sizes the decoupling capacitor between the references (reports/capacitors.md). `tallysar gmid` sweeps the gm/ID tables of the kit's 1.8 V nfet and pfet at every corner of the specification, which the comparator sizing reads, and checks them against a separate operating point on the kit's whole library (reports/gmid.md). The comparator gain bench (tallysar/benches/comparator.py with benches/comparator.sp) measures the path gain of every ripple pair with its gates floating on the core's capacitances, at the CI corners and in 40 mismatch samples, and is checked once against trip-point shifts (reports/comparator-gain.md). It scales every metal capacitance of the floating nets, the comparator's extracted wiring included, by the kit's corner factor, and takes each target from the main plate's measured transfer. The switch sizing sizes the main DAC's bottom-plate switches and drivers from their swept large-signal currents at ss_cold, the bootstrapped sampling switch from its tracking time and an estimate of the sampled SNDR, and checks the gate drive of every vcm switch (design/sar10/switches.toml, reports/switch-sizing.md). `python3 -m tallysar.benches.switches` runs the sized switches at schematic level at ss_cold, outside CI. The DAC's half unit is a metal-finger capacitor whose geometry the sizer solves from the sized Cu over the plan design/sar10/unit_cap.toml, and `tallysar cuarray --record` draws it in the test cell sar10_cu_array, an 8 × 8 array of half units in a ring of dummies between a poly and a met4 shield. Its unit bench (tallysar/benches/unit_cap.py) reads the extracted coupling elements at the CI corners, and because signoff's lvs refuses a cell without devices, an own check of the port nets in the GDS stands in (reports/unit-capacitor.md). The other sizing steps, the other cells and most benches are not built yet, and signoff/pending lists each of them.
+The first cell built is sar10_comp, the six-pair StrongARM comparator. The sizer sizes it (reports/comparator-sizing.md): the input unit from the gm/ID tables and a fixed-seed kit Monte Carlo of its gm, the pair counts from the gain bench's measured path gains of the comparator as built (design/sar10/comparator_measured.toml, written by `python3 -m tallysar.sizing.measured` from a sign-off run), each centred between the gains measured at the CI corners, a drain-node load from a closed form of the integration noise, and a timing budget of the conversion from the kit's standard-cell Liberty file. Its schematic and layout are generated from the sizing record (`tallysar comp --record`). Its layout is drawn as two mirror images about the axis between its P and N halves. Its input array takes any unit counts, which a common-centroid placer (tallysar/layout/placer.py) arranges with an off dummy at the outer end of every row, and a channel router (tallysar/layout/router.py) wires the rows. Its decision bench (benches/decision.sp) finds the trip point by bisection and refers every decision to it (reports/comparator-repair.md). Its sequence bench (tallysar/benches/sequence.py with benches/sequence.sp) clocks it at the timing budget's clock phases of each corner and decides small inputs right after full-scale decisions of the same sign, and the reset pfets of its drain nodes are sized on the node (reports/comparator-sizing.md, section 11). The sizer reads the specification specs/sar10.toml. Its first step derives the residue bound of the ripple cancellation, checks it against a brute force over every decision pattern and chooses the number of cancelled bits (reports/residue.md). The one output code function of the project is tallysar.conversion.output_code. The sizer's second step sizes the unit capacitor from the mismatch of the kit's metal-finger capacitor model, found by a fixed-seed ngspice Monte Carlo and checked against the model's own expression, and sizes the decoupling capacitor between the references (reports/capacitors.md). `tallysar gmid` sweeps the gm/ID tables of the kit's 1.8 V nfet and pfet at every corner of the specification, which the comparator sizing reads, and checks them against a separate operating point on the kit's whole library (reports/gmid.md). The comparator gain bench (tallysar/benches/comparator.py with benches/comparator.sp) measures the path gain of every ripple pair with its gates floating on the core's capacitances, at the CI corners and in 40 mismatch samples, and is checked once against trip-point shifts (reports/comparator-gain.md). It scales every metal capacitance of the floating nets, the comparator's extracted wiring included, by the kit's corner factor, and takes each target from the main plate's measured transfer. The switch sizing sizes the main DAC's bottom-plate switches and drivers from their swept large-signal currents at ss_cold, the bootstrapped sampling switch from its tracking time and an estimate of the sampled SNDR, and checks the gate drive of every vcm switch (design/sar10/switches.toml, reports/switch-sizing.md). `python3 -m tallysar.benches.switches` runs the sized switches at schematic level at ss_cold, outside CI. The DAC's half unit is a metal-finger capacitor whose geometry the sizer solves from the sized Cu over the plan design/sar10/unit_cap.toml, and `tallysar cuarray --record` draws it in the test cell sar10_cu_array, an 8 × 8 array of half units in a ring of dummies between a poly and a met4 shield. Its unit bench (tallysar/benches/unit_cap.py) reads the extracted coupling elements at the CI corners, and because signoff's lvs refuses a cell without devices, an own check of the port nets in the GDS stands in (reports/unit-capacitor.md). The other sizing steps, the other cells and most benches are not built yet, and signoff/pending lists each of them.
 
 ## 1. Requirements
 

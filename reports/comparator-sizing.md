@@ -14,10 +14,10 @@ The committed comparator is the fourth sizing, made from the gain bench's figure
 | Drain-node load | 23 nfet capacitors on each of dp and dn | 1.0 × 1.0 |
 | Tail | 26 fingers | 2.0 × 0.15 |
 | Latch nfets, latch pfets | 7 fingers each a side | 1.0 × 0.15 |
-| Reset pfets | 4 fingers on each of dp, dn, lp and ln | 1.0 × 0.15 |
+| Reset pfets | 4 fingers on each of lp and ln, 12 on each of dp and dn (section 11) | 1.0 × 0.15 |
 | Output latch, buffers, ready | as before the sizing | |
 
-The cell measures 4889.2 um² (sign-off run of the fourth sizing) against 1066 um² for the hand-sized comparator. C'u, the cancellation DAC's unit, is 56.52 fF (6 Cu) as a first value for the gain bench. Under the corrected premise the sizer finds that the ripple pairs need at least 2 Cu (18.84 fF), where it found 5 Cu for the second and third sizings (section 3.3, design review N1). Sections 2 to 9 describe the third sizing as it was made.
+The cell measures 4889.2 um² (sign-off run of the fourth sizing, unchanged by the drain reset of section 11) against 1066 um² for the hand-sized comparator. C'u, the cancellation DAC's unit, is 56.52 fF (6 Cu) as a first value for the gain bench. Under the corrected premise the sizer finds that the ripple pairs need at least 2 Cu (18.84 fF), where it found 5 Cu for the second and third sizings (section 3.3, design review N1). Sections 2 to 9 describe the third sizing as it was made.
 
 ## 2. Integration bias and input unit
 
@@ -90,7 +90,7 @@ The closed form's input-referred density agreed with a .noise run of the first c
 
 ## 5. Timing budget
 
-The conversion budget is taken at ss_cold with the kit's Liberty file sky130_fd_sc_hd__ss_n40C_1v60 (1.60 V, below ss_cold's 1.71 V). The logic path from ready to the bottom-plate driver input is dfxtp_1 (clock to Q, 0.823 ns), nand2_1 (0.159 ns) and buf_4 (0.375 ns), 1.357 ns in all. The clock path is inv_1 (0.220 ns), and2_1 (0.315 ns) and clkbuf_4 (0.699 ns), loaded by the sized comparator's tail and reset gates (0.106 pF, from the tables). The comparator is allowed 1.90 ns at 1 LSB, 2.80 ns at 10 uV for the two near-balanced decisions of the late-conversion case, and 2.50 ns of reset, and the reset path (3.73 ns with the clock path) must fit beside the logic and the settling. The decisions are listed below.
+The conversion budget is taken at ss_cold with the kit's Liberty file sky130_fd_sc_hd__ss_n40C_1v60 (1.60 V, below ss_cold's 1.71 V). The logic path from ready to the bottom-plate driver input is dfxtp_1 (clock to Q, 0.823 ns), nand2_1 (0.159 ns) and buf_4 (0.375 ns), 1.357 ns in all. The clock path is inv_1 (0.220 ns), and2_1 (0.315 ns) and clkbuf_4 (0.768 ns), loaded by the sized comparator's tail and reset gates (0.122 pF, from the tables). The comparator is allowed 1.90 ns at 1 LSB, 2.80 ns at 10 uV for the two near-balanced decisions of the late-conversion case, and 2.50 ns of reset, and the reset path (3.80 ns with the clock path) must fit beside the logic and the settling, which it does with 0.79 ns to spare. The reset runs from clkc's fall until ready has fallen and dp, dn, lp and ln are within 10 mV of vdd and 1 mV of their twins. The decisions are listed below.
 
 | Decisions | Input | Comparator (ns) | Logic (ns) | DAC settling (ns) | Ends at (ns) |
 |---|---|---|---|---|---|
@@ -99,6 +99,18 @@ The conversion budget is taken at ss_cold with the kit's Liberty file sky130_fd_
 | 11 | 10 uV | 2.800 | 1.357 | none | 69.997 |
 
 The DAC settling delay is 3.237 ns a step, 0.237 ns over the 3.0 ns minimum of the plan, and it is the input of the switch sizing. A budget that leaves less fails the sizer with the missing nanoseconds (tests/test_timing.py closes and fails it by one step of its 1 ps resolution). The decision bench measures the delays and the reset, and own rows hold the allowances at every CI corner.
+
+The budget also gives the clock phases at every corner. The logic inserts the sized settling delay at every corner, while the path cells take the corner's Liberty file (tt_025C_1v80 for tt, sf and fs, ss_n40C_1v60 and ss_100C_1v60 for the slow corners, ff_n40C_1v95 and ff_100C_1v95 for the fast ones). clkc falls a clock path after ready and rises when logic and settling have passed, so it is low for logic + settling − clock path and high for the 1 LSB allowance and the clock path. The phases of the record are listed below.
+
+| Corner | Logic (ns) | Clock path (ns) | clkc low (ns) | clkc high (ns) |
+|---|---|---|---|---|
+| tt, sf, fs | 0.640 | 0.646 | 3.230 | 2.546 |
+| ss_cold | 1.357 | 1.303 | 3.291 | 3.203 |
+| ff_hot | 0.410 | 0.427 | 3.220 | 2.327 |
+| ss_hot | 1.200 | 1.083 | 3.353 | 2.983 |
+| ff_cold | 0.410 | 0.465 | 3.183 | 2.365 |
+
+A settling delay made by a chain of cells would shorten with the corner, and with it the low phase at the fast corners. The logic of the order of work's step 13 must keep the low phase of this table.
 
 ## 6. Measured comparators
 
@@ -180,10 +192,48 @@ The record's shares are random 0.47 % (1.40), rounding 0.27 % (0.40), corner 1.3
 
 ### 10.3 Measured
 
-The fourth sizing was built and measured once (run D of reports/comparator-gain.md). The locked ripple_gain_error row reads 0.23 to 1.36 % over the 40 samples, and the own corner row 0.75, 2.03 and 1.71 % at tt, ss_cold and ff_hot, against the predicted 0.45, 1.41 and 1.36 %. The decision rows hold, with delays of 1.707 ns at 1 LSB and 2.212 ns at 10 uV and a reset of 1.728 ns at ss_cold, inside the allowances of section 5. The closed-form noise is 0.200 LSB at sf_hot with the new drain load of 23 fingers.
+The fourth sizing was built and measured once (run D of reports/comparator-gain.md). The locked ripple_gain_error row reads 0.23 to 1.36 % over the 40 samples, and the own corner row 0.75, 2.03 and 1.71 % at tt, ss_cold and ff_hot, against the predicted 0.45, 1.41 and 1.36 %. With the drain reset of section 11 the decision rows hold, with delays of 1.717 ns at 1 LSB and 2.222 ns at 10 uV and a reset of 1.556 ns at ss_cold, inside the allowances of section 5 (run R of section 11). The closed-form noise is 0.200 LSB at sf_hot with the new drain load of 23 fingers, sized with four reset pfets on each drain node, and 0.198 LSB with the twelve of section 11 (one trajectory run at sf_hot outside the sizer).
 
 The counts have not settled. A count fit on the fourth comparator's own figures (its measured file written to a scratch folder, not committed) would move to 35 : 41 : 21 : 11 : 6 : 3 and predicts 0.50, 1.13 and 0.78 %. The committed measured file is run C's, whose sizing gives the committed comparator, and the record says that its counts are a prediction.
 
 ### 10.4 Runs
 
 Each count sizing took 221 to 279 s of wall time with one core for the sizer (the gm/ID tables were built once). Three were run: the first form, which fitted the counts to measured ratios only (46 : 59 : 30 : 16 : 8 : 4, not built), the cycling form, which stopped with an error, and the committed one. The count fits of section 10.1 and 10.3 were run as scripts on the record's unit and the measured files, at under a second each.
+
+## 11. Reset of the drain nodes
+
+### 11.1 Sizing
+
+The drain nodes dp and dn carry the input units' drains, the drain-node load of section 4, the latch nfets' sources and the wiring, about 0.5 pF each, while the latch nodes lp and ln carry some tens of femtofarads. The core's reset, scaled with the input units from the measured comparator, counts none of the load, so the drain nodes take reset pfets of their own. The sizer charges a node from 0 V to within 10 mV of vdd through N pfets of 1.0 × 0.15 um at full gate drive, as t = C·∫dV/I(V) over the pfet's swept vds from vdd down to 0.1 V and C·R·ln(0.1 V/10 mV) with its resistance at 0.1 V below that. C takes the node's devices from the gm/ID tables at half the supply and its wiring at 0.587 fF a device on the node (131.5 fF of extracted metal over 224 devices in the fourth sizing), at the corner's metal factor. The least N whose slowest corner, times a margin of 1.5, with the clkc fall of the timing budget (0.341 ns at ss_cold), fits the 2.50 ns reset allowance is taken. The margin covers what the closed form leaves out, chiefly the charge that lp shares with dp through the latch nfet and the pfets' turn-on over clkc's edge. The sizing record's figures are listed below.
+
+| Corner | Node (fF) | Devices and wiring (fF) | Closed form, 12 fingers (ns) |
+|---|---|---|---|
+| tt | 468.2 | units 154.9, load 172.2, latch 4.8, reset 4.8, wiring 131.5 | 0.846 |
+| ss_cold | 497.2 | units 167.3, load 158.2, latch 5.2, reset 5.3, wiring 161.1 | 1.430 |
+| ff_hot | 437.8 | units 142.3, load 184.4, latch 4.4, reset 4.8, wiring 101.9 | 0.608 |
+| ss_hot | 500.7 | units 171.4, load 156.8, latch 5.4, reset 6.1, wiring 161.1 | 1.240 |
+| sf_cold | 467.0 | units 135.2, load 190.7, latch 4.2, reset 5.5, wiring 131.5 | 1.218 |
+
+ss_cold is the slowest corner. Eleven fingers need 2.672 ns against the allowance and twelve 2.486 ns, so each drain node takes 12 pfets, which raise clkc's load from 0.100 to 0.122 pF. The latch nodes keep the core's 4. The drain-node load was sized with 4 pfets on each drain node, and the larger junctions of the 12 lower the closed-form noise at sf_hot from 0.200 to 0.198 LSB.
+
+### 11.2 Measured
+
+The decision bench reads the reset as the later of ready's fall and the last time that dp, dn, lp or ln is more than 10 mV below vdd or more than 1 mV from its twin, from one cycle at +1 LSB with an ideal clkc edge. The sequence bench (tallysar/benches/sequence.py with benches/sequence.sp) clocks the extracted comparator at the clock phases of section 5 through the kit's buf_1 and clkbuf_4, times its source by a first run that measures those cells' delays, and decides full scale (1.2 V) and then 0.5, 2 and 8 LSB of the same sign, with both signs. The top plates lie on 528 Cu and Cp, each cancellation plate on its cell, its twin and its load, every metal capacitance at the corner's factor, and outp, outn and ready each drive an inv_1 and 5 fF. The own row comparator_sequence allows no wrong decision. Run R was `signoff sim signoff/sar10_release.toml decision sequence --corner C --samples 0` on the extracted comparator of this sizing at each corner of the table below.
+
+| Corner | Ready falls (ns) | Nodes reset (ns) | Closed form over nodes reset | Wrong decisions | dp − dn at the next rise (mV) | Drain shortfall at the next rise (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.953 | 1.285 | 0.66 | 0 | 0.254 | −0.25 |
+| ss_cold | 1.276 | 1.556 | 0.92 | 0 | 0.284 | 0.00 |
+| ff_hot | 0.774 | 1.198 | 0.51 | 0 | 0.230 | −0.09 |
+| ss_hot | 1.228 | 1.709 | 0.73 | 0 | 0.397 | 2.19 |
+| sf_cold | 1.065 | 1.467 | 0.83 | 0 | 0.266 | −0.38 |
+
+The closed form falls within 9 % of the extracted node reset at ss_cold, the corner that sizes the pfets. At the other corners the clkc edge and the latch's share take a larger part of a shorter time. The drain nodes stay 2 mV short of vdd at ss_hot through the end of the low phase, equally on both nodes, and the cause was not traced. ss_hot and sf_cold were run once outside CI.
+
+### 11.3 What the sequence bench cannot see
+
+The plates are set through bench switches that move no charge, so the sampling and vcm switches' injection is not in the decisions. The clock is a pulse at the budget's phases, not the logic of step 13, and the settling delay is held at its sized value at every corner. The small inputs are not referred to the trip point, which the comparator_offset row keeps within 1 mV, inside the 1.33 mV of 0.5 LSB.
+
+### 11.4 Runs
+
+A sequence run takes 27 to 38 CPU s at a corner (a calibration run of two cycles and a run of twelve), so the spec stage adds about 1.7 CPU minutes at the three CI corners, and the fault unsized_drain_reset, which builds the comparator with the latch nodes' 4 pfets on its drain nodes, as much again. Neither is a line of the run budget of the tallysar architecture (section 5.7), so both are taken from its margin.
