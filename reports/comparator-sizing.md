@@ -230,6 +230,8 @@ The decision bench reads the reset as the later of ready's fall and the last tim
 
 The closed form falls within 9 % of the extracted node reset at ss_cold, the corner that sizes the pfets. At the other corners the clkc edge and the latch's share take a larger part of a shorter time. The drain nodes stay 2 mV short of vdd at ss_hot through the end of the low phase, equally on both nodes, and the cause was not traced. ss_hot and sf_cold were run once outside CI.
 
+The gain bench moves with the drain nodes' larger reset. CI run S (section 11.4) read the locked ripple_gain_error row at 0.28 to 1.74 % over the 40 samples (worst sample 11) and the own corner row at 0.92, 2.16 and 1.47 % at tt, ss_cold and ff_hot, against 0.23 to 1.36 % and 0.75, 2.03 and 1.71 % of run D in section 10.3. Every other decision row and the sequence row held at the three CI corners in run S with the figures of run R.
+
 ### 11.3 What the sequence bench cannot see
 
 The plates are set through bench switches that move no charge, so the sampling and vcm switches' injection is not in the decisions. The clock is a pulse at the budget's phases, not the logic of step 13, and the settling delay is held at its sized value at every corner. The small inputs are not referred to the trip point, which the comparator_offset row keeps within 1 mV, inside the 1.33 mV of 0.5 LSB.
@@ -237,3 +239,5 @@ The plates are set through bench switches that move no charge, so the sampling a
 ### 11.4 Runs
 
 A sequence run takes 27 to 38 CPU s at a corner (a calibration run of two cycles and a run of twelve), so the spec stage adds about 1.7 CPU minutes at the three CI corners, and the fault unsized_drain_reset, which builds the comparator with the latch nodes' 4 pfets on its drain nodes, as much again. Neither is a line of the run budget of the tallysar architecture (section 5.7), so both are taken from its margin.
+
+Run S was `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 63035b8. It was green, with make check in 705 s: gm/ID tables (110 CPU s on 2 workers), sizing, schematics and layouts about 190 s, tests 81 s (1247 passed, 7 listed misses), drc, lvs and pex 4, 2 and 2 s, spec 292 s and faults 132 s (4 of 4 caught, unsized_drain_reset among them), ending in SIGNOFF OPEN.
