@@ -379,17 +379,23 @@ def report(text: str, design: Design, step: float = STEP) -> list[str]:
 # ------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------
-def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
-        ideal_gates: bool = False, tstep: str = TSTEP, cap: str | None = None,
-        res: str | None = None, tstop: str = TSTOP) -> tuple[dict[str, float], float]:
-    """Figures of one run of the bench at a cap and res setting, and its CPU seconds."""
+def prepare(folder: Path, header: Path, netlist: Path, design_path: Path, cap: str | None, res: str | None,
+            every: bool = False) -> tuple[Design, float, Wiring, Path]:
+    """Design values, metal factor and scaled netlist of a run in FOLDER; a missing input fails."""
     design = read_design(design_path)
     cap_factor, _ = finger_cap_factor(KIT, cap, res)
     for label, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
             raise BenchError(f"{label} {path} does not exist")
-    folder = Path(folder)
-    wiring, scaled = write_scaled(netlist, cap_factor, folder)
+    wiring, scaled = write_scaled(netlist, cap_factor, Path(folder), every)
+    return design, cap_factor, wiring, scaled
+
+
+def run(folder: Path, header: Path, netlist: Path, design_path: Path = DESIGN,
+        ideal_gates: bool = False, tstep: str = TSTEP, cap: str | None = None,
+        res: str | None = None, tstop: str = TSTOP) -> tuple[dict[str, float], float]:
+    """Figures of one run of the bench at a cap and res setting, and its CPU seconds."""
+    design, cap_factor, wiring, scaled = prepare(folder, header, netlist, design_path, cap, res)
     text = deck(design, Path(header).resolve(), scaled, cap_factor, ideal_gates, tstep, tstop=tstop)
     result = run_ngspice(text, folder, "comparator", [])
     log = (folder / "comparator.log").read_text(errors="replace")

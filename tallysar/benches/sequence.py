@@ -10,12 +10,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tallysar.benches.comparator import (DESIGN, Design, LINE, printed, read_design,
-                                         write_scaled)
+from tallysar.benches.comparator import DESIGN, Design, LINE, prepare, printed
 from tallysar.benches.decision import LSB, BenchError, read_raw
 from tallysar.conversion import SAR10, SarModel
 from tallysar.errors import TallysarError
-from tallysar.kit import cell_library, finger_cap_factor
+from tallysar.kit import cell_library
 from tallysar.spicerun import SpiceError, run_ngspice
 from tallysar.tomlfile import read_json
 
@@ -253,13 +252,8 @@ def run(folder: Path, header: Path, netlist: Path, phases: Phases, design_path: 
         inputs: list[float] | None = None) -> tuple[dict[str, float], float]:
     """Figures of one run at a cap and res setting, and its CPU seconds."""
     inputs = sequence() if inputs is None else inputs
-    design = read_design(design_path)
-    cap_factor, _ = finger_cap_factor(KIT, cap, res)
-    for label, path in (("header", header), ("netlist", netlist)):
-        if not Path(path).is_file():
-            raise BenchError(f"{label} {path} does not exist")
     folder = Path(folder)
-    _, scaled = write_scaled(netlist, cap_factor, folder, every=True)
+    design, cap_factor, _, scaled = prepare(folder, header, netlist, design_path, cap, res, every=True)
     header, cells = Path(header).resolve(), cell_library(KIT)
 
     # clock cells, then the sequence timed for the phases at clkc
