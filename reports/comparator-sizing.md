@@ -240,4 +240,4 @@ The plates are set through bench switches that move no charge, so the sampling a
 
 A sequence run takes 27 to 38 CPU s at a corner (a calibration run of two cycles and a run of twelve), so the spec stage adds about 1.7 CPU minutes at the three CI corners, and the fault unsized_drain_reset, which builds the comparator with the latch nodes' 4 pfets on its drain nodes, as much again. Neither is a line of the run budget of the tallysar architecture (section 5.7), so both are taken from its margin.
 
-Run S was `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 63035b8. It was green, with make check in 705 s: gm/ID tables (110 CPU s on 2 workers), sizing, schematics and layouts about 190 s, tests 81 s (1247 passed, 7 listed misses), drc, lvs and pex 4, 2 and 2 s, spec 292 s and faults 132 s (4 of 4 caught, unsized_drain_reset among them), ending in SIGNOFF OPEN.
+Run S was `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone at 63035b8. It was green, with make check in 705 s: gm/ID tables (110 CPU s on 2 workers), sizing, schematics and layouts about 190 s, tests 81 s (1247 passed, 7 listed misses), drc, lvs and pex 4, 2 and 2 s, spec 292 s and faults 132 s (4 of 4 caught, unsized_drain_reset among them), ending in SIGNOFF OPEN. Run U, the same command at fb0e389 (the gain and sequence benches share one preparation of their inputs), was green on a slower host, with make check in 960 s: gm/ID tables 153.7 CPU s on 2 workers, sizing, schematics and layouts about 275 s, tests 117 s (1247 passed, 7 listed misses), drc, lvs and pex 6, 3 and 3 s, spec 405 s and faults 152 s (4 of 4 caught), ending in SIGNOFF OPEN.
